@@ -7,12 +7,13 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/capsense_amp.toml
 CELLS       := pseudo_res
+BLOCKS      := capsense_stage1
 
-NETLISTS := $(CELLS:%=build/netlists/%.spice)
+NETLISTS := $(CELLS:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
-SOURCES  := $(shell find kotori_cells scripts -name '*.py')
+SOURCES  := $(shell find kotori_cells scripts -name '*.py') $(wildcard kotori_cells/design/tables/*.csv)
 
-.PHONY: all venv build netlists layouts samples signoff signoff-samples test pytest pending clean
+.PHONY: all venv build netlists layouts samples gmid-tables signoff signoff-samples test pytest pending clean
 
 all: build signoff
 
@@ -49,6 +50,10 @@ build/samples/.built: $(SOURCES) $(VENV)/.installed
 	$(PYTHON) scripts/build_views.py layouts --samples --out build/samples
 	$(PYTHON) scripts/build_views.py netlists --samples --out build/samples
 	touch $@
+
+# gm/ID tables are committed; this target remakes them from the kit's models
+gmid-tables: $(VENV)/.installed
+	$(PYTHON) scripts/characterise_gmid.py --out kotori_cells/design/tables
 
 # ------------------------------------------------------------------------------
 # Checks

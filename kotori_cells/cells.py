@@ -3,6 +3,7 @@
 # ==============================================================================
 
 from .blocks.capsense_amp import sizing
+from .blocks.capsense_amp.stage1 import Stage1
 from .primitives import GuardRingN, GuardRingP, PseudoResistor
 
 
@@ -10,6 +11,13 @@ def library():
     """Cell name to primitive, in build order."""
     return {
         "pseudo_res": PseudoResistor(**sizing.SENSE_PSEUDO_RES),
+    }
+
+
+def schematics():
+    """Blocks that have a schematic and no layout yet."""
+    return {
+        "capsense_stage1": Stage1(),
     }
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 from . import pdk
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
 CORNERS = {
     "tt":      ("mos_tt", 1.2, 27),
     "ss_hot":  ("mos_ss", 1.08, 125),
@@ -79,4 +80,16 @@ def figures(output, names):
     missing = [name for name, values in found.items() if not values]
     if missing:
         raise SimulationError(f"figures not printed: {', '.join(missing)}")
+    return found
+
+
+def counted(output, names, label, fallback_allowed=False):
+    """Figures of `names`, each printed exactly as often as asked; an op that fell back is refused unless allowed."""
+    fallback = [line.strip() for line in output.splitlines() if FALLBACK.search(line)]
+    if fallback and not fallback_allowed:
+        raise SimulationError(f"{label}: an op fell back, so its figures are refused: {fallback[0]!r}")
+    found = figures(output, list(names))
+    for name, count in names.items():
+        if len(found[name]) != count:
+            raise SimulationError(f"{label}: {name} printed {len(found[name])} times, expected {count}")
     return found

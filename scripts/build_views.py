@@ -22,7 +22,12 @@ def main():
     parser.add_argument("names", nargs="*")
     args = parser.parse_intermixed_args()
 
-    library = cells.samples() if args.samples else cells.library()
+    if args.samples:
+        library = cells.samples()
+    elif args.view == "netlists":
+        library = {**cells.library(), **cells.schematics()}
+    else:
+        library = cells.library()
     unknown = [name for name in args.names if name not in library]
     if unknown:
         sys.exit(f"unknown cell {unknown[0]!r}; cells are {', '.join(library)}")

@@ -13,6 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kotori_cells import pdk, sim  # noqa: E402
+from kotori_cells.tables import markdown, plain  # noqa: E402
 from kotori_cells.blocks.capsense_amp import sizing  # noqa: E402
 from kotori_cells.primitives import PseudoResistor  # noqa: E402
 
@@ -49,7 +50,6 @@ DEVICE      = "@n.xdut.xm1.nsg13_lv_pmos"
 # 1e-16 A of rounding. With abstol=1e-19 the ops fell back at tt, ss_hot,
 # ff_hot and ff_cold, and at ff_hot the transient op ran for over ten minutes.
 OP_OPTIONS = "gmin=1e-20 reltol=1e-9 abstol=1e-15"
-FALLBACK   = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
 
 
 class StudyError(RuntimeError):
@@ -221,18 +221,6 @@ print q_step
 # Parsing
 # ------------------------------------------------------------------------------
 
-def counted(output, names, label):
-    """Figures of `names` from one deck's output, each printed exactly as often as asked."""
-    fallback = [line.strip() for line in output.splitlines() if FALLBACK.search(line)]
-    if fallback:
-        raise sim.SimulationError(f"{label}: an op fell back, so its figures are refused: {fallback[0]!r}")
-    found = sim.figures(output, list(names))
-    for name, count in names.items():
-        if len(found[name]) != count:
-            raise sim.SimulationError(f"{label}: {name} printed {len(found[name])} times, expected {count}")
-    return found
-
-
 def slope_resistance(low, high):
     change = high - low
     if change == 0:
@@ -242,7 +230,7 @@ def slope_resistance(low, high):
 
 def parse_bias(output, length, corner):
     label = f"bias l {length:g} {corner}"
-    found = counted(output, {"r_ohm": 3, "i_total": 4, "i_junction": 4, "i_gate": 4, "i_drain": 4,
+    found = sim.counted(output, {"r_ohm": 3, "i_total": 4, "i_junction": 4, "i_gate": 4, "i_drain": 4,
                              "c_b": 1}, label)
     zero, forward, reverse = found["r_ohm"]
 
@@ -278,7 +266,7 @@ def parse_bias(output, length, corner):
 
 
 def parse_noise(output, length, corner):
-    found = counted(output, {"inoise_spectrum": 1, "onoise_spectrum": 1, "noise_induced": 1},
+    found = sim.counted(output, {"inoise_spectrum": 1, "onoise_spectrum": 1, "noise_induced": 1},
                     f"noise l {length:g} {corner}")
     if found["onoise_spectrum"][0] <= 0 or found["inoise_spectrum"][0] <= 0:
         raise sim.SimulationError(f"noise l {length:g} {corner}: noise spectrum is not positive")
@@ -289,7 +277,7 @@ def parse_noise(output, length, corner):
 
 
 def parse_charge(output, length, corner):
-    found = counted(output, {"q_step": 1}, f"charge l {length:g} {corner}")
+    found = sim.counted(output, {"q_step": 1}, f"charge l {length:g} {corner}")
     return {"c_charge": found["q_step"][0] / CHARGE_STEP}
 
 
@@ -524,22 +512,6 @@ def tables(results):
     return [resistance, noise, capacitance, charge, split, stretch]
 
 
-def plain(table):
-    rows = [table["head"]] + table["rows"]
-    widths = [max(len(str(row[k])) for row in rows) for k in range(len(table["head"]))]
-    lines = [table["title"]]
-    for row in rows:
-        lines.append("  ".join(str(cell).rjust(width) for cell, width in zip(row, widths)).rstrip())
-    return "\n".join(lines)
-
-
-def markdown(table):
-    lines = [f"**{table['title']}**", ""]
-    lines.append("| " + " | ".join(table["head"]) + " |")
-    lines.append("|" + "|".join(" --- " for _ in table["head"]) + "|")
-    for row in table["rows"]:
-        lines.append("| " + " | ".join(str(cell) for cell in row) + " |")
-    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------

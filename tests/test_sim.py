@@ -112,3 +112,31 @@ def test_run_reports_ngspice_error(run_folder):
     deck = "* missing cell\nXU1 a 0 no_such_cell\nV1 a 0 1\n.op\n.end\n"
     with pytest.raises(sim.SimulationError, match="ngspice failed"):
         sim.run(deck, folder=run_folder)
+
+
+# ------------------------------------------------------------------------------
+# Counted figures
+# ------------------------------------------------------------------------------
+
+FALLBACK_NOTE = "Note: Starting dynamic gmin stepping\n"
+
+
+def test_counted_takes_exact_counts():
+    found = sim.counted(OUTPUT, {"r_gohm": 2, "i_pa": 1}, "case")
+    assert found["r_gohm"] == [517.8932, 0.8285918]
+
+
+@pytest.mark.parametrize("names", [{"r_gohm": 1}, {"r_gohm": 3}, {"i_pa": 2}])
+def test_counted_refuses_another_count(names):
+    with pytest.raises(sim.SimulationError, match="printed"):
+        sim.counted(OUTPUT, names, "case")
+
+
+def test_counted_refuses_a_fallback():
+    with pytest.raises(sim.SimulationError, match="fell back"):
+        sim.counted(FALLBACK_NOTE + OUTPUT, {"i_pa": 1}, "case")
+
+
+def test_counted_takes_an_allowed_fallback():
+    found = sim.counted(FALLBACK_NOTE + OUTPUT, {"i_pa": 1}, "case", fallback_allowed=True)
+    assert found == {"i_pa": [-31.5423]}
