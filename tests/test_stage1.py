@@ -54,6 +54,11 @@ def test_ports_follow_the_specification(netlist):
     assert header.split() == list(PORTS)
 
 
+def test_pseudo_table_is_of_the_sensing_node_cell():
+    pseudo = gmid.PseudoNoise.load()
+    assert (pseudo.w, pseudo.l) == (sizing.SENSE_PSEUDO_RES["w"], sizing.SENSE_PSEUDO_RES["l"])
+
+
 def test_sizes_come_from_the_estimator():
     stage = Stage1()
     assert stage.core == sizing.stage1_sizes()

@@ -31,7 +31,7 @@ STAGE1_BIAS = {
 }
 
 # ------------------------------------------------------------------------------
-# Stage-1 core, chosen by gm/ID (docs/design-notes.md, section 4)
+# Stage-1 core, chosen by gm/ID (docs/design-notes.md, section 5)
 # ------------------------------------------------------------------------------
 
 STAGE1_BRANCH_CURRENT = 25e-6

@@ -19,7 +19,13 @@ The cells listed below are judged by sign-off.
 | `pseudo_res` | A (bias side), B (sensing side), VSS (guard ring) | w = 0.15 um, l = 10 um |
 | `capsense_amp` | VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, OUTP, OUTN | not drawn yet |
 
-## 2. Use
+The first stage of the amplifier exists as a schematic only, the module `capsense_stage1` (ports VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, S1P, S1N), netlisted into `build/netlists/capsense_stage1.spice`. It is not judged by sign-off.
+
+## 2. Design tables and estimate
+
+The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, committed in `kotori_cells/design/tables/` and remade by `make gmid-tables` (`scripts/characterise_gmid.py`). `kotori_cells/design/gmid.py` reads them, sizes the stage-1 core from the choices in `kotori_cells/blocks/capsense_amp/sizing.py`, and estimates the stage-1 gain and the noise at 1 MHz referred to the bridge voltage. `scripts/study_stage1.py` runs the stage's design bench (`benches/stage1/design.sp`) at every corner and prints the estimate beside it, and `tests/test_stage1.py` holds the two together in CI.
+
+## 3. Use
 
 The machine must provide Python 3.11, ngspice, KLayout, Magic, Netgen and the `signoff` command, and `PDK_ROOT` must hold `ihp-sg13g2`. On a fresh machine two commands are used.
 
@@ -30,10 +36,10 @@ The machine must provide Python 3.11, ngspice, KLayout, Magic, Netgen and the `s
 
 Netlists are written by Hdl21 through ihp-hdl21 (devices from `ihp_hdl21.xtors` with `IhpMosParams`). No plain SPICE fallback is used. The project's own ngspice runs read a `.spiceinit` that `kotori_cells/pdk.py` writes into each run's folder with paths expanded from `$PDK_ROOT/ihp-sg13g2`, so `$PDK` is never read.
 
-## 3. Sign-off
+## 4. Sign-off
 
 The machine's `signoff` command is the project's sign-off. A block or cell is signed off only when the last line of `signoff run signoff/capsense_amp.toml` reads SIGNOFF PASS. Until then the run ends SIGNOFF OPEN, and every item that is still open, with its reason, is listed in `signoff/pending`. `signoff/capsense_amp.limits.toml` is an unchanged copy of the locked specification. The drc run of the primitives (`signoff run signoff/primitives.toml --only drc`) judges layout rules alone and therefore ends SIGNOFF PARTIAL, so it signs nothing off.
 
-## 4. Documents
+## 5. Documents
 
 The design notes (`docs/design-notes.md`) give the sizing and the runs behind it, and the review table (`docs/design-review.md`) names each finding of the design review with the test or run that shows its fix.

@@ -156,3 +156,126 @@ The -0.2 V figures agree with the schematic to three digits. The +0.2 V figures 
 
 The smallest inner box is 0.6 um for the P ring, because the hole in its pSD must hold 0.25 um2 (pSD.l), and 1.1 um for the N ring, because the NWell hole must stay 0.62 um wide (NW.b). A ring has no device, so its schematic is a single port and lvs cannot judge it alone. Every primitive is therefore drawn at the corners of its parameter ranges by `make signoff-samples` and judged by `signoff run signoff/primitives.toml --only drc`, which `make test` runs. On the tree of commit cebc8bb that run passed for all ten samples, six rings and four pseudo-resistors. The P ring inside `pseudo_res` is also part of that cell's drc, lvs and pex in the main run.
 
+
+## 4. gm/ID tables
+
+The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos before it is simulated. `scripts/characterise_gmid.py` (`make gmid-tables`) writes them into `kotori_cells/design/tables/` from ngspice runs at tt and 27 C, one thread for each run, through the run-time `.spiceinit` of `pdk.py`. The device is 5 um wide with one finger, source and bulk at 0 V, for L of 0.13, 0.18, 0.26, 0.5, 1 and 2 um and |VDS| of 0.3 and 0.6 V, with |VGS| swept from 0.10 to 1.20 V in 20 mV steps. The columns are listed below.
+
+| column  | figure                                                        | source                         |
+| ------- | ------------------------------------------------------------- | ------------------------------ |
+| gm_id   | gm / ID, 1/V                                                  | PSP `gm` and `ids` after `op`  |
+| id_w    | ID / W, A/um                                                  | PSP `ids`                      |
+| gds_id  | gds / ID, 1/V                                                 | PSP `gds`                      |
+| cgg_w   | Cgg / W, F/um                                                 | PSP `cgg`                      |
+| sid_w   | drain-current noise density at 1 MHz / W, A^2/Hz per um       | `.noise` on the drain current  |
+| vdsat_v | saturation voltage, V                                         | PSP `vdss`                     |
+
+The noise column is taken from `.noise`, because at 1 MHz flicker noise is still a large part of the drain noise (finding B4 of the design review of the first release plan). The script compares each `.noise` point with the model's own thermal density plus its flicker density at 1 Hz divided by 10^6, and refuses the run beyond 10 percent. The largest difference over the 1344 points was 0.43 percent. The pseudo-resistor table holds the short-circuit current noise into B at 1 MHz, R0 and the capacitance at B of the sensing-node cell at tt and ff_hot.
+
+The excess of the drain noise over the channel's thermal noise 4kT gm is given below at VDS 0.3 V, from the committed tables. Short devices are dominated by flicker noise even at 1 MHz, and so are PMOS devices at any length.
+
+| device | L (um) | gm/ID 22 | gm/ID 15 | gm/ID 10 |
+| ------ | ------ | -------- | -------- | -------- |
+| nmos   | 0.13   | 1.74     | 5.64     | 12.9     |
+| nmos   | 0.26   | 1.56     | 3.77     | 7.47     |
+| nmos   | 0.5    | 1.07     | 1.95     | 3.46     |
+| nmos   | 2      | 0.72     | 0.84     | 0.98     |
+| pmos   | 0.5    | 1.60     | 2.28     | 3.47     |
+| pmos   | 2      | 1.30     | 1.43     | 1.58     |
+
+`kotori_cells/design/gmid.py` reads the tables and interpolates at a chosen gm/ID or ID/W along the part of each curve where gm/ID falls with VGS, and linearly in VDS between the two curves. A length that is not tabulated, a VDS outside 0.3 to 0.6 V and a gm/ID or ID/W beyond the curve are refused, as is a table that is missing, garbled or not written by the script. `tests/test_gmid.py` compares one table point of each device with a finite difference of two ngspice operating points (gm/ID within 2 percent, 1.0023 and 1.0021 of the op figure), and `tests/test_characterise_gmid.py` regenerates one point of each table and compares every column within 0.1 percent.
+
+## 5. First stage
+
+### 5.1 Circuit
+
+The first stage follows the block diagram of Fang and Xie (section 2, figure 1). An NMOS input pair with NMOS cascodes drives a load of a diode-connected PMOS beside a PMOS current source on each side. The diode carries a small share of the branch current, so the gain gm1/gm_diode is near 10 V/V while the branch current stays high for noise. The gate of INP drives S1N through its cascode, so S1P is the output that rises with INP. The tuning pair (gates CALP and CALN, tail gate VTUNE) is placed on the same outputs, CALP on the side of INP. The sensing nodes are biased through two `pseudo_res` cells from the net VCM.
+
+The load diode's current is the difference of the branch current and the source current. With a mirrored source it would follow every mirror error (finding V1), so the source gates (VBP) are driven by a common-mode loop. Two sense devices on S1P and S1N and a reference device on VREF share a tail, and VREF is the gate of a replica of the load diode carried at the design current of 2 uA. The loop settles where the load diodes sit at the replica's VSG and therefore carry its current. Its stability and settling are not studied yet.
+
+IBIAS feeds 10 uA into five NMOS units of 4.8 um by 2 um under a stacked cascode diode. Each unit carries 2 uA, and the tail takes 25 units (50 uA). The sinks of the PMOS reference and of the replica are cascoded from the upper diode, so their drains sit at the reference's own VDS. Without those cascodes a unit at 0.8 V carried 2.6 uA instead of 2 uA at tt, which moved the load diode's current by 30 percent. The cascode gate VCN and the pseudo-resistors' far side VCM come from long NMOS diodes at 2 uA. These two levels are placeholders for the replica servo of the sensing-node bias (step 3a of the release plan). Every branch is netlisted as the unit device of one finger with `m` equal to its finger count (finding O5).
+
+The stage is built from the Hdl21 module of `kotori_cells/blocks/capsense_amp/stage1.py` and the cell `pseudo_res`. The matched-device primitives do not exist yet, so the other devices are placed as unit transistors and have no layout. The netlist is `build/netlists/capsense_stage1.spice`.
+
+### 5.2 Sizing
+
+The core is chosen by gm/ID in `kotori_cells/blocks/capsense_amp/sizing.py` and sized by `gmid.size_stage1`, which hands the sizes to the stage generator. The choices are listed below with the sizes that result.
+
+| device  | kind | gm/ID (1/V) | L (um) | current (uA) | fingers | finger (um) | W (um) | VGS (V) | VDSAT (V) |
+| ------- | ---- | ----------- | ------ | ------------ | ------- | ----------- | ------ | ------- | --------- |
+| input   | nmos | 23          | 0.5    | 25           | 20      | 1.84        | 36.8   | 0.272   | 0.119     |
+| cascode | nmos | 22          | 0.26   | 25           | 20      | 1.01        | 20.2   | 0.327   | 0.122     |
+| diode   | pmos | 22          | 0.5    | 2            | 4       | 2.03        | 8.12   | 0.378   | 0.118     |
+| source  | pmos | 13          | 2      | 23           | 12      | 5.44        | 65.3   | 0.462   | 0.154     |
+
+The input pair is run in weak inversion at a gm/ID of 23, where its drain noise at 1 MHz is close to thermal and its VDSAT is near 4kT/q. The load diode is kept in weak inversion too, because its VSG sets the output level and with it the room left for the tail, the input device and the cascode at ss_cold. The current source carries 23 uA with the output level as its whole VDS. A lower gm/ID would cut its noise, but its VDSAT must stay below the diode's VSG at ff_hot, where the source keeps only 55 mV (section 5.5). Input-pair fingers are on the 20 nm grid and at least 0.6 um wide (finding L2), so half of one is still a legal finger.
+
+### 5.3 Estimate beside the simulation
+
+The estimate takes gm1 = (gm/ID) ID of the input device and the output conductance gm + gds of the diode, gds of the source and the cascoded gds of the input device, with the diode's gate capacitance at the output. The gain is v(S1P, S1N) over v(INP, INN) at 1 MHz (finding O2). The noise sums the drain noise of the input device, the diode, the source and the share of the cascode's noise that its source capacitance passes at 1 MHz, all on both sides, and refers it to the open-circuit bridge voltage through gm1 and the attenuation 400 fF / (400 fF + C_in), where C_in is Cgg of the input device plus the pseudo-resistor's capacitance at B. The pseudo-resistors add sqrt(2) i_n / (2 pi f 400 fF) at tt and at ff_hot (finding L5). The device terms use the tt tables.
+
+The design bench `benches/stage1/design.sp` runs the schematic at each corner with the conditions of the amplifier's testbenches: 10 uA into IBIAS from its own supply, the bridge replaced by half the open-circuit voltage behind 400 fF on each sensing node, CALP and CALN at the input common-mode level and VTUNE at 0. It prints the operating point, the gain at 1 MHz from `.ac` and the noise at 1 MHz from `.noise` referred to the bridge source. The estimate is compared below with the bench at tt. `tests/test_stage1.py` runs the same comparison in CI and fails beyond 2 dB of gain or 25 percent of noise.
+
+| figure                    | estimate | bench | bench / estimate       |
+| ------------------------- | -------- | ----- | ---------------------- |
+| input gm (uS)             | 574.7    | 571.6 | 0.995                  |
+| diode gm (uS)             | 44.0     | 45.5  | 1.033                  |
+| output conductance (uS)   | 48.5     | 52.4  | 1.082                  |
+| branch current (uA)       | 25.00    | 24.93 | 0.997                  |
+| diode current (uA)        | 2.00     | 2.06  | 1.029                  |
+| gain at 1 MHz (dB)        | 21.48    | 20.75 | -0.73 dB, within 2 dB  |
+| noise at 1 MHz (nV/rtHz)  | 11.98    | 13.90 | 1.160, within 25 %     |
+
+The estimate's noise terms are given below. The input pair and the load source carry nearly all of the noise at tt. The pseudo-resistors add 0.1 nV/rtHz at tt and 3.0 nV/rtHz at ff_hot, which raises the estimate to 12.3 nV/rtHz there.
+
+| source             | nV/rtHz | share of the tt power |
+| ------------------ | ------- | --------------------- |
+| input pair         | 8.70    | 52.7 %                |
+| load source        | 7.65    | 40.8 %                |
+| load diode         | 3.05    | 6.5 %                 |
+| cascode            | 0.002   | 0.0 %                 |
+| pseudo-resistors, tt | 0.11  | 0.0 %                 |
+| pseudo-resistors, ff_hot | 2.98 | not in the tt sum   |
+
+The bench's output conductance is 8 percent above the estimate, which accounts for most of the 0.73 dB. The bench's noise is 16 percent above the estimate. The estimate leaves out the shot noise of the gate current in the pseudo-resistors (the sensing nodes sit 0.15 V below VCM at tt, where the cells conduct), the body effect on the input device (its source is 0.26 V above the substrate) and the input device's Miller capacitance.
+
+### 5.4 Corners
+
+The bench was run at every corner with the tuning pair off. The results are given below. The stage-1 gain stays within 18.1 to 20.8 dB, inside the 16 to 24 dB of the `stage1_gain` row, and the real part of the gain is positive at every corner, so S1P rises with INP. The common-mode loop holds the load diode at 2.01 to 2.15 uA.
+
+| corner  | gain (dB) | real part | noise (nV/rtHz) | diode (uA) | branch (uA) | INP (V) | VCM less INP (V) | S1P (V) | stage (uA) | bias (uA) | idd (uA) |
+| ------- | --------- | --------- | --------------- | ---------- | ----------- | ------- | ---------------- | ------- | ---------- | --------- | -------- |
+| tt      | 20.75     | 10.90     | 13.90           | 2.06       | 24.93       | 0.580   | 0.149            | 0.823   | 52.1       | 18.0      | 70.1     |
+| ss_hot  | 18.08     | 8.01      | 21.03           | 2.10       | 27.95       | 0.798   | 0.060            | 0.729   | 58.1       | 17.4      | 75.5     |
+| ss_cold | 19.48     | 9.42      | 12.05           | 2.01       | 18.98       | 0.452   | 0.270            | 0.620   | 39.8       | 17.9      | 57.7     |
+| ff_hot  | 20.30     | 10.35     | 17.92           | 2.15       | 30.07       | 0.758   | 0.020            | 1.067   | 63.1       | 18.1      | 81.2     |
+| ff_cold | 20.68     | 10.81     | 11.47           | 2.04       | 23.21       | 0.470   | 0.160            | 0.955   | 48.9       | 18.1      | 67.0     |
+| sf      | 20.76     | 10.92     | 13.95           | 2.06       | 25.28       | 0.655   | 0.099            | 0.848   | 52.8       | 18.0      | 70.8     |
+| fs      | 20.78     | 10.93     | 13.84           | 2.05       | 24.62       | 0.512   | 0.193            | 0.800   | 51.6       | 18.0      | 69.5     |
+
+The sensing nodes sit 0.02 to 0.27 V below VCM, because the input devices' gate current flows through the pseudo-resistors (finding T1). With VCM from a plain diode, the input common-mode level runs from 0.45 V at ss_cold to 0.80 V at ss_hot. The noise is highest at ss_hot and ff_hot, where the temperature is highest and the input devices leave saturation (section 5.5).
+
+### 5.5 Current and headroom
+
+The stage's current is the tail, the tail of the common-mode loop and the tuning tail. Against its budget of 60 uA (finding B2) it draws 52.1 uA at tt and 63.1 uA at ff_hot, because the tail's mirror is biased at another VDS than the tail's own (finding V2). The bias network draws 18.0 uA at tt with the 10 uA reference, against its 30 uA. `idd` in the table of section 5.4 is the VDD current plus the IBIAS reference.
+
+The headroom |VDS| less VDSAT of every stacked device is given below in mV at ss_cold, ss_hot and ff_hot (finding B3), with VDSAT from the PSP model. A star marks a figure below 50 mV.
+
+| device                | ss_cold | ss_hot | ff_hot |
+| --------------------- | ------- | ------ | ------ |
+| tail                  | -34*    | 283    | 345    |
+| input                 | 209     | -65*   | -1*    |
+| cascode               | 158     | 33*    | 243    |
+| load source           | 341     | 154    | 55     |
+| loop tail             | 128     | 246    | 627    |
+| loop sense            | 253     | 75     | 18*    |
+| loop reference        | 246     | 37*    | -16*   |
+| loop output           | 396     | 293    | 196    |
+| PMOS reference sink   | 228     | 74     | 14*    |
+| its cascode           | 47*     | 114    | 518    |
+| replica sink          | 233     | 83     | 20*    |
+| its cascode           | 192     | 331    | 733    |
+
+The stage does not hold its headroom at these corners yet, for three causes. VCM from a plain diode does not follow the drop across the pseudo-resistors, so the tail leaves saturation at ss_cold and the input devices at ss_hot and ff_hot. At ff_hot the outputs and VREF sit near 1.07 V, so the loop's tail node rises close to VBP and leaves the loop's input devices too little VDS. The cascoded sinks copy the reference's VDS, which at 125 C is barely above the VDSAT of a weakly inverted device. The bias of the sensing nodes, the load's common-mode loop and the tail's replica are the work of step 3a of the release plan, and this table is the starting point for it. The open row is `kotori:block:stage1`.
+
+Made by `.venv/bin/python scripts/study_stage1.py --markdown` on the tree of the commit that adds this section. Every figure in sections 5.2 to 5.5 comes from that run.

@@ -7,7 +7,7 @@ The design review of the first release plan found fifteen faults, in ordinary op
 | finding | fault | test or run that shows the fix | status |
 |---|---|---|---|
 | O1 | committed views compared with themselves | `[[rebuilt]]` on `views/` against `build/views/`, fresh-clone build of the Verilog-A model | step 9 |
-| O2 | first-stage gain referred to the bridge voltage | estimator test against the stage-1 schematic on the same definitions | step 2 |
+| O2 | first-stage gain referred to the bridge voltage | `tests/test_stage1.py`: the estimate of v(S1P, S1N) over v(INP, INN) at 1 MHz against the design bench of the stage-1 schematic at tt on the same definitions, within 2 dB (21.48 dB estimated, 20.75 dB simulated, design notes section 5.3) | shown |
 | O3 | square demodulator against the .ac gain | demodulator tests against an ideal one-pole amplifier, `gap_db` and `square_gap_db` rows | step 7 |
 | O4 | the kit's `.spiceinit` reads `$PDK` | `tests/test_pdk.py`: an sg13_lv_nmos operating point with `PDK=nokit` and an empty HOME gives a drain current | shown |
 | O5 | `ng` does not multiply the width | branch-width test for ratios 1 and 4 | step 3 |
@@ -15,11 +15,11 @@ The design review of the first release plan found fifteen faults, in ordinary op
 | L2 | a refused fault keeps the clean build | fault `build` commands, a legal half finger of the input pair, the ring_spacing edit after the parameter check | steps 3 and 6 |
 | L3 | an opened offset loop leaves the filter floating | faulted schematic at tt, open-loop offset recorded | step 5 |
 | L4 | no figure with the tuning pair on | ac, noise and op benches at the largest trim setting | step 6 |
-| L5 | the pseudo-resistor collapses at ff_hot | the `pseudo_resistor` bench prints `r_gohm` for both polarities at all seven corners on the extracted netlist, and the size is chosen from .noise at ff_hot (design notes, section 2) | shown for the cell, the estimator at ff_hot in step 2 |
+| L5 | the pseudo-resistor collapses at ff_hot | the `pseudo_resistor` bench prints `r_gohm` for both polarities at all seven corners on the extracted netlist, the size is chosen from .noise at ff_hot (design notes, section 2), and the estimator adds the cells' noise at tt and at ff_hot from the pseudo-resistor table (`tests/test_gmid.py`, design notes section 5.3) | shown |
 | B1 | the transient row needs more bandwidth | lcapy stage poles and the transient rows | steps 7 and 10 |
 | B2 | the supply current is spent twice | stage currents printed with `[[goal]]` bounds | step 3 |
 | B3 | the offset OTA has no input range at ss_cold | headroom table at the extreme corners | steps 3 to 5 |
-| B4 | a thermal-only noise estimate | characterisation with .noise, 25 percent comparison | step 2 |
+| B4 | a thermal-only noise estimate | `scripts/characterise_gmid.py` tabulates the drain noise at 1 MHz from `.noise`, each point within 10 percent of the model's thermal plus flicker density, and `tests/test_stage1.py` holds the estimate to the bench's `.noise` within 25 percent (11.98 against 13.90 nV/rtHz at tt, design notes section 5.3) | shown |
 | B5 | release steps too large | per-check timing of one whole run | step 7 |
 
 ## 2. Cases of the second review
