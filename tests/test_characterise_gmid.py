@@ -32,6 +32,8 @@ ids = 2.968993871256e-05
 gm = 3.602480092896e-04
 gds = 1.910088849466e-05
 cgg = 1.414375331059e-14
+cgsol = 3.123428407888e-15
+cgdol = 3.053061339733e-15
 vdss = 1.645991670362e-01
 sid = 4.577484905331e-24
 sfl = 1.128509115303e-17
@@ -42,6 +44,8 @@ ids = 3.745238447052e-05
 gm = 4.162980364837e-04
 gds = 2.244969877231e-05
 cgg = 1.472118584112e-14
+cgsol = 3.127344355428e-15
+cgdol = 3.058422511850e-15
 vdss = 1.749586845706e-01
 sid = 5.328225500444e-24
 sfl = 1.538405822178e-17
@@ -123,17 +127,18 @@ def test_parse_figures():
     assert [point["vgs"] for point in points] == list(GATES)
     assert points[0]["ids"] == 2.968993871256e-05
     assert points[1]["gm"] == 4.162980364837e-04
-    assert points[0]["noise"] == pytest.approx(3.984191792006e-12 ** 2, rel=1e-12)
+    assert points[0]["noise"] == pytest.approx(3.984191792006e-12 ** 2, rel=1e-12, abs=0)
 
 
 def test_rows_of_one_point():
     row = gmid.rows(parse(OUTPUT), 0.5, 0.3)[0]
     assert list(row) == list(gmid.COLUMNS)
-    assert row["gm_id"] == pytest.approx(3.602480092896e-04 / 2.968993871256e-05, rel=1e-12)
-    assert row["id_w"] == pytest.approx(2.968993871256e-05 / 5, rel=1e-12)
-    assert row["gds_id"] == pytest.approx(1.910088849466e-05 / 2.968993871256e-05, rel=1e-12)
-    assert row["cgg_w"] == pytest.approx(1.414375331059e-14 / 5, rel=1e-12)
-    assert row["sid_w"] == pytest.approx(3.984191792006e-12 ** 2 / 5, rel=1e-12)
+    assert row["gm_id"] == pytest.approx(3.602480092896e-04 / 2.968993871256e-05, rel=1e-12, abs=0)
+    assert row["id_w"] == pytest.approx(2.968993871256e-05 / 5, rel=1e-12, abs=0)
+    assert row["gds_id"] == pytest.approx(1.910088849466e-05 / 2.968993871256e-05, rel=1e-12, abs=0)
+    assert row["cgg_w"] == pytest.approx((1.414375331059e-14 + 3.123428407888e-15 + 3.053061339733e-15) / 5,
+                                          rel=1e-12, abs=0)
+    assert row["sid_w"] == pytest.approx(3.984191792006e-12 ** 2 / 5, rel=1e-12, abs=0)
     assert row["vdsat_v"] == 1.645991670362e-01
 
 
@@ -215,7 +220,7 @@ def test_noise_window(ratio, accepted):
     expected = 4.577484905331e-24 + 1.128509115303e-17 / 1e6
     output = with_noise(expected * ratio)
     if accepted:
-        assert parse(output)[0]["noise"] == pytest.approx(expected * ratio, rel=1e-9)
+        assert parse(output)[0]["noise"] == pytest.approx(expected * ratio, rel=1e-9, abs=0)
     else:
         with pytest.raises(sim.SimulationError, match="times sid \\+ sfl / f"):
             parse(output)
@@ -231,7 +236,7 @@ def test_pseudo_figures():
     row = gmid.parse_pseudo(PSEUDO_OUTPUT, "tt")
     assert row["r0_ohm"] == 8.449530257731e11
     assert row["c_b_f"] == 3.081408605155e-15
-    assert row["sin_1m"] == pytest.approx(1.895393453818e-16 ** 2, rel=1e-12)
+    assert row["sin_1m"] == pytest.approx(1.895393453818e-16 ** 2, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("output, message", [
@@ -304,7 +309,7 @@ def test_point_matches_committed_row(regenerated, device):
     assert len(matches) == 1
     row = regenerated[device][1]
     for column in gmid.COLUMNS:
-        assert float(matches[0][column]) == pytest.approx(row[column], rel=1e-3), column
+        assert float(matches[0][column]) == pytest.approx(row[column], rel=1e-3, abs=0), column
 
 
 @pytest.mark.parametrize("device", [NMOS, PMOS])
@@ -326,7 +331,7 @@ def test_pseudo_row_matches_committed_row():
     row = gmid.characterise_pseudo("tt")
     assert table[0]["corner"] == "tt"
     for column in gmid.PSEUDO_COLUMNS[1:]:
-        assert float(table[0][column]) == pytest.approx(row[column], rel=1e-3), column
+        assert float(table[0][column]) == pytest.approx(row[column], rel=1e-3, abs=0), column
 
 
 # ------------------------------------------------------------------------------

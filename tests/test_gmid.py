@@ -122,44 +122,44 @@ def test_table_error_is_a_value_error():
 def test_lookup_by_gm_id():
     # halfway between gm/ID 20 and 10 at l 0.5 um, vds 0.3 V
     point = NMOS.at(0.5, 0.3, gm_id=15)
-    assert point.id_w == pytest.approx(math.sqrt(1e-7 * 1e-6), rel=1e-9)
-    assert point.sid_w == pytest.approx(math.sqrt(1e-26 * 1e-25), rel=1e-9)
-    assert point.gds_id == pytest.approx(0.75, rel=1e-9)
-    assert point.cgg_w == pytest.approx(1.5e-15, rel=1e-9)
-    assert point.vgs == pytest.approx(0.35, rel=1e-9)
-    assert point.vdsat == pytest.approx(0.10, rel=1e-9)
+    assert point.id_w == pytest.approx(math.sqrt(1e-7 * 1e-6), rel=1e-9, abs=0)
+    assert point.sid_w == pytest.approx(math.sqrt(1e-26 * 1e-25), rel=1e-9, abs=0)
+    assert point.gds_id == pytest.approx(0.75, rel=1e-9, abs=0)
+    assert point.cgg_w == pytest.approx(1.5e-15, rel=1e-9, abs=0)
+    assert point.vgs == pytest.approx(0.35, rel=1e-9, abs=0)
+    assert point.vdsat == pytest.approx(0.10, rel=1e-9, abs=0)
 
 
 def test_lookup_between_drain_voltages():
     # the 0.6 V curve has twice the current and noise, half the gds and 10 mV less VGS
     point = NMOS.at(0.5, 0.45, gm_id=15)
-    assert point.id_w == pytest.approx(1.5 * math.sqrt(1e-7 * 1e-6), rel=1e-9)
-    assert point.sid_w == pytest.approx(1.5 * math.sqrt(1e-26 * 1e-25), rel=1e-9)
-    assert point.gds_id == pytest.approx(0.5625, rel=1e-9)
-    assert point.vgs == pytest.approx(0.345, rel=1e-9)
+    assert point.id_w == pytest.approx(1.5 * math.sqrt(1e-7 * 1e-6), rel=1e-9, abs=0)
+    assert point.sid_w == pytest.approx(1.5 * math.sqrt(1e-26 * 1e-25), rel=1e-9, abs=0)
+    assert point.gds_id == pytest.approx(0.5625, rel=1e-9, abs=0)
+    assert point.vgs == pytest.approx(0.345, rel=1e-9, abs=0)
 
 
 def test_lookup_by_current_per_width():
     point = NMOS.at(0.5, 0.3, id_w=math.sqrt(1e-7 * 1e-6))
-    assert point.gm_id == pytest.approx(15, rel=1e-9)
-    assert point.vgs == pytest.approx(0.35, rel=1e-9)
+    assert point.gm_id == pytest.approx(15, rel=1e-9, abs=0)
+    assert point.vgs == pytest.approx(0.35, rel=1e-9, abs=0)
 
 
 def test_lookup_by_current_per_width_between_drain_voltages():
     # gm/ID falls by 10 a decade from 20 at 1e-7 A/um (0.3 V) and at 2e-7 A/um (0.6 V)
     id_w = 4e-7
     expected = (20 - 10 * math.log10(id_w / 1e-7) + 20 - 10 * math.log10(id_w / 2e-7)) / 2
-    assert NMOS.at(0.5, 0.45, id_w=id_w).gm_id == pytest.approx(expected, rel=1e-9)
+    assert NMOS.at(0.5, 0.45, id_w=id_w).gm_id == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_weak_inversion_turnover_is_dropped():
     # gm/ID 20 also appears below the peak at 0.1 V
-    assert NMOS.at(0.5, 0.3, gm_id=20).vgs == pytest.approx(0.3, rel=1e-9)
+    assert NMOS.at(0.5, 0.3, gm_id=20).vgs == pytest.approx(0.3, rel=1e-9, abs=0)
 
 
 def test_length_selects_curve():
-    assert NMOS.at(2, 0.3, gm_id=15).id_w == pytest.approx(0.25 * math.sqrt(1e-7 * 1e-6), rel=1e-9)
-    assert NMOS.at(0.13, 0.3, gm_id=15).id_w == pytest.approx(4 * math.sqrt(1e-7 * 1e-6), rel=1e-9)
+    assert NMOS.at(2, 0.3, gm_id=15).id_w == pytest.approx(0.25 * math.sqrt(1e-7 * 1e-6), rel=1e-9, abs=0)
+    assert NMOS.at(0.13, 0.3, gm_id=15).id_w == pytest.approx(4 * math.sqrt(1e-7 * 1e-6), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -240,7 +240,7 @@ def test_table_against_ngspice(device, currents):
 
     point = Table.load(device).at(CHECK_LENGTH, CHECK_DRAIN, id_w=mean / CHECK_WIDTH)
     assert point.vgs == pytest.approx(CHECK_GATE[device], abs=1e-3)
-    assert point.gm_id == pytest.approx(gm_id, rel=0.02)
+    assert point.gm_id == pytest.approx(gm_id, rel=0.02, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -253,7 +253,7 @@ def test_input_sizes():
     first = sizes.input
     assert (first.name, first.kind, first.finger, first.fingers, first.l) == ("input", "nmos", 83.34, 3, 0.5)
     assert first.w == pytest.approx(250.02, abs=1e-9)
-    assert first.point.id_w == pytest.approx(25e-6 / 250.02, rel=1e-12)
+    assert first.point.id_w == pytest.approx(25e-6 / 250.02, rel=1e-12, abs=0)
     assert first.point.gm_id == pytest.approx(25 - 5 * (math.log10(25e-6 / 250.02) + 8), rel=1e-9)
 
 
@@ -388,7 +388,7 @@ def round_sizes(input_sid_w=1e-26, cascode_sid_w=0.0):
 
 def test_gain_formula():
     # 2 pi 1 MHz 1 pF = 6.2832 uS, |10 + j 6.2832| uS = 11.810 uS
-    assert gmid.stage_gain(1e-3, 1e-5, 1e-12, 1e6) == pytest.approx(84.673, rel=1e-4)
+    assert gmid.stage_gain(1e-3, 1e-5, 1e-12, 1e6) == pytest.approx(84.673, rel=1e-4, abs=0)
 
 
 def test_gain_of_round_sizes():
@@ -396,29 +396,29 @@ def test_gain_of_round_sizes():
     # gm1 20 * 25 uA, g_out 40 + 1 + 4.6 + 25 * 25 / 450 uS, C_out 2.5 pF/um * 4 um
     g_out = 40e-6 + 1e-6 + 4.6e-6 + 25e-6 * 25e-6 / 450e-6
     expected = 500e-6 / math.sqrt(g_out ** 2 + (2 * math.pi * 1e6 * 10e-12) ** 2)
-    assert estimate.gm1 == pytest.approx(500e-6, rel=1e-12)
-    assert estimate.g_out == pytest.approx(g_out, rel=1e-12)
-    assert estimate.c_out == pytest.approx(10e-12, rel=1e-12)
-    assert estimate.gain == pytest.approx(expected, rel=1e-12)
-    assert estimate.gain == pytest.approx(6.3728, rel=1e-4)
+    assert estimate.gm1 == pytest.approx(500e-6, rel=1e-12, abs=0)
+    assert estimate.g_out == pytest.approx(g_out, rel=1e-12, abs=0)
+    assert estimate.c_out == pytest.approx(10e-12, rel=1e-12, abs=0)
+    assert estimate.gain == pytest.approx(expected, rel=1e-12, abs=0)
+    assert estimate.gain == pytest.approx(6.3728, rel=1e-4, abs=0)
     assert estimate.gain_db == pytest.approx(16.087, abs=1e-3)
 
 
 def test_input_divider():
     # 0.97 fF/um * 100 um + 3 fF of the tt row = 100 fF against 400 fF
     estimate = gmid.estimate_stage1(round_sizes(), PSEUDO)
-    assert estimate.c_in == pytest.approx(100e-15, rel=1e-12)
-    assert estimate.attenuation == pytest.approx(0.8, rel=1e-12)
+    assert estimate.c_in == pytest.approx(100e-15, rel=1e-12, abs=0)
+    assert estimate.attenuation == pytest.approx(0.8, rel=1e-12, abs=0)
 
 
 def test_bridge_referred():
     # sqrt(2 * 1e-24) / 500 uS / 0.8 = 3.5355 nV/rtHz
-    assert gmid.bridge_referred(1e-24, 500e-6, 0.8) == pytest.approx(3.5355e-9, rel=1e-4)
+    assert gmid.bridge_referred(1e-24, 500e-6, 0.8) == pytest.approx(3.5355e-9, rel=1e-4, abs=0)
 
 
 def test_cascode_share():
     # gm equal to w Cx leaves half the power
-    assert gmid.cascode_share(2 * math.pi * 1e6 * 1e-13, 1e-13, 1e6) == pytest.approx(0.5, rel=1e-12)
+    assert gmid.cascode_share(2 * math.pi * 1e6 * 1e-13, 1e-13, 1e6) == pytest.approx(0.5, rel=1e-12, abs=0)
 
 
 def test_cascode_term():
@@ -427,8 +427,8 @@ def test_cascode_term():
     admittance = 2 * math.pi * 1e6 * 10e-15
     share = admittance ** 2 / (450e-6 ** 2 + admittance ** 2)
     expected = math.sqrt(2 * 1e-25 * 10 * share) / 500e-6 / 0.8
-    assert estimate.contributions["cascode"] == pytest.approx(expected, rel=1e-12)
-    assert estimate.contributions["cascode"] == pytest.approx(4.9364e-13, rel=1e-4)
+    assert estimate.contributions["cascode"] == pytest.approx(expected, rel=1e-12, abs=0)
+    assert estimate.contributions["cascode"] == pytest.approx(4.9364e-13, rel=1e-4, abs=0)
     assert estimate.contributions["input"] == 0.0
 
 
@@ -439,10 +439,10 @@ def test_noise_sum_of_two_sources():
     ff_hot_term = math.sqrt(2 * 8e-29) / (2 * math.pi * 1e6 * 400e-15)
     assert estimate.contributions == pytest.approx({
         "input": device_term, "cascode": 0.0, "diode": 0.0, "source": 0.0,
-        "pseudo_tt": tt_term, "pseudo_ff_hot": ff_hot_term}, rel=1e-12)
-    assert estimate.total("tt") == pytest.approx(math.sqrt(device_term ** 2 + tt_term ** 2), rel=1e-12)
-    assert estimate.total("tt") == pytest.approx(4.3397e-9, rel=1e-4)
-    assert estimate.total("ff_hot") == pytest.approx(6.1506e-9, rel=1e-4)
+        "pseudo_tt": tt_term, "pseudo_ff_hot": ff_hot_term}, rel=1e-12, abs=0)
+    assert estimate.total("tt") == pytest.approx(math.sqrt(device_term ** 2 + tt_term ** 2), rel=1e-12, abs=0)
+    assert estimate.total("tt") == pytest.approx(4.3397e-9, rel=1e-4, abs=0)
+    assert estimate.total("ff_hot") == pytest.approx(6.1506e-9, rel=1e-4, abs=0)
     assert estimate.worst == (estimate.total("ff_hot"), "ff_hot")
 
 
@@ -528,3 +528,48 @@ def test_example_choice_on_real_tables():
     assert sizes.input.finger >= gmid.INPUT_FINGER_MIN
     estimate = gmid.estimate_stage1(sizes, PseudoNoise.load())
     assert estimate.worst[0] == max(estimate.total(corner) for corner in gmid.NOISE_CORNERS)
+
+
+# Output conductance from a finite difference in VDS and Cgg from the gate's
+# admittance in .ac, at the same tabulated points, as a second source for
+# the gds_id and cgg_w columns.
+
+def second_source_deck():
+    lines = [f"gds and cgg check w {CHECK_WIDTH:g} um l {CHECK_LENGTH:g} um tt", sim.header("tt")]
+    for device, sign in (("sg13_lv_nmos", 1), ("sg13_lv_pmos", -1)):
+        tag = TAGS[device]
+        for step, name in ((-1, "low"), (0, "mid"), (1, "high")):
+            drain = sign * (CHECK_DRAIN + step * CHECK_STEP)
+            lines += [f"X{tag}{name} d{tag}{name} g{tag} 0 0 {device} w={CHECK_WIDTH:g}u "
+                      f"l={CHECK_LENGTH:g}u ng=1 m=1",
+                      f"VD{tag}{name} d{tag}{name} 0 {drain:g}"]
+        lines.append(f"VG{tag} g{tag} 0 {sign * CHECK_GATE[device]:g} ac 1")
+    lines += ["", ".control", "set numdgt=12", "op"]
+    for tag in TAGS.values():
+        for name in ("low", "mid", "high"):
+            lines += [f"let i_{tag}{name} = abs(i(VD{tag}{name}))", f"print i_{tag}{name}"]
+    lines += ["ac lin 1 1e6 1e6"]
+    for tag in TAGS.values():
+        # VG{tag} drives three devices in parallel
+        lines += [f"let c_{tag} = imag(-i(VG{tag})) / (2 * pi * 1e6) / 3", f"print c_{tag}"]
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def second_source():
+    names = [f"i_{tag}{name}" for tag in TAGS.values() for name in ("low", "mid", "high")]
+    names += [f"c_{tag}" for tag in TAGS.values()]
+    found = sim.counted(sim.run(second_source_deck()), {name: 1 for name in names}, "second source")
+    return {name: values[0] for name, values in found.items()}
+
+
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_gds_and_cgg_against_ngspice(device, second_source):
+    tag = TAGS[device]
+    current = second_source[f"i_{tag}mid"]
+    gds = (second_source[f"i_{tag}high"] - second_source[f"i_{tag}low"]) / (2 * CHECK_STEP)
+
+    point = Table.load(device).at(CHECK_LENGTH, CHECK_DRAIN, id_w=current / CHECK_WIDTH)
+    assert point.gds_id == pytest.approx(gds / current, rel=0.05, abs=0)
+    assert point.cgg_w * CHECK_WIDTH == pytest.approx(second_source[f"c_{tag}"], rel=0.05, abs=0)

@@ -147,8 +147,8 @@ def test_s1p_rises_with_inp(tt_run):
 
 
 def test_bench_runs_the_design_currents(tt_run, estimate):
-    assert tt_run["i_input_ua"] == pytest.approx(estimate.sizes.input.current * 1e6, rel=0.05)
-    assert tt_run["i_diode_ua"] == pytest.approx(estimate.sizes.diode.current * 1e6, rel=0.10)
+    assert tt_run["i_input_ua"] == pytest.approx(estimate.sizes.input.current * 1e6, rel=0.05, abs=0)
+    assert tt_run["i_diode_ua"] == pytest.approx(estimate.sizes.diode.current * 1e6, rel=0.10, abs=0)
 
 
 def test_no_failures_at_tt(tt_run, estimate):

@@ -166,9 +166,11 @@ The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos befo
 | gm_id   | gm / ID, 1/V                                                  | PSP `gm` and `ids` after `op`  |
 | id_w    | ID / W, A/um                                                  | PSP `ids`                      |
 | gds_id  | gds / ID, 1/V                                                 | PSP `gds`                      |
-| cgg_w   | Cgg / W, F/um                                                 | PSP `cgg`                      |
+| cgg_w   | Cgg / W, F/um                                                 | PSP `cgg`, `cgsol` and `cgdol` |
 | sid_w   | drain-current noise density at 1 MHz / W, A^2/Hz per um       | `.noise` on the drain current  |
 | vdsat_v | saturation voltage, V                                         | PSP `vdss`                     |
+
+PSP's own `cgg` holds only the intrinsic part, so the overlap capacitances `cgsol` and `cgdol` are added, and `cgg_w` is the whole capacitance that drives the gate. Without them the input capacitance of the first stage came out 45 fF low. `tests/test_gmid.py` compares the column with the gate admittance from `.ac` at one point of each device, and `gds_id` with a finite difference of two operating points, each within 5 percent.
 
 The noise column is taken from `.noise`, because at 1 MHz flicker noise is still a large part of the drain noise (finding B4 of the design review of the first release plan). The script compares each `.noise` point with the model's own thermal density plus its flicker density at 1 Hz divided by 10^6, and refuses the run beyond 10 percent. The largest difference over the 1344 points was 0.43 percent. The pseudo-resistor table holds the short-circuit current noise into B at 1 MHz, R0 and the capacitance at B of the sensing-node cell at tt and ff_hot.
 
@@ -224,20 +226,20 @@ The design bench `benches/stage1/design.sp` runs the schematic at each corner wi
 | branch current (uA)       | 25.00    | 24.93 | 0.997                  |
 | diode current (uA)        | 2.00     | 2.06  | 1.029                  |
 | gain at 1 MHz (dB)        | 21.48    | 20.75 | -0.73 dB, within 2 dB  |
-| noise at 1 MHz (nV/rtHz)  | 11.98    | 13.90 | 1.160, within 25 %     |
+| noise at 1 MHz (nV/rtHz)  | 13.15    | 13.90 | 1.057, within 25 %     |
 
-The estimate's noise terms are given below. The input pair and the load source carry nearly all of the noise at tt. The pseudo-resistors add 0.1 nV/rtHz at tt and 3.0 nV/rtHz at ff_hot, which raises the estimate to 12.3 nV/rtHz there.
+The estimate's noise terms are given below. The input pair and the load source carry nearly all of the noise at tt. The pseudo-resistors add 0.1 nV/rtHz at tt and 3.0 nV/rtHz at ff_hot, which raises the estimate to 13.5 nV/rtHz there. C_in is 103.9 fF, so the bridge keeps 0.794 of its voltage at the inputs (-2.0 dB).
 
 | source             | nV/rtHz | share of the tt power |
 | ------------------ | ------- | --------------------- |
-| input pair         | 8.70    | 52.7 %                |
-| load source        | 7.65    | 40.8 %                |
-| load diode         | 3.05    | 6.5 %                 |
-| cascode            | 0.002   | 0.0 %                 |
+| input pair         | 9.55    | 52.7 %                |
+| load source        | 8.40    | 40.8 %                |
+| load diode         | 3.35    | 6.5 %                 |
+| cascode            | 0.005   | 0.0 %                 |
 | pseudo-resistors, tt | 0.11  | 0.0 %                 |
 | pseudo-resistors, ff_hot | 2.98 | not in the tt sum   |
 
-The bench's output conductance is 8 percent above the estimate, which accounts for most of the 0.73 dB. The bench's noise is 16 percent above the estimate. The estimate leaves out the shot noise of the gate current in the pseudo-resistors (the sensing nodes sit 0.15 V below VCM at tt, where the cells conduct), the body effect on the input device (its source is 0.26 V above the substrate) and the input device's Miller capacitance.
+The bench's output conductance is 8 percent above the estimate, which accounts for most of the 0.73 dB. The bench's noise is 6 percent above the estimate. The estimate leaves out the shot noise of the gate current in the pseudo-resistors (the sensing nodes sit 0.15 V below VCM at tt, where the cells conduct), the body effect on the input device (its source is 0.26 V above the substrate) and the input device's Miller capacitance.
 
 ### 5.4 Corners
 
@@ -248,9 +250,9 @@ The bench was run at every corner with the tuning pair off. The results are give
 | tt      | 20.75     | 10.90     | 13.90           | 2.06       | 24.93       | 0.580   | 0.149            | 0.823   | 52.1       | 18.0      | 70.1     |
 | ss_hot  | 18.08     | 8.01      | 21.03           | 2.10       | 27.95       | 0.798   | 0.060            | 0.729   | 58.1       | 17.4      | 75.5     |
 | ss_cold | 19.48     | 9.42      | 12.05           | 2.01       | 18.98       | 0.452   | 0.270            | 0.620   | 39.8       | 17.9      | 57.7     |
-| ff_hot  | 20.30     | 10.35     | 17.92           | 2.15       | 30.07       | 0.758   | 0.020            | 1.067   | 63.1       | 18.1      | 81.2     |
+| ff_hot  | 20.30     | 10.34     | 17.92           | 2.15       | 30.07       | 0.758   | 0.020            | 1.067   | 63.1       | 18.1      | 81.2     |
 | ff_cold | 20.68     | 10.81     | 11.47           | 2.04       | 23.21       | 0.470   | 0.160            | 0.955   | 48.9       | 18.1      | 67.0     |
-| sf      | 20.76     | 10.92     | 13.95           | 2.06       | 25.28       | 0.655   | 0.099            | 0.848   | 52.8       | 18.0      | 70.8     |
+| sf      | 20.76     | 10.92     | 13.95           | 2.07       | 25.28       | 0.655   | 0.098            | 0.848   | 52.8       | 18.0      | 70.8     |
 | fs      | 20.78     | 10.93     | 13.84           | 2.05       | 24.62       | 0.512   | 0.193            | 0.800   | 51.6       | 18.0      | 69.5     |
 
 The sensing nodes sit 0.02 to 0.27 V below VCM, because the input devices' gate current flows through the pseudo-resistors (finding T1). With VCM from a plain diode, the input common-mode level runs from 0.45 V at ss_cold to 0.80 V at ss_hot. The noise is highest at ss_hot and ff_hot, where the temperature is highest and the input devices leave saturation (section 5.5).

@@ -19,7 +19,7 @@ The design review of the first release plan found fifteen faults, in ordinary op
 | B1 | the transient row needs more bandwidth | lcapy stage poles and the transient rows | steps 7 and 10 |
 | B2 | the supply current is spent twice | stage currents printed with `[[goal]]` bounds | step 3 |
 | B3 | the offset OTA has no input range at ss_cold | headroom table at the extreme corners | steps 3 to 5 |
-| B4 | a thermal-only noise estimate | `scripts/characterise_gmid.py` tabulates the drain noise at 1 MHz from `.noise`, each point within 10 percent of the model's thermal plus flicker density, and `tests/test_stage1.py` holds the estimate to the bench's `.noise` within 25 percent (11.98 against 13.90 nV/rtHz at tt, design notes section 5.3) | shown |
+| B4 | a thermal-only noise estimate | `scripts/characterise_gmid.py` tabulates the drain noise at 1 MHz from `.noise`, each point within 10 percent of the model's thermal plus flicker density, and `tests/test_stage1.py` holds the estimate to the bench's `.noise` within 25 percent (13.15 against 13.90 nV/rtHz at tt, design notes section 5.3) | shown |
 | B5 | release steps too large | per-check timing of one whole run | step 7 |
 
 ## 2. Cases of the second review
