@@ -2,6 +2,7 @@
 # conftest.py    shared fixtures and layout queries for the tests
 # ==============================================================================
 
+import importlib.util
 from pathlib import Path
 
 import klayout.db as db
@@ -48,8 +49,16 @@ def isolated_environment(tmp_path_factory):
 
 
 # ------------------------------------------------------------------------------
-# Decks
+# Scripts and decks
 # ------------------------------------------------------------------------------
+
+def load_script(name):
+    """A module of scripts/, loaded from its file as the Makefile runs it."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
 
 def with_corner(deck, header):
     """The deck with `header` placed right after its title line."""

@@ -3,23 +3,15 @@
 # ==============================================================================
 
 import csv
-import importlib.util
 import math
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 from kotori_cells import sim
 
 
-def load_script():
-    spec = importlib.util.spec_from_file_location("characterise_gmid", ROOT / "scripts" / "characterise_gmid.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-gmid = load_script()
+characterise = load_script("characterise_gmid")
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -65,7 +57,7 @@ PMOS_OUTPUT = (OUTPUT.replace("gate_v = 4.", "gate_v = -4.")
 
 
 def parse(output):
-    return gmid.parse(output, NMOS, 0.5, 0.3, GATES)
+    return characterise.parse(output, NMOS, 0.5, 0.3, GATES)
 
 
 def without(output, line):
@@ -79,7 +71,7 @@ def with_noise(power):
 
 
 def committed(device):
-    path = gmid.OUT / f"{device}.csv"
+    path = characterise.OUT / f"{device}.csv"
     lines = path.read_text().splitlines()
     return lines, list(csv.DictReader(line for line in lines if not line.startswith("#")))
 
@@ -96,7 +88,7 @@ def curves(table):
 # ------------------------------------------------------------------------------
 
 def test_nmos_deck_drives_gate_and_drain_above_ground():
-    text = gmid.deck(NMOS, 0.5, 0.3, GATES)
+    text = characterise.deck(NMOS, 0.5, 0.3, GATES)
     assert "X1 d g 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1" in text
     assert "VD d 0 0.3\n" in text
     assert "foreach vgs 0.4 0.42\n" in text
@@ -105,7 +97,7 @@ def test_nmos_deck_drives_gate_and_drain_above_ground():
 
 
 def test_pmos_deck_drives_gate_and_drain_below_ground():
-    text = gmid.deck(PMOS, 1.0, 0.6, (0.5,))
+    text = characterise.deck(PMOS, 1.0, 0.6, (0.5,))
     assert "X1 d g 0 0 sg13_lv_pmos w=5u l=1u ng=1 m=1" in text
     assert "VD d 0 -0.6\n" in text
     assert "foreach vgs -0.5\n" in text
@@ -113,9 +105,9 @@ def test_pmos_deck_drives_gate_and_drain_below_ground():
 
 
 def test_gate_grid():
-    assert len(gmid.GATES) == 56
-    assert gmid.GATES[0] == 0.10 and gmid.GATES[-1] == 1.20
-    assert all(math.isclose(high - low, 0.02, abs_tol=1e-12) for low, high in zip(gmid.GATES, gmid.GATES[1:]))
+    assert len(characterise.GATES) == 56
+    assert characterise.GATES[0] == 0.10 and characterise.GATES[-1] == 1.20
+    assert all(math.isclose(high - low, 0.02, abs_tol=1e-12) for low, high in zip(characterise.GATES, characterise.GATES[1:]))
 
 
 # ------------------------------------------------------------------------------
@@ -131,8 +123,8 @@ def test_parse_figures():
 
 
 def test_rows_of_one_point():
-    row = gmid.rows(parse(OUTPUT), 0.5, 0.3)[0]
-    assert list(row) == list(gmid.COLUMNS)
+    row = characterise.rows(parse(OUTPUT), 0.5, 0.3)[0]
+    assert list(row) == list(characterise.COLUMNS)
     assert row["gm_id"] == pytest.approx(3.602480092896e-04 / 2.968993871256e-05, rel=1e-12, abs=0)
     assert row["id_w"] == pytest.approx(2.968993871256e-05 / 5, rel=1e-12, abs=0)
     assert row["gds_id"] == pytest.approx(1.910088849466e-05 / 2.968993871256e-05, rel=1e-12, abs=0)
@@ -143,7 +135,7 @@ def test_rows_of_one_point():
 
 
 def test_parse_pmos_figures():
-    points = gmid.parse(PMOS_OUTPUT, PMOS, 0.5, 0.3, GATES)
+    points = characterise.parse(PMOS_OUTPUT, PMOS, 0.5, 0.3, GATES)
     assert points[1]["ids"] == 3.745238447052e-05
 
 
@@ -197,7 +189,7 @@ def test_gate_at_other_voltage_is_refused():
 @pytest.mark.parametrize("device, output", [(PMOS, OUTPUT), (NMOS, PMOS_OUTPUT)])
 def test_deck_of_other_device_is_refused(device, output):
     with pytest.raises(sim.SimulationError):
-        gmid.parse(output, device, 0.5, 0.3, GATES)
+        characterise.parse(output, device, 0.5, 0.3, GATES)
 
 
 def test_drain_current_of_wrong_sense_is_refused():
@@ -229,11 +221,11 @@ def test_noise_window(ratio, accepted):
 @pytest.mark.parametrize("sid, sfl", [(0.0, 1e-17), (-4.5e-24, 1e-17), (4.5e-24, -1e-17)])
 def test_model_noise_out_of_range_is_refused(sid, sfl):
     with pytest.raises(sim.SimulationError, match="out of range"):
-        gmid.model_noise(sid, sfl)
+        characterise.model_noise(sid, sfl)
 
 
 def test_pseudo_figures():
-    row = gmid.parse_pseudo(PSEUDO_OUTPUT, "tt")
+    row = characterise.parse_pseudo(PSEUDO_OUTPUT, "tt")
     assert row["r0_ohm"] == 8.449530257731e11
     assert row["c_b_f"] == 3.081408605155e-15
     assert row["sin_1m"] == pytest.approx(1.895393453818e-16 ** 2, rel=1e-12, abs=0)
@@ -249,7 +241,7 @@ def test_pseudo_figures():
 ])
 def test_pseudo_bad_output_is_refused(output, message):
     with pytest.raises(sim.SimulationError, match=message):
-        gmid.parse_pseudo(output, "tt")
+        characterise.parse_pseudo(output, "tt")
 
 
 # ------------------------------------------------------------------------------
@@ -257,7 +249,7 @@ def test_pseudo_bad_output_is_refused(output, message):
 # ------------------------------------------------------------------------------
 
 def test_rising_curve_passes():
-    gmid.rising([1e-9, 2e-9, 3e-9], "curve")
+    characterise.rising([1e-9, 2e-9, 3e-9], "curve")
 
 
 @pytest.mark.parametrize("values, message", [
@@ -269,18 +261,18 @@ def test_rising_curve_passes():
     ([], "empty curve"),
 ])
 def test_curve_not_rising_is_refused(values, message):
-    with pytest.raises(gmid.CharacteriseError, match=message):
-        gmid.rising(values, "curve")
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.rising(values, "curve")
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
 def test_not_finite_number_is_not_written(value):
-    with pytest.raises(gmid.CharacteriseError, match="not finite"):
-        gmid.number(value)
+    with pytest.raises(characterise.CharacteriseError, match="not finite"):
+        characterise.number(value)
 
 
 def test_number_has_six_digits():
-    assert gmid.number(2.968993871256e-05) == "2.96899e-05"
+    assert characterise.number(2.968993871256e-05) == "2.96899e-05"
 
 
 # ------------------------------------------------------------------------------
@@ -294,9 +286,9 @@ POINTS = {NMOS: (0.5, 0.3, 0.40), PMOS: (1.0, 0.6, 0.50)}
 def regenerated():
     found = {}
     for device, (length, vds, vgs) in POINTS.items():
-        output = sim.run(gmid.deck(device, length, vds, (vgs,)))
-        points = gmid.parse(output, device, length, vds, (vgs,))
-        found[device] = (points[0], gmid.rows(points, length, vds)[0])
+        output = sim.run(characterise.deck(device, length, vds, (vgs,)))
+        points = characterise.parse(output, device, length, vds, (vgs,))
+        found[device] = (points[0], characterise.rows(points, length, vds)[0])
     return found
 
 
@@ -308,7 +300,7 @@ def test_point_matches_committed_row(regenerated, device):
                == (length, vds, vgs)]
     assert len(matches) == 1
     row = regenerated[device][1]
-    for column in gmid.COLUMNS:
+    for column in characterise.COLUMNS:
         assert float(matches[0][column]) == pytest.approx(row[column], rel=1e-3, abs=0), column
 
 
@@ -326,11 +318,11 @@ def test_nmos_point_is_physical(regenerated):
 
 
 def test_pseudo_row_matches_committed_row():
-    lines = (gmid.OUT / "pseudo_res.csv").read_text().splitlines()
+    lines = (characterise.OUT / "pseudo_res.csv").read_text().splitlines()
     table = list(csv.DictReader(line for line in lines if not line.startswith("#")))
-    row = gmid.characterise_pseudo("tt")
+    row = characterise.characterise_pseudo("tt")
     assert table[0]["corner"] == "tt"
-    for column in gmid.PSEUDO_COLUMNS[1:]:
+    for column in characterise.PSEUDO_COLUMNS[1:]:
         assert float(table[0][column]) == pytest.approx(row[column], rel=1e-3, abs=0), column
 
 
@@ -341,37 +333,37 @@ def test_pseudo_row_matches_committed_row():
 @pytest.mark.parametrize("device", [NMOS, PMOS])
 def test_committed_table_form(device):
     lines, table = committed(device)
-    assert lines[0] == gmid.GENERATED
+    assert lines[0] == characterise.GENERATED
     assert lines[1].startswith(f"# {device}, tt, 27 C, w 5 um")
     assert lines[2] == "l_um,vds_v,vgs_v,id_a,gm_id,id_w,gds_id,cgg_w,sid_w,vdsat_v"
     found = curves(table)
-    assert sorted(found) == sorted((length, vds) for length in gmid.LENGTHS for vds in gmid.DRAINS)
+    assert sorted(found) == sorted((length, vds) for length in characterise.LENGTHS for vds in characterise.DRAINS)
     for key, rows in found.items():
         assert len(rows) == 56, key
-        assert [float(row["vgs_v"]) for row in rows] == list(gmid.GATES), key
+        assert [float(row["vgs_v"]) for row in rows] == list(characterise.GATES), key
 
 
 @pytest.mark.parametrize("device", [NMOS, PMOS])
 def test_committed_table_values(device):
     _, table = committed(device)
     for row in table:
-        assert len(row) == len(gmid.COLUMNS) and None not in row.values()
-        for column in gmid.COLUMNS:
+        assert len(row) == len(characterise.COLUMNS) and None not in row.values()
+        for column in characterise.COLUMNS:
             assert math.isfinite(float(row[column])), (row, column)
             assert float(row[column]) > 0, (row, column)
     for (length, vds), rows in curves(table).items():
-        gmid.rising([float(row["id_a"]) for row in rows], f"{device} l {length:g} vds {vds:g}")
+        characterise.rising([float(row["id_a"]) for row in rows], f"{device} l {length:g} vds {vds:g}")
 
 
 def test_committed_pseudo_table():
-    lines = (gmid.OUT / "pseudo_res.csv").read_text().splitlines()
-    assert lines[0] == gmid.GENERATED
+    lines = (characterise.OUT / "pseudo_res.csv").read_text().splitlines()
+    assert lines[0] == characterise.GENERATED
     assert lines[1].startswith("# pseudo_res, w 0.15 um, l 10 um")
     assert lines[2] == "corner,w_um,l_um,r0_ohm,sin_1m,c_b_f"
     table = list(csv.DictReader(lines[2:]))
     assert [row["corner"] for row in table] == ["tt", "ff_hot"]
     for row in table:
-        for column in gmid.PSEUDO_COLUMNS[1:]:
+        for column in characterise.PSEUDO_COLUMNS[1:]:
             value = float(row[column])
             assert math.isfinite(value) and value > 0, (row, column)
 
@@ -386,7 +378,7 @@ def test_wrong_kit_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
     out = tmp_path / "tables"
     monkeypatch.setenv("PDK_ROOT", str(kit))
     with pytest.raises(SystemExit) as caught:
-        gmid.main(["--out", str(out), "--jobs", "1"])
+        characterise.main(["--out", str(out), "--jobs", "1"])
     message = str(caught.value.code)
     assert message.startswith(f"characterise_gmid: PDK_ROOT={kit} holds no ihp-sg13g2 kit")
     assert "\n" not in message

@@ -2,26 +2,18 @@
 # test_stage1.py    stage-1 schematic and its estimate against the bench
 # ==============================================================================
 
-import importlib.util
 import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import load_script
 from kotori_cells import sim
 from kotori_cells.blocks.capsense_amp import sizing
 from kotori_cells.blocks.capsense_amp.stage1 import PORTS, Stage1
 from kotori_cells.design import gmid
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("study_stage1", ROOT / "scripts" / "study_stage1.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-study = load_study()
+study = load_script("study_stage1")
 INSTANCE = re.compile(r"^x(\S+)\n\+ (.+?) \n\+ (sg13_lv_\w+|pseudo_res)\n(?:\+ (.+?) \n)?", re.MULTILINE)
 
 

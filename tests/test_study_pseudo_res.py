@@ -2,25 +2,17 @@
 # test_study_pseudo_res.py    pseudo-resistor study parsing, picks and cross-checks
 # ==============================================================================
 
-import importlib.util
 import math
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, load_script
 from kotori_cells import pdk, sim
 from kotori_cells.blocks.capsense_amp import sizing
 from kotori_cells.primitives import PseudoResistor
 
 
-def load_study():
-    spec = importlib.util.spec_from_file_location("study_pseudo_res", ROOT / "scripts" / "study_pseudo_res.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-study = load_study()
+study = load_script("study_pseudo_res")
 
 # Figure lines of the bias deck at ff_hot for w 0.15 um, l 10 um
 BIAS = """
