@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from conftest import ROOT, load_script
+from conftest import load_script
 from kotori_cells import sim
 
 

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from conftest import CASES, ROOT, load_script
+from conftest import CASES, load_script
 from kotori_cells import pdk, sim
 from kotori_cells.blocks.capsense_amp import sizing
 from kotori_cells.primitives import PseudoResistor
