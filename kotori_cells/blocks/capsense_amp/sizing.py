@@ -13,7 +13,7 @@ SENSE_PSEUDO_RES = {"w": 0.15, "l": 10.0}
 # 2 uA, and the sinks of the PMOS reference and of the load-diode replica are
 # cascoded from the upper reference diode, so their drains sit at the
 # reference's own VDS. The long diodes that set VCN and VCM hold their levels
-# at tt only; the sensing-node servo of step 3a replaces them.
+# at tt only, because they do not follow the drop across the pseudo-resistors.
 STAGE1_BIAS = {
     "reference":         ("nmos", 4.8, 2.0,  5),
     "reference_cascode": ("nmos", 4.8, 1.0,  5),
