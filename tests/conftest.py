@@ -52,6 +52,13 @@ def isolated_environment(tmp_path_factory):
 # Scripts and decks
 # ------------------------------------------------------------------------------
 
+# ngspice notes of an op that fell back from plain Newton iteration
+FALLBACK_NOTES = [
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting source stepping",
+    "Note: Transient op started",
+]
+
 def load_script(name):
     """A module of scripts/, loaded from its file as the Makefile runs it."""
     spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")

@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from conftest import load_script
+from conftest import FALLBACK_NOTES, load_script
 from kotori_cells import sim
 
 
@@ -171,11 +171,7 @@ def test_empty_output_is_refused():
         parse("")
 
 
-@pytest.mark.parametrize("note", [
-    "Warning: Dynamic gmin stepping failed",
-    "Note: Starting source stepping",
-    "Note: Transient op started",
-])
+@pytest.mark.parametrize("note", FALLBACK_NOTES)
 def test_op_fallback_is_refused(note):
     with pytest.raises(sim.SimulationError, match="fell back"):
         parse(note + "\n" + OUTPUT)

@@ -6,7 +6,7 @@ import tempfile
 
 import pytest
 
-from conftest import folder_names
+from conftest import FALLBACK_NOTES, folder_names
 from kotori_cells import sim
 
 OUTPUT = """
@@ -118,7 +118,6 @@ def test_run_reports_ngspice_error(run_folder):
 # Counted figures
 # ------------------------------------------------------------------------------
 
-FALLBACK_NOTE = "Note: Starting dynamic gmin stepping\n"
 
 
 def test_counted_takes_exact_counts():
@@ -132,11 +131,13 @@ def test_counted_refuses_another_count(names):
         sim.counted(OUTPUT, names, "case")
 
 
-def test_counted_refuses_a_fallback():
+@pytest.mark.parametrize("note", FALLBACK_NOTES)
+def test_counted_refuses_a_fallback(note):
     with pytest.raises(sim.SimulationError, match="fell back"):
-        sim.counted(FALLBACK_NOTE + OUTPUT, {"i_pa": 1}, "case")
+        sim.counted(f"{note}\n{OUTPUT}", {"i_pa": 1}, "case")
 
 
-def test_counted_takes_an_allowed_fallback():
-    found = sim.counted(FALLBACK_NOTE + OUTPUT, {"i_pa": 1}, "case", fallback_allowed=True)
+@pytest.mark.parametrize("note", FALLBACK_NOTES)
+def test_counted_takes_an_allowed_fallback(note):
+    found = sim.counted(f"{note}\n{OUTPUT}", {"i_pa": 1}, "case", fallback_allowed=True)
     assert found == {"i_pa": [-31.5423]}

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from conftest import CASES, load_script
+from conftest import CASES, FALLBACK_NOTES, load_script
 from kotori_cells import pdk, sim
 from kotori_cells.blocks.capsense_amp import sizing
 from kotori_cells.primitives import PseudoResistor
@@ -103,11 +103,7 @@ def test_empty_output_is_refused():
         study.parse_bias("", 10.0, "ff_hot")
 
 
-@pytest.mark.parametrize("note", [
-    "Warning: Dynamic gmin stepping failed",
-    "Note: Starting source stepping",
-    "Note: Transient op started",
-])
+@pytest.mark.parametrize("note", FALLBACK_NOTES)
 def test_op_fallback_is_refused(note):
     with pytest.raises(sim.SimulationError, match="fell back"):
         study.parse_bias(note + "\n" + BIAS, 10.0, "ff_hot")
