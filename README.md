@@ -19,7 +19,7 @@ The cells listed below are judged by sign-off.
 | `pseudo_res` | A (bias side), B (sensing side), VSS (guard ring) | w = 0.15 um, l = 10 um |
 | `capsense_amp` | VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, OUTP, OUTN | not drawn yet |
 
-The first stage of the amplifier exists as a schematic only, the module `capsense_stage1` (ports VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, S1P, S1N), netlisted into `build/netlists/capsense_stage1.spice`. It is not judged by sign-off.
+The first stage of the amplifier exists as a schematic only, the module `capsense_stage1` (ports VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, S1P, S1N), netlisted into `build/netlists/capsense_stage1.spice`. Apart from its two `pseudo_res` cells, its devices are unit transistors until the matched-device primitives (`DiffPair`, `Mirror`, `CascodeStack`) exist, so it is not yet a block in the sense above. It is not judged by sign-off.
 
 ## 2. Design tables and estimate
 
