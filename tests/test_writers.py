@@ -11,6 +11,7 @@ import pytest
 
 from conftest import ROOT, folder_names
 from kotori_cells.blocks.capsense_amp import sizing
+from kotori_cells.blocks.capsense_amp.stage1 import Stage1
 from kotori_cells.primitives import GuardRingN, GuardRingP, PseudoResistor, base
 
 BOX   = (0, 0, 4, 2)
@@ -155,3 +156,16 @@ def test_build_script_refuses_unknown_cell(tmp_path, view):
     assert result.returncode != 0
     assert "unknown cell 'no_such_cell'" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_build_script_writes_schematic_block(tmp_path):
+    result = script("build_views.py", "netlists", "--out", str(tmp_path / "netlists"), "capsense_stage1")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "netlists" / "capsense_stage1.spice").read_text() == Stage1().netlist()
+
+
+def test_build_script_refuses_layout_of_schematic_block(tmp_path):
+    result = script("build_views.py", "layouts", "--out", str(tmp_path / "gds"), "capsense_stage1")
+    assert result.returncode != 0
+    assert "unknown cell 'capsense_stage1'" in result.stderr
+    assert not (tmp_path / "gds").exists()
