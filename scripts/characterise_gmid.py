@@ -188,6 +188,7 @@ def parse(output, device, length, vds, vgs_values):
             "sid": figure["sid"],
             "sfl": figure["sfl"],
             "noise": figure["onoise_spectrum"] ** 2,
+            "noise_ratio": ratio,
         })
     return points
 
@@ -226,8 +227,21 @@ def rows(points, length, vds):
             "cgg_w": point["cgg"] / WIDTH,
             "sid_w": point["noise"] / WIDTH,
             "vdsat_v": point["vdss"],
+            "noise_ratio": point["noise_ratio"],
         })
     return table
+
+
+def largest_noise_difference(tables):
+    """Largest |.noise / model - 1| over every row, with the rows that reach it."""
+    found = [(abs(row["noise_ratio"] - 1), device, row) for device, table in tables.items() for row in table]
+    if not found:
+        raise CharacteriseError("no rows to compare")
+    for difference, device, row in found:
+        if not math.isfinite(difference):
+            raise CharacteriseError(f"{device} l {row['l_um']:g} vgs {row['vgs_v']:g}: noise ratio is not finite")
+    largest = max(difference for difference, _, _ in found)
+    return largest, [(device, row) for difference, device, row in found if difference == largest]
 
 
 def rising(values, where):
@@ -320,13 +334,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        files = texts(*sweep(args.jobs))
+        tables, pseudo_rows = sweep(args.jobs)
+        files = texts(tables, pseudo_rows)
+        difference, where = largest_noise_difference(tables)
     except (CharacteriseError, sim.SimulationError, pdk.PdkError) as error:
         sys.exit(f"characterise_gmid: {error}")
 
     for name, text in files.items():
         write_text(text, args.out / name)
         print(f"wrote {args.out / name}")
+    points = sum(len(table) for table in tables.values())
+    places = ", ".join(f"{device} l {row['l_um']:g} vds {row['vds_v']:g} vgs {row['vgs_v']:g}" for device, row in where)
+    print(f".noise against sid + sfl / f over {points} points: largest difference {difference:.2%} ({places})")
 
 
 if __name__ == "__main__":

@@ -124,7 +124,9 @@ def test_parse_figures():
 
 def test_rows_of_one_point():
     row = characterise.rows(parse(OUTPUT), 0.5, 0.3)[0]
-    assert list(row) == list(characterise.COLUMNS)
+    assert list(row) == list(characterise.COLUMNS) + ["noise_ratio"]
+    assert row["noise_ratio"] == pytest.approx(3.984191792006e-12 ** 2 / (4.577484905331e-24 + 1.128509115303e-17 / 1e6),
+                                               rel=1e-12, abs=0)
     assert row["gm_id"] == pytest.approx(3.602480092896e-04 / 2.968993871256e-05, rel=1e-12, abs=0)
     assert row["id_w"] == pytest.approx(2.968993871256e-05 / 5, rel=1e-12, abs=0)
     assert row["gds_id"] == pytest.approx(1.910088849466e-05 / 2.968993871256e-05, rel=1e-12, abs=0)
@@ -380,3 +382,29 @@ def test_wrong_kit_fails_and_writes_nothing(tmp_path, monkeypatch, capsys):
     assert "\n" not in message
     assert not out.exists()
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# Largest noise difference
+# ------------------------------------------------------------------------------
+
+def noise_rows(first, second):
+    return {"sg13_lv_nmos": [{"l_um": 0.5, "vds_v": 0.3, "vgs_v": 0.4, "noise_ratio": first}],
+            "sg13_lv_pmos": [{"l_um": 1.0, "vds_v": 0.6, "vgs_v": 0.5, "noise_ratio": second}]}
+
+
+@pytest.mark.parametrize("first, second, largest, devices", [
+    (1.01, 0.97, 0.03, ["sg13_lv_pmos"]),
+    (0.97, 1.01, 0.03, ["sg13_lv_nmos"]),
+    (1.02, 0.98, 0.02, ["sg13_lv_nmos", "sg13_lv_pmos"]),
+])
+def test_largest_noise_difference(first, second, largest, devices):
+    difference, where = characterise.largest_noise_difference(noise_rows(first, second))
+    assert difference == pytest.approx(largest, rel=1e-9, abs=0)
+    assert [device for device, _ in where] == devices
+
+
+@pytest.mark.parametrize("tables", [{}, {"sg13_lv_nmos": []}, noise_rows(float("nan"), 1.0)])
+def test_largest_noise_difference_refuses_bad_rows(tables):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.largest_noise_difference(tables)

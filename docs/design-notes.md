@@ -172,7 +172,7 @@ The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos befo
 
 PSP's own `cgg` holds only the intrinsic part, so the overlap capacitances `cgsol` and `cgdol` are added, and `cgg_w` is the whole capacitance that drives the gate. Without them the input capacitance of the first stage came out 45 fF low. `tests/test_gmid.py` compares the column with the gate admittance from `.ac` at one point of each device, and `gds_id` with a finite difference of two operating points, each within 5 percent.
 
-The noise column is taken from `.noise`, because at 1 MHz flicker noise is still a large part of the drain noise (finding B4 of the design review of the first release plan). The script compares each `.noise` point with the model's own thermal density plus its flicker density at 1 Hz divided by 10^6, and refuses the run beyond 10 percent. The largest difference over the 1344 points was 0.43 percent. The pseudo-resistor table holds the short-circuit current noise into B at 1 MHz, R0 and the capacitance at B of the sensing-node cell at tt and ff_hot.
+The noise column is taken from `.noise`, because at 1 MHz flicker noise is still a large part of the drain noise (finding B4 of the design review of the first release plan). The script compares each `.noise` point with the model's own thermal density plus its flicker density at 1 Hz divided by 10^6, refuses the run beyond 10 percent, and prints the largest difference. `make gmid-tables` on the tree of the commit that adds the printed difference gave 0.43 percent over the 1344 points, at the 2 um PMOS with VDS 0.6 V and VGS 0.1 V. The pseudo-resistor table holds the short-circuit current noise into B at 1 MHz, R0 and the capacitance at B of the sensing-node cell at tt and ff_hot.
 
 The excess of the drain noise over the channel's thermal noise 4kT gm is given below at VDS 0.3 V, from the committed tables. Short devices are dominated by flicker noise even at 1 MHz, and so are PMOS devices at any length.
 
@@ -185,7 +185,7 @@ The excess of the drain noise over the channel's thermal noise 4kT gm is given b
 | pmos   | 0.5    | 1.60     | 2.28     | 3.47     |
 | pmos   | 2      | 1.30     | 1.43     | 1.58     |
 
-`kotori_cells/design/gmid.py` reads the tables and interpolates at a chosen gm/ID or ID/W along the part of each curve where gm/ID falls with VGS, and linearly in VDS between the two curves. A length that is not tabulated, a VDS outside 0.3 to 0.6 V and a gm/ID or ID/W beyond the curve are refused, as is a table that is missing, garbled or not written by the script. `tests/test_gmid.py` compares one table point of each device with a finite difference of two ngspice operating points (gm/ID within 2 percent, 1.0023 and 1.0021 of the op figure), and `tests/test_characterise_gmid.py` regenerates one point of each table and compares every column within 0.1 percent.
+`kotori_cells/design/gmid.py` reads the tables and interpolates at a chosen gm/ID or ID/W along the part of each curve where gm/ID falls with VGS, and linearly in VDS between the two curves. A length that is not tabulated, a VDS outside 0.3 to 0.6 V and a gm/ID or ID/W beyond the curve are refused, as is a table that is missing, garbled or not written by the script. `tests/test_gmid.py` compares one table point of each device with a finite difference of two ngspice operating points (gm/ID within 2 percent), and `tests/test_characterise_gmid.py` regenerates one point of each table and compares every column within 0.1 percent.
 
 ## 5. First stage
 
@@ -280,4 +280,4 @@ The headroom |VDS| less VDSAT of every stacked device is given below in mV at ss
 
 The stage does not hold its headroom at these corners yet, for three causes. VCM from a plain diode does not follow the drop across the pseudo-resistors, so the tail leaves saturation at ss_cold and the input devices at ss_hot and ff_hot. At ff_hot the outputs and VREF sit near 1.07 V, so the loop's tail node rises close to VBP and leaves the loop's input devices too little VDS. The cascoded sinks copy the reference's VDS, which at 125 C is barely above the VDSAT of a weakly inverted device. The bias of the sensing nodes, the load's common-mode loop and the tail's replica are the work of step 3a of the release plan, and this table is the starting point for it. The open row is `kotori:block:stage1`.
 
-Made by `.venv/bin/python scripts/study_stage1.py --markdown` on the tree of the commit that adds this section. Every figure in sections 5.2 to 5.5 comes from that run.
+Made by `.venv/bin/python scripts/study_stage1.py --markdown` on the tree of commit 2071333, and again with the same output on the tree of commit 203a7c9. Every figure in sections 5.2 to 5.5 comes from that run.
