@@ -174,7 +174,7 @@ PSP's own `cgg` holds only the intrinsic part, so the overlap capacitances `cgso
 
 The noise column is taken from `.noise`, because at 1 MHz flicker noise is still a large part of the drain noise (finding B4 of the design review of the first release plan). The script compares each `.noise` point with the model's own thermal density plus its flicker density at 1 Hz divided by 10^6, refuses the run beyond 10 percent, and prints the largest difference. `make gmid-tables` on the tree of the commit that adds the printed difference gave 0.43 percent over the 1344 points, at the 2 um PMOS with VDS 0.6 V and VGS 0.1 V. The pseudo-resistor table holds the short-circuit current noise into B at 1 MHz, R0 and the capacitance at B of the sensing-node cell at tt and ff_hot.
 
-The excess of the drain noise over the channel's thermal noise 4kT gm is given below at VDS 0.3 V, from the committed tables. Short devices are dominated by flicker noise even at 1 MHz, and so are PMOS devices at any length.
+The excess of the drain noise over the channel's thermal noise 4kT gm is given below at VDS 0.3 V, as sid_w / (4kT gm_id id_w) at 27 C from `Table.at` on the committed tables. Short devices are dominated by flicker noise even at 1 MHz, and so are PMOS devices at any length.
 
 | device | L (um) | gm/ID 22 | gm/ID 15 | gm/ID 10 |
 | ------ | ------ | -------- | -------- | -------- |
@@ -195,7 +195,7 @@ The first stage follows the block diagram of Fang and Xie (section 2, figure 1).
 
 The load diode's current is the difference of the branch current and the source current. With a mirrored source it would follow every mirror error (finding V1), so the source gates (VBP) are driven by a common-mode loop. Two sense devices on S1P and S1N and a reference device on VREF share a tail, and VREF is the gate of a replica of the load diode carried at the design current of 2 uA. The loop settles where the load diodes sit at the replica's VSG and therefore carry its current. Its stability and settling are not studied yet.
 
-IBIAS feeds 10 uA into five NMOS units of 4.8 um by 2 um under a stacked cascode diode. Each unit carries 2 uA, and the tail takes 25 units (50 uA). The sinks of the PMOS reference and of the replica are cascoded from the upper diode, so their drains sit at the reference's own VDS. Without those cascodes a unit at 0.8 V carried 2.6 uA instead of 2 uA at tt, which moved the load diode's current by 30 percent. The cascode gate VCN and the pseudo-resistors' far side VCM come from long NMOS diodes at 2 uA. These two levels are placeholders for the replica servo of the sensing-node bias (step 3a of the release plan). Every branch is netlisted as the unit device of one finger with `m` equal to its finger count (finding O5).
+IBIAS feeds 10 uA into five NMOS units of 4.8 um by 2 um under a stacked cascode diode. Each unit carries 2 uA, and the tail takes 25 units (50 uA). The sinks of the PMOS reference and of the replica are cascoded from the upper diode, so their drains sit at the reference's own VDS. In an exploratory run of the stage at tt with plain sinks, which is not part of the committed benches, a unit with its drain at 0.8 V carried 2.6 uA instead of 2 uA, and the load diode carried 2.56 uA instead of 2 uA. The cascode gate VCN and the pseudo-resistors' far side VCM come from long NMOS diodes at 2 uA. These two levels are placeholders for the replica servo of the sensing-node bias (step 3a of the release plan). Every branch is netlisted as the unit device of one finger with `m` equal to its finger count (finding O5).
 
 The stage is built from the Hdl21 module of `kotori_cells/blocks/capsense_amp/stage1.py` and the cell `pseudo_res`. The matched-device primitives do not exist yet, so the other devices are placed as unit transistors and have no layout. The netlist is `build/netlists/capsense_stage1.spice`.
 
