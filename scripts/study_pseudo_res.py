@@ -231,7 +231,7 @@ def slope_resistance(low, high):
 def parse_bias(output, length, corner):
     label = f"bias l {length:g} {corner}"
     found = sim.counted(output, {"r_ohm": 3, "i_total": 4, "i_junction": 4, "i_gate": 4, "i_drain": 4,
-                             "c_b": 1}, label)
+                                 "c_b": 1}, label)
     zero, forward, reverse = found["r_ohm"]
 
     # op order: +0.2-d, -0.2-d, +0.2+d, -0.2+d
@@ -267,7 +267,7 @@ def parse_bias(output, length, corner):
 
 def parse_noise(output, length, corner):
     found = sim.counted(output, {"inoise_spectrum": 1, "onoise_spectrum": 1, "noise_induced": 1},
-                    f"noise l {length:g} {corner}")
+                        f"noise l {length:g} {corner}")
     if found["onoise_spectrum"][0] <= 0 or found["inoise_spectrum"][0] <= 0:
         raise sim.SimulationError(f"noise l {length:g} {corner}: noise spectrum is not positive")
     return {
@@ -510,8 +510,6 @@ def tables(results):
                                 f"{STRETCH_GOHM * 1e9 / worst:.0f}x"])
 
     return [resistance, noise, capacitance, charge, split, stretch]
-
-
 
 
 # ------------------------------------------------------------------------------

@@ -128,6 +128,10 @@ def failures(estimate, runs):
 # Tables
 # ------------------------------------------------------------------------------
 
+def ratio_row(figure, estimated, simulated, digits):
+    return [figure, f"{estimated:.{digits}f}", f"{simulated:.{digits}f}", f"{simulated / estimated:.3f}"]
+
+
 def estimate_tables(estimate, tt):
     first, _, diode, _ = estimate.sizes.devices
     simulated_g_out = tt["gm_input_us"] / 10 ** (tt["stage1_gain_db"] / 20)
@@ -138,16 +142,11 @@ def estimate_tables(estimate, tt):
                  f"noise within {NOISE_WINDOW:.0%})",
         "head": ["figure", "estimate", "bench", "bench against estimate"],
         "rows": [
-            ["input gm (uS)", f"{estimate.gm1 * 1e6:.1f}", f"{tt['gm_input_us']:.1f}",
-             f"{tt['gm_input_us'] / (estimate.gm1 * 1e6):.3f}"],
-            ["diode gm (uS)", f"{diode.point.gm_id * diode.current * 1e6:.1f}", f"{tt['gm_diode_us']:.1f}",
-             f"{tt['gm_diode_us'] / (diode.point.gm_id * diode.current * 1e6):.3f}"],
-            ["output conductance (uS)", f"{estimate.g_out * 1e6:.1f}", f"{simulated_g_out:.1f}",
-             f"{simulated_g_out / (estimate.g_out * 1e6):.3f}"],
-            ["branch current (uA)", f"{first.current * 1e6:.2f}", f"{tt['i_input_ua']:.2f}",
-             f"{tt['i_input_ua'] / (first.current * 1e6):.3f}"],
-            ["diode current (uA)", f"{diode.current * 1e6:.2f}", f"{tt['i_diode_ua']:.2f}",
-             f"{tt['i_diode_ua'] / (diode.current * 1e6):.3f}"],
+            ratio_row("input gm (uS)", estimate.gm1 * 1e6, tt["gm_input_us"], 1),
+            ratio_row("diode gm (uS)", diode.point.gm_id * diode.current * 1e6, tt["gm_diode_us"], 1),
+            ratio_row("output conductance (uS)", estimate.g_out * 1e6, simulated_g_out, 1),
+            ratio_row("branch current (uA)", first.current * 1e6, tt["i_input_ua"], 2),
+            ratio_row("diode current (uA)", diode.current * 1e6, tt["i_diode_ua"], 2),
             ["gain at 1 MHz (dB)", f"{estimate.gain_db:.2f}", f"{tt['stage1_gain_db']:.2f}",
              f"{gain_check[0]:+.2f} dB, {'within' if gain_check[1] else 'outside'}"],
             ["noise at 1 MHz (nV/rtHz)", f"{estimate.total('tt') * 1e9:.2f}", f"{tt['noise_1m_nv']:.2f}",
@@ -187,8 +186,6 @@ def corner_tables(runs):
     least = [least_headroom(runs[corner]) for corner in shown]
     headroom["rows"].append(["least"] + [f"{value:.0f} ({', '.join(parts)})" for value, parts in least])
     return [corners, headroom]
-
-
 
 
 # ------------------------------------------------------------------------------
