@@ -2,7 +2,7 @@
 # sizing.py    device sizes of the capacitive sensing amplifier
 # ==============================================================================
 
-# Sensing-node pseudo-resistor, sized at ff_hot (docs/design-notes.md, section 2)
+# Sensing-node pseudo-resistor, sized at ff_hot (doc/design-notes.md, section 2)
 SENSE_PSEUDO_RES = {"w": 0.15, "l": 10.0}
 
 # ------------------------------------------------------------------------------
@@ -32,7 +32,7 @@ STAGE1_BIAS = {
 }
 
 # ------------------------------------------------------------------------------
-# Stage-1 core, chosen by gm/ID (docs/design-notes.md, section 5)
+# Stage-1 core, chosen by gm/ID (doc/design-notes.md, section 5)
 # ------------------------------------------------------------------------------
 
 STAGE1_BRANCH_CURRENT = 25e-6

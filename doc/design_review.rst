@@ -1,0 +1,209 @@
+================================
+kotori-cells design review table
+================================
+
+1. Findings
+===========
+
+The design review of the first release plan found thirty-one faults over five readings: ordinary operation (O), limits, errors and mode changes (L) and budgets (B) in its section 2, two cases of a second reading (S) in its section 4, a review of the plan's second revision (T) in its section 5, and feasibility sketches of stage 2 and the offset loop (U) and of stage 1 (V) in its sections 6 and 7. The table below gives one row for each finding, with the failing case, its severity, the fix or the reason for none, and the test or run that shows the fix.
+
+Severity is high where the fault would let a wrong chip pass sign-off, medium where it would cost a row or a release, and low otherwise.
+
+A finding is marked shown only where the named test or run is part of ``make test``. Any other status names the step of the release plan (kotori-cells architecture, section 11) that will show it. Step 3a is the sensing-node bias of stage 1, step 3b the matched-device primitives, and step 3c stage 1 laid out inside ``capsense_amp``.
+
+.. list-table:: Findings of the design review and the tests that show their fixes
+   :header-rows: 1
+   :widths: 6 28 7 28 23 8
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - O1
+     - The build wrote the symbol, LEF and Verilog-A model over the committed ones before sign-off, so the rebuilt check compared each view with itself and a stale view could not be caught. A fresh clone could not build the Verilog-A model, which needed sign-off results.
+     - high
+     - The build writes into ``build/views/``, ``make update-views`` copies into ``views/``, ``[[rebuilt]]`` compares the two, and the Verilog-A parameters come from a committed table filled from a ``report.json``.
+     - ``[[rebuilt]]`` on ``views/`` against ``build/views/``, and a fresh-clone build of the Verilog-A model.
+     - step 9
+   * - O2
+     - The stage-1 gain was referred to the bridge voltage. The input attenuation then moved a stage of 20 dB to 14 to 17.6 dB, below the 16 dB of the ``stage1_gain`` row and away from its estimate.
+     - medium
+     - ``stage1_gain_db`` is v(S1P, S1N) over v(INP, INN) at 1 MHz, the bridge convention applies to whole-amplifier figures only, and the estimator predicts the quantity it is compared with.
+     - ``tests/test_stage1.py::test_gain_agrees_with_estimate``, the estimate against the stage-1 design bench at tt within 2 dB (21.48 dB estimated, 20.75 dB simulated, design notes section 5.3).
+     - shown
+   * - O3
+     - A square-wave demodulator returns a weighted sum of the gain at the odd harmonics, not the .ac gain. A single pole at 3 MHz passes ``flat_2m`` but misses a 1 dB gap, and meeting the gap that way needs stage poles that the current budget cannot pay for.
+     - medium
+     - ``gap_db`` is taken by in-phase and quadrature demodulation at the chopping frequency, and the square-wave gain is printed as ``square_gap_db`` under the stretch row ``square_vs_ac``.
+     - Demodulator tests against a hand calculation of an ideal one-pole amplifier, and the ``gap_db`` and ``square_gap_db`` rows of the transient bench.
+     - step 7
+   * - O4
+     - The kit's ``.spiceinit`` builds its OSDI and model paths from ``$PDK``, which names another kit on this machine, so ngspice could not load the models.
+     - medium
+     - ``kotori_cells/pdk.py`` writes a run-time ``.spiceinit`` with paths expanded from ``$PDK_ROOT/ihp-sg13g2`` and never reads ``$PDK``.
+     - ``tests/test_pdk.py::test_nmos_operating_point``, an sg13_lv_nmos operating point with ``PDK=nokit`` and an empty HOME that must give a drain current.
+     - shown
+   * - O5
+     - In the kit's MOS models ``w`` is the total width that ``ng`` divides into fingers, and only ``m`` multiplies. A 1:4 mirror written with ``ng = 4`` is netlisted 1:1 while four units are drawn.
+     - medium
+     - Every branch is the unit device with ``m`` equal to its unit count.
+     - The netlist side by ``tests/test_stage1.py::test_branch_is_unit_device_times_count`` and ``::test_mirror_ratio_is_a_unit_count``. A test that each branch's netlisted total width equals the width drawn, for ratios 1 and 4, comes with the ``Mirror`` layout.
+     - netlist side shown, drawn side step 3b
+   * - L1
+     - A blanket ``capsense_amp:*`` pending row covers every check of every cell, so a landing that breaks a met LVS still ends SIGNOFF OPEN and passes CI.
+     - high
+     - ``signoff/pending`` holds one row for each open item, a row leaves as soon as its item is met, and the locked list is narrowed at each review.
+     - The main sign-off run of ``make test``, which refuses a pending row under which nothing fails, and ``signoff lock`` against the narrowed list.
+     - shown
+   * - L2
+     - A fault that the generator refuses leaves the clean build in the copy, so the fault is judged on clean views and reported as not caught. Bypassing the parameter check draws a finger without contacts, which fails for the wrong reason.
+     - medium
+     - Every ``[[fault]]`` has a ``build`` that deletes and remakes what its patch touches and stops at the first error. Input-pair fingers are at least 0.6 um and a multiple of 20 nm. The ring_spacing patch edits the drawing after the parameter check.
+     - The finger rule by ``tests/test_gmid.py::test_input_finger_limit``. The fault ``build`` commands with the input_w_halved and ring_spacing faults of the sign-off run.
+     - finger rule shown, faults steps 3c and 6
+   * - L3
+     - An opened offset loop leaves the filter nodes at a level set by gate leakage. The faulted copy can then drive both outputs to one rail, where OUTP less OUTN stays small and the fault escapes.
+     - medium
+     - The offset_loop_open patch disconnects the OTA outputs and ties FBP and FBN to the loop's common-mode level in both views.
+     - The faulted schematic run once at tt with both outputs inside their swing, and its open-loop 3-sigma offset recorded against the 25 mV limit.
+     - step 5
+   * - L4
+     - No figure was measured with the tuning pair on. At the largest trim its tail current halves the load resistance, costs 3 to 6 dB of stage-1 gain and adds to the supply current, while every row is judged untrimmed.
+     - high
+     - The ac and noise benches and the op bench's ``idd_ua`` also run at the largest trim setting and print the same figure names, so sign-off judges both.
+     - The ac, noise and op benches at the largest trim setting.
+     - step 6
+   * - L5
+     - The pseudo-resistor collapses at ff_hot (26 MOhm for 1 um by 0.5 um), where its noise is about half the noise budget, and at 0.2 V its resistance differs by two decades between polarities.
+     - medium
+     - The sensing-node cell is sized from ``.noise`` at ff_hot (design notes section 2), the estimator adds its noise at tt and at ff_hot, and the bench prints ``r_gohm`` for both polarities with the lower deciding.
+     - The ``pseudo_resistor`` bench of the main sign-off run on the extracted ``pseudo_res`` at all seven corners (design notes section 2.8), and the cells' noise at tt and at ff_hot in the estimate by ``tests/test_gmid.py::test_noise_sum_of_two_sources``.
+     - shown
+   * - B1
+     - Holding the transient gap with a square-wave demodulator needs stage poles near 12 and 40 MHz, more bandwidth than the flatness rows.
+     - medium
+     - As for O3. The lcapy model reports both stage poles, and stage 2 is sized from the flatness and transient rows together.
+     - The lcapy model's stage poles and the transient bench's rows.
+     - steps 7 and 10
+   * - B2
+     - Eight 1:1 bias branches drew 80 uA beside the 10 uA reference, bringing the supply current to 245 to 265 uA at tt, and a reference fed from VDD would count its current twice.
+     - medium
+     - A current table by stage (30, 60, 100 and 20 uA, with 40 uA held back), 2 uA bias branches through 1:5 mirrors, one cascode bias for both stages, the reference fed from its own supply, and each stage's current bounded by a ``[[goal]]``.
+     - Stage currents printed by the op bench under ``[[goal]]`` bounds. ``scripts/study_stage1.py`` prints the stage-1 current today (63.1 uA at ff_hot against 60 uA, design notes section 5.5).
+     - step 3c
+   * - B3
+     - A PMOS offset-OTA pair kept its tail current only up to an input common mode of 0.44 V at ss_cold, and source degeneration in each leg costs another 0.33 V.
+     - medium
+     - Degeneration between two separately fed sources, the output common-mode level and the OTA input stage chosen together, and a headroom table at the extreme corners.
+     - Headroom tables of VDS less VDSAT, 50 mV or more on every stacked device, at ss_cold, ss_hot and ff_hot in the design notes. The stage-1 table (section 5.5, ``scripts/study_stage1.py``) exists and fails at all three corners.
+     - steps 3a to 5
+   * - B4
+     - A thermal-only gm/ID noise estimate cannot meet its 25 percent window, because flicker noise is still a large part of the drain noise at 1 MHz.
+     - medium
+     - The characterisation sweeps ``.noise``, and the estimator sums the pair, load, cascodes and pseudo-resistors, applies the input attenuation and refers the sum to the bridge voltage.
+     - ``scripts/characterise_gmid.py``, which holds each ``.noise`` point within 10 percent of the model's thermal plus flicker density, and ``tests/test_stage1.py::test_noise_agrees_with_estimate`` within 25 percent (13.15 against 13.90 nV/rtHz at tt, design notes section 5.3).
+     - shown
+   * - B5
+     - The release steps were several times the three-hour issue size, while one whole sign-off run may take up to 40 minutes.
+     - low
+     - Eleven steps of about three hours, ``signoff sim`` and ``signoff run --only`` inside a step, a transient of whole cycles with a fixed maximum step, and large cap_cmim units in the filter.
+     - The per-check time of one whole sign-off run, recorded in the design notes.
+     - step 7
+   * - S1
+     - No port, bench or model defines the sense of the gain. A chain whose stage-2 inputs are joined P to P across an inverting stage passes every row, because the rows are magnitudes in dB and LVS compares the layout with the same schematic.
+     - high
+     - Raising INP over INN, or CALP over CALN, raises OUTP over OUTN (kotori-cells architecture, section 5.2). S1P is the stage-1 output that rises with INP. The ac bench fails on a negative real part of either gain at 1 MHz, and the Verilog-A model keeps the sign.
+     - The stage-1 schematic by ``tests/test_stage1.py::test_inp_pulls_s1n_so_s1p_rises_with_inp`` and ``::test_s1p_rises_with_inp`` at tt. The sign check of the ac bench, open row ``kotori:bench:ac``.
+     - stage-1 schematic shown, steps 3c and 4
+   * - S2
+     - The ring check takes a label as proof of connection. A closed ring with a VSS label and no strap is clean in DRC, matches in LVS and is invisible to extraction.
+     - high
+     - The ring check traces Metal1, vias and upper metals from each ring to the top cell's VSS or VDD port and ignores labels on the ring.
+     - Ring check tests, one of them a labelled but unwired ring that must fail, open row ``kotori:check:rings``.
+     - step 8
+   * - T1
+     - The input device's gate current flows only through the sensing-node pseudo-resistor. One 0.15 um by 10 um cell let the sensing node sit 0.13 V below the bias side at tt and 0.23 to 0.34 V below at ss_cold, which cut the input device to a fifth of its current. A stack of 12 dropped 0.32 V at tt.
+     - medium
+     - The stack is recorded as the fourth attempt of the stretch row ``pseudo_resistance``. The bias side is driven so that the sensing nodes sit at their target at every corner, and the op bench prints the input common-mode level and the drop under ``[[goal]]`` bounds.
+     - The sensing-node drop and input common mode at the seven corners and the crossings with the gate current flowing, and the ``[[goal]]`` bounds of the op bench. ``scripts/study_stage1.py`` prints the drop today (0.02 to 0.27 V, design notes section 5.4).
+     - steps 3a and 3c
+   * - T2
+     - A shield ring on TopMetal1 or a Metal3 plate has no diffusion, so a check that traces from diffusion passes a shield drawn without its via stack or with only a label, and extraction leaves the plate held only by capacitance.
+     - high
+     - Every piece of each shield ring and plate is traced through its vias to the VSS port, ignoring labels.
+     - Ring check tests that must fail for a shield and a plate unwired, only labelled, and a plate in two pieces with one unwired.
+     - step 8
+   * - T3
+     - With the tuning pair off, the CAL path carries only gate-drain feedthrough of the opposite sign, so the real part of the CAL gain turns negative at ss_cold and the sign check fails a correctly wired amplifier.
+     - medium
+     - The CAL sign is checked only at the largest trim setting, and with the tuning pair off the CAL gain is bounded at least 40 dB below the INP gain.
+     - The ac bench at the largest trim setting for the CAL sign, and the CAL gain bound with the tuning pair off.
+     - step 6
+   * - T4
+     - The kit draws mismatch in netlist order, so with the same seeds a 40-sample stage-1 figure ranged from 21.9 to 29.9 mV as unrelated devices were placed ahead of it.
+     - medium
+     - The first stage and the offset loop are sized to about 70 percent of their limits and confirmed with 300 samples.
+     - 300-sample runs recorded beside the 40-sample figures.
+     - steps 3c and 5
+   * - T5
+     - With OUTP and OUTN undriven, a sign check at the output passes with nothing to check, and ``db()`` of a zero gain voids the ac run with its stage-1 figure.
+     - medium
+     - The ac bench checks the sign of v(S1P, S1N) over v(INP, INN) at 1 MHz, and every whole-amplifier figure is taken with ``meas``.
+     - The stage-1 sign check of the ac bench, and ``meas`` for every whole-amplifier figure.
+     - step 3c
+   * - U1
+     - The gain budget left out the bridge's attenuation by the input capacitance (3.5 to 4.3 dB) and the coupling loss (2.3 to 2.7 dB). A folded cascode with diode loads gave a total of 33 to 34 dB against the 37 dB floor.
+     - medium
+     - A gain budget along the whole path, stage 2 at 25 to 28 dB from its own input, and a load whose gain-setting conductance is separate from its branch current, with the output level held by its own loop.
+     - The gain budget table in the design notes, measured part by part at every corner.
+     - step 4
+   * - U2
+     - A PMOS stage-2 input pushes its gate current out of the node. With the cell's source at the bias side the node rose by 0.33 to 0.39 V and starved the pair at ss_cold.
+     - medium
+     - The cell's orientation follows the current's direction, and the bias side is driven by a replica servo at every biased input.
+     - The stage-2 input level at every corner and crossing with the gate current flowing.
+     - step 4
+   * - U3
+     - The outputs sat at 0.65 to 1.11 V and the filter nodes near 0.5 V, so the offset OTA's input devices were in triode at tt (-124 mV) and ff_hot (-389 mV) and the loop was open there.
+     - medium
+     - A level shift between the filter nodes and the feedback gates, or a folded OTA output, with the output level held in a narrow range.
+     - The offset OTA's headroom table at ss_cold, ss_hot and ff_hot.
+     - step 5
+   * - U4
+     - Where the offset loop closed, its gain at DC was 7.5 dB, dividing the stage-2 offset by about 2.4, and the OTA's own offset reached the output undivided.
+     - medium
+     - 40 dB or more of OTA gain at the same gm, and OTA input devices sized so that its own offset stays under 5.7 mV at 1 sigma.
+     - The loop gain at DC and the OTA's own 300-sample offset in the design notes.
+     - step 5
+   * - V1
+     - With mirrored load sources the load diode's current is a difference of two mirrored currents. It ran from 0 to 5.5 uA over the corners, and the stage-1 gain from 15.5 to 40 dB.
+     - medium
+     - A common-mode loop on the load sources' gates holds the outputs at the level of a replica diode at its design current.
+     - The stage-1 gain at every corner with the load loop (``scripts/study_stage1.py`` gives 18.1 to 20.8 dB with the diode at 2.01 to 2.15 uA, design notes section 5.4), the loop's stability and settling, and the extracted stage.
+     - steps 3a and 3c
+   * - V2
+     - The tail's replica sat at another drain voltage, so the tail rose at ff_hot and, with the tuning pair on, the stage passed its 60 uA budget.
+     - low
+     - The tail is biased from a replica held at the tail's own drain voltage, or cascoded.
+     - The stage current with the tuning pair on at ff_hot. ``scripts/study_stage1.py`` gives 63.1 uA there with the tuning pair off (design notes section 5.5).
+     - step 3a
+   * - V3
+     - The calibration drive's amplitude was not defined, and the largest trim setting depends on it. At 10 mV the tuning tail needs about 17 uA, which the stage budget cannot carry.
+     - medium
+     - The drive is a copy of the modulation of 50 mV amplitude (kotori-cells architecture, section 5.3).
+     - The tuning bench at the defined drive.
+     - step 6
+   * - V4
+     - A forward-conducting pseudo-resistor passes its threshold mismatch to the input gate, and the 40-sample stage-1 offset was 78 mV at 3 sigma against a 70 mV design target.
+     - medium
+     - A cell of the same W/L and a larger area (0.3 um by 20 um gave 45 mV), with its bench rerun.
+     - The 40-sample and 300-sample stage-1 offset with the chosen cell.
+     - steps 3a and 3c
+   * - V5
+     - The same ``set rndseed`` value gave 13.3 mV and -28.5 mV on two runs, so the project's own mismatch runs would not repeat.
+     - medium
+     - The project's own mismatch decks set ``.options seed=N``, which repeats exactly.
+     - A test that runs one mismatch sample twice.
+     - step 3a

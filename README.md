@@ -42,4 +42,4 @@ The machine's `signoff` command is the project's sign-off. A block or cell is si
 
 ## 5. Documents
 
-The design notes (`docs/design-notes.md`) give the sizing and the runs behind it, and the review table (`docs/design-review.md`) names each finding of the design review with the test or run that shows its fix.
+The design notes (`doc/design-notes.md`) give the sizing and the runs behind it. The review table (`doc/design_review.rst`) gives each finding of the design review with its failing case, severity, fix and the test or run that shows the fix, and `tests/test_doc.py` holds it to one row for each of the thirty-one findings and to test names that exist.

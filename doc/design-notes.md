@@ -123,7 +123,7 @@ Three attempts lengthened the gate from the first release size. Their worst-corn
 | 2       | 0.15 x 10  | ff_hot       | -0.2 V   | 0.0274   | 365x                |
 | 3       | 0.15 x 20  | ff_hot       | -0.2 V   | 0.0545   | 184x                |
 
-The best figure reached is 0.0545 GOhm at ff_hot with L = 20 um, the longest gate the primitive allows. The row stays open for this cell.
+The best figure reached is 0.0545 GOhm at ff_hot with L = 20 um, the longest gate the primitive allows. The row stays open for this cell. Sign-off prints a missed stretch row and gates nothing on it, so the row is listed in `signoff/pending` as `kotori:stretch:pseudo_resistance` with this figure.
 
 ### 2.7 Limits of these runs
 
