@@ -9,7 +9,7 @@ The design review of the first release plan found thirty-one faults over five re
 
 Severity is high where the fault would let a wrong chip pass sign-off, medium where it would cost a row or a release, and low otherwise.
 
-A finding is marked shown only where the named test or run is part of ``make test``. Any other status names the step of the release plan (kotori-cells architecture, section 11) that will show it. Step 3a is the sensing-node bias of stage 1, step 3b the matched-device primitives, and step 3c stage 1 laid out inside ``capsense_amp``.
+A finding is marked shown only where the named test or run is part of ``make test``. A finding marked shown in schematic is shown by the named run of ``scripts/study_stage1.py`` on the schematic, which CI does not make, and names the step that will show it on the extracted layout. Any other status names the step of the release plan (kotori-cells architecture, section 11) that will show it. Step 3a is the sensing-node bias of stage 1, step 3b the matched-device primitives, and step 3c stage 1 laid out inside ``capsense_amp``.
 
 .. list-table:: Findings of the design review and the tests that show their fixes
    :header-rows: 1
@@ -127,8 +127,8 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - The input device's gate current flows only through the sensing-node pseudo-resistor. One 0.15 um by 10 um cell let the sensing node sit 0.13 V below the bias side at tt and 0.23 to 0.34 V below at ss_cold, which cut the input device to a fifth of its current. A stack of 12 dropped 0.32 V at tt.
      - medium
      - The stack is recorded as the fourth attempt of the stretch row ``pseudo_resistance``. The bias side is driven so that the sensing nodes sit at their target at every corner, and the op bench prints the input common-mode level and the drop under ``[[goal]]`` bounds.
-     - The sensing-node drop and input common mode at the seven corners and the crossings with the gate current flowing, and the ``[[goal]]`` bounds of the op bench. ``scripts/study_stage1.py`` prints the drop today (0.02 to 0.27 V, design notes section 5.4).
-     - steps 3a and 3c
+     - ``scripts/study_stage1.py --parts stage``: at the seven corners and the six crossings, with the gate current of 1.39 to 9.11 pA flowing, the sensing nodes sit within 22 mV of their target VTGT and inside the window where the tail and the input devices keep 50 mV of headroom, 0.013 to 0.263 V below the bias side A (design notes section 6.2). ``tests/test_stage1.py::test_gate_current_op_against_transient`` holds the gate current of the op to a transient within 10 percent. The stack of the fourth attempt is in design notes section 2.6. The ``[[goal]]`` bounds of the op bench follow with the extracted stage.
+     - shown in schematic, step 3c for the extracted stage
    * - T2
      - A shield ring on TopMetal1 or a Metal3 plate has no diffusion, so a check that traces from diffusion passes a shield drawn without its via stack or with only a label, and extraction leaves the plate held only by capacitance.
      - high
@@ -181,14 +181,14 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - With mirrored load sources the load diode's current is a difference of two mirrored currents. It ran from 0 to 5.5 uA over the corners, and the stage-1 gain from 15.5 to 40 dB.
      - medium
      - A common-mode loop on the load sources' gates holds the outputs at the level of a replica diode at its design current.
-     - The stage-1 gain at every corner with the load loop (``scripts/study_stage1.py`` gives 18.1 to 20.8 dB with the diode at 2.01 to 2.15 uA, design notes section 5.4), the loop's stability and settling, and the extracted stage.
-     - steps 3a and 3c
+     - ``scripts/study_stage1.py --parts stage,loops``: the stage-1 gain is 19.7 to 20.9 dB at every corner and crossing with the tuning pair off and on, the load diode carries 2.14 to 2.17 uA, and the load loop keeps 74 degrees or more of phase margin and settles from power-up (design notes sections 6.4, 6.6 and 6.7). The extracted stage follows.
+     - shown in schematic, step 3c for the extracted stage
    * - V2
      - The tail's replica sat at another drain voltage, so the tail rose at ff_hot and, with the tuning pair on, the stage passed its 60 uA budget.
      - low
      - The tail is biased from a replica held at the tail's own drain voltage, or cascoded.
-     - The stage current with the tuning pair on at ff_hot. ``scripts/study_stage1.py`` gives 63.1 uA there with the tuning pair off (design notes section 5.5).
-     - step 3a
+     - ``scripts/study_stage1.py --parts stage,loops``: the tail carries 49.3 to 49.9 uA at every corner and crossing, and the stage with the tuning pair at its largest trim draws at most 53.7 uA (ff_hot), within 60 uA. The reference loop keeps 72 degrees or more of phase margin (design notes sections 6.4 and 6.6). The extracted stage follows.
+     - shown in schematic, step 3c for the extracted stage
    * - V3
      - The calibration drive's amplitude was not defined, and the largest trim setting depends on it. At 10 mV the tuning tail needs about 17 uA, which the stage budget cannot carry.
      - medium
@@ -199,11 +199,11 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - A forward-conducting pseudo-resistor passes its threshold mismatch to the input gate, and the 40-sample stage-1 offset was 78 mV at 3 sigma against a 70 mV design target.
      - medium
      - A cell of the same W/L and a larger area (0.3 um by 20 um gave 45 mV), with its bench rerun.
-     - The 40-sample and 300-sample stage-1 offset with the chosen cell.
-     - steps 3a and 3c
+     - ``scripts/study_stage1.py --parts offset`` with the 0.3 um by 20 um cell: 34.2 mV at 3 sigma over 40 fixed-seed samples and 37.6 mV over 300, beside 38.6 mV by hand (design notes section 6.8). The ``pseudo_resistor`` bench was rerun for the cell (design notes section 2.8). The extracted stage follows.
+     - shown in schematic, step 3c for the extracted stage
    * - V5
      - The same ``set rndseed`` value gave 13.3 mV and -28.5 mV on two runs, so the project's own mismatch runs would not repeat.
      - medium
      - The project's own mismatch decks set ``.options seed=N``, which repeats exactly.
-     - A test that runs one mismatch sample twice.
-     - step 3a
+     - ``tests/test_mismatch.py::test_same_seed_repeats_exactly`` runs one sample twice with ``.options seed=7`` and expects the same figure, and ``tests/test_mismatch.py::test_other_seed_draws_again`` expects another seed to differ.
+     - shown

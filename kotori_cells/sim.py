@@ -24,17 +24,37 @@ CORNERS = {
     "fs":      ("mos_fs", 1.2, 27),
 }
 
+# resistor and capacitor models of each corner: slow takes worst case, fast best case
+PASSIVES = {"tt": "typ", "ss_hot": "wcs", "ss_cold": "wcs", "ff_hot": "bcs", "ff_cold": "bcs",
+            "sf": "typ", "fs": "typ"}
+
+# crossings the corner ranges allow, beyond the seven corners
+CROSSINGS = {
+    "ss_cold_1v32": ("mos_ss", 1.32, -40, "wcs"),
+    "ff_hot_1v08":  ("mos_ff", 1.08, 125, "bcs"),
+    "ss_hot_bcs":   ("mos_ss", 1.08, 125, "bcs"),
+    "ss_cold_bcs":  ("mos_ss", 1.08, -40, "bcs"),
+    "ff_hot_wcs":   ("mos_ff", 1.32, 125, "wcs"),
+    "ff_cold_wcs":  ("mos_ff", 1.32, -40, "wcs"),
+}
+
 
 class SimulationError(RuntimeError):
     pass
 
 
 def header(corner="tt"):
-    """Model section, supply and temperature of one corner."""
-    if corner not in CORNERS:
-        raise ValueError(f"corner = {corner!r} is not one of {', '.join(CORNERS)}")
-    section, vdd, temp = CORNERS[corner]
+    """Model sections, supply and temperature of one corner or crossing."""
+    if corner in CORNERS:
+        section, vdd, temp = CORNERS[corner]
+        passive = PASSIVES[corner]
+    elif corner in CROSSINGS:
+        section, vdd, temp, passive = CROSSINGS[corner]
+    else:
+        raise ValueError(f"corner = {corner!r} is not one of {', '.join(list(CORNERS) + list(CROSSINGS))}")
     return (f".lib cornerMOSlv.lib {section}\n"
+            f".lib cornerRES.lib res_{passive}\n"
+            f".lib cornerCAP.lib cap_{passive}\n"
             f".param vdd={vdd}\n"
             f".temp {temp}\n")
 
@@ -62,6 +82,59 @@ def run(deck, folder=None):
     finally:
         if own:
             shutil.rmtree(folder, ignore_errors=True)
+
+
+def temperature(corner):
+    """Temperature of one corner or crossing in C."""
+    header(corner)
+    return (CORNERS.get(corner) or CROSSINGS[corner])[2]
+
+
+def settled_nodes(circuit, corner, step=1.0, start=125):
+    """Node voltages of `circuit` at `corner`, reached by sweeping the temperature from `start` C.
+
+    A plain op of the sensing nodes ends in gmin or source stepping, and at
+    -40 C and at times at 27 C it settled on a point that breaks KCL by nA,
+    because the pseudo-resistors carry pA there. At 125 C they conduct a
+    thousand times more and the op is well conditioned. Each step of the sweep
+    starts from the last, so the sweep stays on the physical solution. A
+    caller must still confirm the result with an op started from these
+    voltages.
+    """
+    temp = temperature(corner)
+    head = header(corner).replace(f".temp {temp}\n", f".temp {start}\n")
+    if temp == start:
+        analysis = "op"
+    else:
+        analysis = f"dc temp {start} {temp} {step if temp > start else -step}"
+    deck = (f"* settled nodes at {corner}\n{head}{circuit}\n"
+            ".options gmin=1e-15 abstol=1e-15 reltol=1e-5\n"
+            f".control\nset num_threads=1\n{analysis}\n"
+            "set wr_vecnames\nset wr_singlescale\noption numdgt=12\nwrdata nodes.txt all\n.endc\n.end\n")
+    folder = Path(tempfile.mkdtemp(prefix="kotori-settle-"))
+    try:
+        run(deck, folder)
+        lines = (folder / "nodes.txt").read_text().splitlines() if (folder / "nodes.txt").is_file() else []
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    if len(lines) < 2:
+        raise SimulationError(f"{corner}: the temperature sweep wrote no node table")
+    names, last = lines[0].split(), lines[-1].split()
+    if len(names) != len(last):
+        raise SimulationError(f"{corner}: node table has {len(names)} names and {len(last)} values")
+    try:
+        values = [float(value) for value in last]
+    except ValueError:
+        raise SimulationError(f"{corner}: unparsed node table row {lines[-1]!r}") from None
+    if temp != start and abs(values[0] - temp) > 1e-6:
+        raise SimulationError(f"{corner}: the sweep ended at {values[0]} C, not {temp} C")
+    return {name: value for name, value in zip(names, values)
+            if "#" not in name and name not in ("temp-sweep", "temp", "v-sweep") and "(" not in name}
+
+
+def nodeset(nodes):
+    """.nodeset lines that start an op at the given node voltages."""
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(nodes.items()))
 
 
 def figures(output, names):

@@ -15,11 +15,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kotori_cells import pdk, sim  # noqa: E402
 from kotori_cells.tables import markdown, plain  # noqa: E402
 from kotori_cells.blocks.capsense_amp import sizing  # noqa: E402
+from kotori_cells.design import pseudo_stack  # noqa: E402
 from kotori_cells.primitives import PseudoResistor  # noqa: E402
 
-WIDTH           = 0.15
-LENGTHS         = (2.0, 5.0, 10.0, 20.0)
-CHOSEN          = sizing.SENSE_PSEUDO_RES
+SIZES           = ((0.15, 2.0), (0.15, 5.0), (0.15, 10.0), (0.15, 20.0), (0.3, 20.0))
+CHOSEN          = (sizing.SENSE_PSEUDO_RES["w"], sizing.SENSE_PSEUDO_RES["l"])
 ACROSS          = 0.2
 STEP            = 0.001
 FREQUENCY       = 1e6
@@ -124,13 +124,14 @@ def thermal_noise_factor(path=None):
 # Decks
 # ------------------------------------------------------------------------------
 
-def title(length, corner, purpose):
-    return f"pseudo_res {purpose} w {WIDTH:g} um l {length:g} um {corner}"
+def title(cell, corner, purpose):
+    width, length = cell
+    return f"pseudo_res {purpose} w {width:g} um l {length:g} um {corner}"
 
 
-def bias_deck(netlist, length, corner):
+def bias_deck(netlist, cell, corner):
     steps = " ".join(f"{ACROSS + sign * STEP:g} {-ACROSS + sign * STEP:g}" for sign in (-1, 1))
-    return f"""{title(length, corner, "bias")}
+    return f"""{title(cell, corner, "bias")}
 {sim.header(corner)}
 {netlist}
 XDUT a b 0 pseudo_res
@@ -172,9 +173,9 @@ print c_b
 """
 
 
-def noise_deck(netlist, length, corner):
+def noise_deck(netlist, cell, corner):
     source = "onoise_n.xloaded.xm1.nsg13_lv_pmos"
-    return f"""{title(length, corner, "noise")}
+    return f"""{title(cell, corner, "noise")}
 {sim.header(corner)}
 {netlist}
 XLOADED a bn 0 pseudo_res
@@ -193,10 +194,10 @@ print inoise_spectrum onoise_spectrum noise_induced
 """
 
 
-def charge_deck(netlist, length, corner):
+def charge_deck(netlist, cell, corner):
     low, high = -CHARGE_STEP / 2, CHARGE_STEP / 2
     edge = CHARGE_DELAY + CHARGE_RISE
-    return f"""{title(length, corner, "charge")}
+    return f"""{title(cell, corner, "charge")}
 {sim.header(corner)}
 {netlist}
 XDUT a b 0 pseudo_res
@@ -228,8 +229,8 @@ def slope_resistance(low, high):
     return 2 * STEP / change
 
 
-def parse_bias(output, length, corner):
-    label = f"bias l {length:g} {corner}"
+def parse_bias(output, cell, corner):
+    label = f"bias {size(cell)} {corner}"
     found = sim.counted(output, {"r_ohm": 3, "i_total": 4, "i_junction": 4, "i_gate": 4, "i_drain": 4,
                                  "c_b": 1}, label)
     zero, forward, reverse = found["r_ohm"]
@@ -265,19 +266,19 @@ def parse_bias(output, length, corner):
     return result
 
 
-def parse_noise(output, length, corner):
-    found = sim.counted(output, {"inoise_spectrum": 1, "onoise_spectrum": 1, "noise_induced": 1},
-                        f"noise l {length:g} {corner}")
+def parse_noise(output, cell, corner):
+    label = f"noise {size(cell)} {corner}"
+    found = sim.counted(output, {"inoise_spectrum": 1, "onoise_spectrum": 1, "noise_induced": 1}, label)
     if found["onoise_spectrum"][0] <= 0 or found["inoise_spectrum"][0] <= 0:
-        raise sim.SimulationError(f"noise l {length:g} {corner}: noise spectrum is not positive")
+        raise sim.SimulationError(f"{label}: noise spectrum is not positive")
     return {
         "noise": math.sqrt(2) * found["inoise_spectrum"][0],
         "induced_share": (found["noise_induced"][0] / found["onoise_spectrum"][0]) ** 2,
     }
 
 
-def parse_charge(output, length, corner):
-    found = sim.counted(output, {"q_step": 1}, f"charge l {length:g} {corner}")
+def parse_charge(output, cell, corner):
+    found = sim.counted(output, {"q_step": 1}, f"charge {size(cell)} {corner}")
     return {"c_charge": found["q_step"][0] / CHARGE_STEP}
 
 
@@ -285,16 +286,16 @@ def parse_charge(output, length, corner):
 # Runs
 # ------------------------------------------------------------------------------
 
-def measure_bias(netlist, length, corner):
-    return parse_bias(sim.run(bias_deck(netlist, length, corner)), length, corner)
+def measure_bias(netlist, cell, corner):
+    return parse_bias(sim.run(bias_deck(netlist, cell, corner)), cell, corner)
 
 
-def measure_noise(netlist, length, corner):
-    return parse_noise(sim.run(noise_deck(netlist, length, corner)), length, corner)
+def measure_noise(netlist, cell, corner):
+    return parse_noise(sim.run(noise_deck(netlist, cell, corner)), cell, corner)
 
 
-def measure_charge(netlist, length, corner):
-    return parse_charge(sim.run(charge_deck(netlist, length, corner)), length, corner)
+def measure_charge(netlist, cell, corner):
+    return parse_charge(sim.run(charge_deck(netlist, cell, corner)), cell, corner)
 
 
 def formula_noise(resistance, corner, fnto=1.0):
@@ -304,29 +305,29 @@ def formula_noise(resistance, corner, fnto=1.0):
     return math.sqrt(2) * current / (2 * math.pi * FREQUENCY * BRIDGE_C)
 
 
-def cell_area(length):
-    _, cell = PseudoResistor(WIDTH, length).layout()
-    return cell.dbbox().area()
+def cell_area(cell):
+    _, drawn = PseudoResistor(*cell).layout()
+    return drawn.dbbox().area()
 
 
 def sweep(jobs):
-    if CHOSEN["w"] != WIDTH or CHOSEN["l"] not in LENGTHS:
-        raise StudyError(f"chosen size {CHOSEN} is not in the sweep (w {WIDTH:g}, l {LENGTHS})")
+    if CHOSEN not in SIZES:
+        raise StudyError(f"chosen size {size(CHOSEN)} is not in the sweep ({', '.join(map(size, SIZES))})")
     fnto = thermal_noise_factor()
 
-    netlists = {length: PseudoResistor(WIDTH, length).netlist() for length in LENGTHS}
-    tasks = [(measure_bias, length, corner) for length in LENGTHS for corner in sim.CORNERS]
-    tasks += [(measure_noise, length, corner) for length in LENGTHS for corner in NOISE_CORNERS]
-    tasks += [(measure_charge, CHOSEN["l"], CHARGE_CORNER)]
+    netlists = {cell: PseudoResistor(*cell).netlist() for cell in SIZES}
+    tasks = [(measure_bias, cell, corner) for cell in SIZES for corner in sim.CORNERS]
+    tasks += [(measure_noise, cell, corner) for cell in SIZES for corner in NOISE_CORNERS]
+    tasks += [(measure_charge, CHOSEN, CHARGE_CORNER)]
 
     # The loaded cell gets a deck of its own. Its nearly floating node spoils
     # .tf at ss_cold when it shares the bias deck.
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(length, corner, pool.submit(task, netlists[length], length, corner))
-                   for task, length, corner in tasks]
+        futures = [(cell, corner, pool.submit(task, netlists[cell], cell, corner))
+                   for task, cell, corner in tasks]
         merged = {}
-        for length, corner, future in futures:
-            merged.setdefault((length, corner), {"length": length, "corner": corner}).update(future.result())
+        for cell, corner, future in futures:
+            merged.setdefault((cell, corner), {"cell": cell, "corner": corner}).update(future.result())
 
     results = list(merged.values())
     for result in results:
@@ -394,7 +395,7 @@ def capacitance_check(result):
 def failures(results):
     found = []
     for result in results:
-        where = f"{size(result['length'])} {result['corner']}"
+        where = f"{size(result['cell'])} {result['corner']}"
         if "noise" in result:
             check = noise_check(result)
             if check is not None and not check[1]:
@@ -414,8 +415,9 @@ def gohm(value):
     return str(value) if isinstance(value, Unresolved) else f"{value / 1e9:.3g}"
 
 
-def size(length):
-    return f"{WIDTH:g} x {length:g}"
+def size(cell):
+    width, length = cell
+    return f"{width:g} x {length:g}"
 
 
 def polarity(sign):
@@ -427,16 +429,16 @@ def verdict(check):
 
 
 def tables(results):
-    by_length = {}
+    by_cell = {}
     for result in results:
-        by_length.setdefault(result["length"], []).append(result)
+        by_cell.setdefault(result["cell"], []).append(result)
 
     resistance = {
         "title": f"Incremental resistance in GOhm, high-pass corner with {BRIDGE_C * 1e15:g} fF + "
                  f"{AMPLIFIER_C * 1e15:g} fF + C_B, w x l in um",
         "head": ["w x l", "corner", "R at 0 V", f"R at +{ACROSS:g} V", f"R at -{ACROSS:g} V",
                  "lower", "high-pass Hz"],
-        "rows": [[size(r["length"]), r["corner"], gohm(r["r_zero"]), gohm(r["r_forward"]),
+        "rows": [[size(r["cell"]), r["corner"], gohm(r["r_zero"]), gohm(r["r_forward"]),
                   gohm(r["r_reverse"]), gohm(r["r_lower"]), f"{r['f_high_pass']:.3g}"] for r in results],
     }
 
@@ -453,7 +455,7 @@ def tables(results):
         if "noise" not in result:
             continue
         check = noise_check(result)
-        noise["rows"].append([size(result["length"]), result["corner"], gohm(result["r_zero"]),
+        noise["rows"].append([size(result["cell"]), result["corner"], gohm(result["r_zero"]),
                               f"{result['noise'] * 1e9:.2f}", f"{result['noise_nyquist'] * 1e9:.2f}",
                               f"{result['noise_fnto'] * 1e9:.2f}",
                               f"{result['noise'] / result['noise_nyquist']:.2f}",
@@ -465,8 +467,8 @@ def tables(results):
     capacitance = {
         "title": f"Capacitance added at B at 0 V and {FREQUENCY / 1e6:g} MHz in fF, cell area with guard ring",
         "head": ["w x l"] + corners + ["area um2"],
-        "rows": [[size(length)] + [f"{r['c_b'] * 1e15:.2f}" for r in rows] + [f"{cell_area(length):.1f}"]
-                 for length, rows in by_length.items()],
+        "rows": [[size(cell)] + [f"{r['c_b'] * 1e15:.2f}" for r in rows] + [f"{cell_area(cell):.1f}"]
+                 for cell, rows in by_cell.items()],
     }
 
     charge = {
@@ -479,7 +481,7 @@ def tables(results):
         if "c_charge" not in result:
             continue
         check = capacitance_check(result)
-        charge["rows"].append([size(result["length"]), result["corner"], f"{result['c_b'] * 1e15:.3f}",
+        charge["rows"].append([size(result["cell"]), result["corner"], f"{result['c_b'] * 1e15:.3f}",
                                f"{result['c_charge'] * 1e15:.3f}", f"{check[0]:.4f}",
                                f"{resistive_share(result) * 100:.2g}%", verdict(check)])
 
@@ -494,7 +496,7 @@ def tables(results):
         for sign in (+1, -1):
             parts = result["split"][sign]
             flows = result["current"][sign]
-            split["rows"].append([size(result["length"]), polarity(sign)]
+            split["rows"].append([size(result["cell"]), polarity(sign)]
                                  + [gohm(parts[path]) for path in ("total", "channel", "junction", "gate")]
                                  + [f"{flows[path] * 1e12:.3g}" for path in ("channel", "junction")])
 
@@ -503,9 +505,9 @@ def tables(results):
         "head": ["w x l", "worst corner", "polarity", "R (GOhm)", "short by"],
         "rows": [],
     }
-    for length, rows in by_length.items():
+    for cell, rows in by_cell.items():
         worst, picks = stretch_worst(rows)
-        stretch["rows"].append([size(length), ", ".join(dict.fromkeys(corner for corner, _ in picks)),
+        stretch["rows"].append([size(cell), ", ".join(dict.fromkeys(corner for corner, _ in picks)),
                                 ", ".join(dict.fromkeys(polarity(sign) for _, sign in picks)), gohm(worst),
                                 f"{STRETCH_GOHM * 1e9 / worst:.0f}x"])
 
@@ -520,14 +522,20 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--markdown", action="store_true")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
+    parser.add_argument("--stack", action="store_true", help="add the stacks under the input gate current")
+    parser.add_argument("--level", type=float, default=pseudo_stack.GATE_LEVEL, help="gate level of the stacks, V")
     args = parser.parse_args()
 
     try:
         results = sweep(args.jobs)
+        found = tables(results)
+        if args.stack:
+            rows = pseudo_stack.sweep(level=args.level, jobs=min(args.jobs, pseudo_stack.MAX_JOBS))
+            found += pseudo_stack.tables(rows)
         render = markdown if args.markdown else plain
-        print("\n\n".join(render(table) for table in tables(results)))
+        print("\n\n".join(render(table) for table in found))
         failed = failures(results)
-    except (StudyError, sim.SimulationError, pdk.PdkError) as error:
+    except (StudyError, sim.SimulationError, pdk.PdkError, pseudo_stack.StackError) as error:
         sys.exit(f"study_pseudo_res: {error}")
     if failed:
         sys.exit("study_pseudo_res: cross-check outside its window\n" + "\n".join(failed))

@@ -68,8 +68,8 @@ def test_bench_prints_both_polarities(bench):
 
 
 def test_bench_magnitudes(bench):
-    # tt on w 0.15 um, l 10 um gives about 950 Gohm with B above A and about
-    # 1.6 Gohm with B below A.
+    # tt on w 0.3 um, l 20 um gives about 570 Gohm with B above A and about
+    # 1.2 Gohm with B below A.
     high, low = bench
     assert 500 < high < 2000
     assert 0.8 < low < 3.2

@@ -9,6 +9,7 @@ import pytest
 
 from conftest import FALLBACK_NOTES, load_script
 from kotori_cells import sim
+from kotori_cells.blocks.capsense_amp import sizing
 
 
 characterise = load_script("characterise_gmid")
@@ -356,7 +357,8 @@ def test_committed_table_values(device):
 def test_committed_pseudo_table():
     lines = (characterise.OUT / "pseudo_res.csv").read_text().splitlines()
     assert lines[0] == characterise.GENERATED
-    assert lines[1].startswith("# pseudo_res, w 0.15 um, l 10 um")
+    cell = sizing.SENSE_PSEUDO_RES
+    assert lines[1].startswith(f"# pseudo_res, w {cell['w']:g} um, l {cell['l']:g} um,")
     assert lines[2] == "corner,w_um,l_um,r0_ohm,sin_1m,c_b_f"
     table = list(csv.DictReader(lines[2:]))
     assert [row["corner"] for row in table] == ["tt", "ff_hot"]

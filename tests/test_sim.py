@@ -25,18 +25,23 @@ i_pa = -3.15423e+01
 # Corner headers
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner, section, vdd, temp", [
-    ("tt",      "mos_tt", "1.2",  "27"),
-    ("ss_hot",  "mos_ss", "1.08", "125"),
-    ("ss_cold", "mos_ss", "1.08", "-40"),
-    ("ff_hot",  "mos_ff", "1.32", "125"),
-    ("ff_cold", "mos_ff", "1.32", "-40"),
-    ("sf",      "mos_sf", "1.2",  "27"),
-    ("fs",      "mos_fs", "1.2",  "27"),
+@pytest.mark.parametrize("corner, section, passive, vdd, temp", [
+    ("tt",           "mos_tt", "typ", "1.2",  "27"),
+    ("ss_hot",       "mos_ss", "wcs", "1.08", "125"),
+    ("ss_cold",      "mos_ss", "wcs", "1.08", "-40"),
+    ("ff_hot",       "mos_ff", "bcs", "1.32", "125"),
+    ("ff_cold",      "mos_ff", "bcs", "1.32", "-40"),
+    ("sf",           "mos_sf", "typ", "1.2",  "27"),
+    ("fs",           "mos_fs", "typ", "1.2",  "27"),
+    ("ss_cold_1v32", "mos_ss", "wcs", "1.32", "-40"),
+    ("ff_hot_1v08",  "mos_ff", "bcs", "1.08", "125"),
+    ("ss_hot_bcs",   "mos_ss", "bcs", "1.08", "125"),
+    ("ff_cold_wcs",  "mos_ff", "wcs", "1.32", "-40"),
 ])
-def test_header(corner, section, vdd, temp):
+def test_header(corner, section, passive, vdd, temp):
     assert sim.header(corner).splitlines() == [
-        f".lib cornerMOSlv.lib {section}", f".param vdd={vdd}", f".temp {temp}"]
+        f".lib cornerMOSlv.lib {section}", f".lib cornerRES.lib res_{passive}",
+        f".lib cornerCAP.lib cap_{passive}", f".param vdd={vdd}", f".temp {temp}"]
 
 
 @pytest.mark.parametrize("corner", ["xx", "TT", "", "tt_hot"])

@@ -14,7 +14,7 @@ from kotori_cells.design import gmid
 
 
 study = load_script("study_stage1")
-INSTANCE = re.compile(r"^x(\S+)\n\+ (.+?) \n\+ (sg13_lv_\w+|pseudo_res)\n(?:\+ (.+?) \n)?", re.MULTILINE)
+INSTANCE = re.compile(r"^x(\S+)\n\+ (.+?) \n\+ (sg13_lv_\w+|pseudo_res\w*|rppd)\n(?:\+ (.+?) \n)?", re.MULTILINE)
 
 
 def instances(netlist):
@@ -74,11 +74,11 @@ def test_branch_is_unit_device_times_count(netlist, part, labels):
         assert microns(values["l"]) == pytest.approx(device.l, abs=1e-9)
 
 
-@pytest.mark.parametrize("part, count", [("tail", 25), ("reference", 5), ("sink", 1)])
+@pytest.mark.parametrize("part, count", [("tail", 25), ("reference", 5), ("sink", 1), ("reference_input", 8)])
 def test_mirror_ratio_is_a_unit_count(netlist, part, count):
     kind, finger, length, units = sizing.STAGE1_BIAS[part]
     assert units == count
-    label = {"tail": "mn_tail", "reference": "mn_ref", "sink": "mn_rep"}[part]
+    label = {"tail": "mn_tail", "reference": "mn_ref", "sink": "mn_rep", "reference_input": "mn_ref_in"}[part]
     _, _, values = instances(netlist)[label]
     assert (microns(values["w"]), microns(values["l"]), int(values["m"])) == (finger, length, count)
 
@@ -96,8 +96,62 @@ def test_inp_pulls_s1n_so_s1p_rises_with_inp(netlist):
 
 def test_sensing_nodes_hang_on_pseudo_resistors(netlist):
     found = instances(netlist)
-    assert found["pr_p"][0] == ["VCM", "INP", "VSS"]
-    assert found["pr_n"][0] == ["VCM", "INN", "VSS"]
+    assert found["pr_p"][0] == ["A", "INP", "VSS"]
+    assert found["pr_n"][0] == ["A", "INN", "VSS"]
+    assert found["pr_rep"][0] == ["A", "INR", "VSS"]
+
+
+def test_servo_drives_a_from_the_replica_node(netlist):
+    found = instances(netlist)
+    # VTGT on the mirror's diode side, so A rises while INR is below VTGT
+    assert found["mn_servo_p"][0][:2] == ["SERVO_MIRROR", "VTGT"]
+    assert found["mn_servo_n"][0][:2] == ["A", "INR"]
+    assert found["mp_servo_d"][0][:2] == ["SERVO_MIRROR", "SERVO_MIRROR"]
+    assert found["mp_servo_o"][0][:2] == ["A", "SERVO_MIRROR"]
+    assert found["mn_ref_in"][0][:3] == ["IBIAS", "INR", "NR"]
+
+
+def test_replica_gate_area_is_half_an_input_device(netlist):
+    found = instances(netlist)
+    core = sizing.stage1_sizes().input
+    area = sum(microns(found[label][2]["w"]) * microns(found[label][2]["l"]) * int(found[label][2]["m"])
+               for label in ("mn_ref_in", "mn_servo_n"))
+    assert area == pytest.approx(core.w * core.l / 2, rel=0.01)
+    assert sizing.REPLICA_PSEUDO_RES["w"] * 2 == pytest.approx(sizing.SENSE_PSEUDO_RES["w"], abs=0)
+    assert sizing.REPLICA_PSEUDO_RES["l"] == sizing.SENSE_PSEUDO_RES["l"]
+
+
+@pytest.mark.parametrize("replica, core, source", [
+    ("reference_input", "input", None), ("input_replica", "input", "level_sink"),
+    ("cascode_replica", "cascode", "level_sink"),
+])
+def test_replicas_run_at_the_core_current_density(replica, core, source):
+    sizes = sizing.stage1_sizes()
+    part = getattr(sizes, core)
+    density = sizing.STAGE1_BRANCH_CURRENT / (part.finger * part.fingers)
+    _, finger, length, count = sizing.STAGE1_BIAS[replica]
+    assert length == part.l
+    if source is None:
+        current = 10e-6
+    else:
+        # level sinks are a quarter of a 2 uA unit
+        _, sink_finger, _, _ = sizing.STAGE1_BIAS[source]
+        unit_finger = sizing.STAGE1_BIAS["sink"][1]
+        current = 2e-6 * sink_finger / unit_finger
+    assert current / (finger * count) == pytest.approx(density, rel=0.03)
+
+
+def test_divider_taps_near_thirds():
+    w, top, middle, bottom = sizing.STAGE1_DIVIDER
+    total = top + middle + bottom
+    assert 0.30 < bottom / total < 0.34
+    assert 0.62 < (middle + bottom) / total < 0.67
+
+
+def test_bench_parameters_follow_the_sizing():
+    finger, length, count = study.input_device()
+    line = study.PARAMS
+    assert f"w_input={finger:g}u" in line and f"l_input={length:g}u" in line and f"m_input={count}" in line
 
 
 def test_load_loop_compares_the_outputs_with_the_replica(netlist):
@@ -226,7 +280,7 @@ def test_negative_real_part_fails(estimate):
     assert len(found) == 1 and "S1P must rise with INP" in found[0]
 
 
-@pytest.mark.parametrize("gain_offset, noise_scale", [(2.5, 1.0), (-2.5, 1.0), (0.0, 1.3), (0.0, 0.7)])
+@pytest.mark.parametrize("gain_offset, noise_scale", [(2.1, 1.0), (-2.1, 1.0), (0.0, 1.3), (0.0, 0.7)])
 def test_missed_estimate_fails(estimate, gain_offset, noise_scale):
     run = {"stage1_gain_db": estimate.gain_db + gain_offset,
            "noise_1m_nv": estimate.total("tt") * 1e9 * noise_scale, "stage1_gain_real": 10.0}
@@ -239,3 +293,158 @@ def test_bench_without_its_include_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(study, "BENCH", bench)
     with pytest.raises(study.StudyError, match="exactly once"):
         study.bench_deck(tmp_path / "stage.spice", "tt")
+
+
+# ------------------------------------------------------------------------------
+# Bounds of the bias study
+# ------------------------------------------------------------------------------
+
+def bounded_run(**changes):
+    run = {f"headroom_{part}": 200.0 for part in study.STACKED}
+    run.update(stage1_gain_db=20.0, stage1_gain_real=10.0, i_stage_ua=52.0, idd_ua=74.0, vtune=0.0)
+    run.update(changes)
+    return run
+
+
+def tt_pass(estimate):
+    return {"stage1_gain_db": estimate.gain_db, "noise_1m_nv": estimate.total("tt") * 1e9, "stage1_gain_real": 10.0}
+
+
+@pytest.mark.parametrize("changes, failed", [
+    ({}, 0),
+    ({"stage1_gain_db": 15.99}, 1),
+    ({"stage1_gain_db": 16.01}, 0),
+    ({"stage1_gain_db": 24.01}, 1),
+    ({"stage1_gain_db": 23.99}, 0),
+    ({"headroom_mn_cas_p": 49.9}, 1),
+    ({"headroom_mn_cas_p": 50.1}, 0),
+    ({"headroom_mp_servo_o": 49.9}, 1),
+    ({"i_stage_ua": 60.1, "idd_ua": 82.0}, 1),
+    ({"i_stage_ua": 59.9, "idd_ua": 82.0}, 0),
+    ({"idd_ua": 82.1}, 1),
+])
+def test_corner_bounds(estimate, changes, failed):
+    found = study.failures(estimate, {"tt": tt_pass(estimate), "ss_hot": bounded_run(**changes)})
+    assert len(found) == failed, found
+
+
+def test_tuning_pair_headroom_counts_only_when_on(estimate):
+    off = bounded_run(headroom_mn_tune_tail=-300.0)
+    assert study.failures(estimate, {"tt": tt_pass(estimate), "ss_hot": off}) == []
+    on = bounded_run(headroom_mn_tune_tail=40.0, vtune=0.4)
+    found = study.failures(estimate, {"tt": tt_pass(estimate)}, {"ss_hot": on})
+    assert len(found) == 1 and found[0].startswith("tuning on, ss_hot: headroom 40 mV at mn_tune_tail")
+
+
+def test_input_window():
+    low, high = study.input_window(bounded_run(v_inp=0.6, headroom_mn_tail=80.0, headroom_mn_in_p=150.0))
+    assert (low, high) == (pytest.approx(0.57, abs=1e-12), pytest.approx(0.70, abs=1e-12))
+    with pytest.raises(study.StudyError):
+        study.input_window(bounded_run(v_inp=float("nan")))
+
+
+@pytest.mark.parametrize("cal, bridge, sign", [(0.39, 7.8, 0), (0.40, 7.8, 1), (0.38, 7.8, -1)])
+def test_tune_error(cal, bridge, sign):
+    error = study.tune_error({"cal_gain": cal, "bridge_gain": bridge})
+    assert (error > 1e-12) - (error < -1e-12) == sign
+
+
+@pytest.mark.parametrize("bridge", [0.0, float("nan")])
+def test_tune_error_refuses_bad_gain(bridge):
+    with pytest.raises(study.StudyError):
+        study.tune_error({"cal_gain": 0.1, "bridge_gain": bridge})
+
+
+@pytest.mark.parametrize("moved_mv, refused", [(0.9, False), (1.1, True)])
+def test_settled_voltages_must_be_reproduced(moved_mv, refused):
+    nodes = {"inp": 0.6, "xdut.inr": 0.6, "xdut.a": 0.8, "xdut.vbp": 0.7, "xdut.vbn": 0.3}
+    run = {"v_inp": 0.6, "v_inr": 0.6, "v_a": 0.8 + moved_mv / 1e3, "v_vbp": 0.7, "v_vbn": 0.3}
+    if refused:
+        with pytest.raises(study.StudyError, match="xdut.a"):
+            study.check_settled(run, nodes, "tt")
+    else:
+        study.check_settled(run, nodes, "tt")
+
+
+def test_settled_voltages_must_be_present():
+    with pytest.raises(study.StudyError, match="no voltage for xdut.vbn"):
+        study.check_settled({"v_inp": 0.6, "v_inr": 0.6, "v_a": 0.8, "v_vbp": 0.7, "v_vbn": 0.3},
+                            {"inp": 0.6, "xdut.inr": 0.6, "xdut.a": 0.8, "xdut.vbp": 0.7}, "tt")
+
+
+NOISE_OUTPUT = """NOISE_PARTS_BEGIN
+frequency = 1.000000e+06
+onoise_n.xdut.xmn_in_p.nsg13_lv_nmos = 3.0e-08
+onoise_n.xdut.xmn_in_n.nsg13_lv_nmos = 4.0e-08
+onoise_n.xdut.xmn_in_p.nsg13_lv_nmos_flicker = 1.0e-08
+onoise_n.xdut.xpr_p.xm1.nsg13_lv_pmos = 1.0e-09
+onoise_n.xdut.xmn_servo_n.nsg13_lv_nmos = 2.0e-10
+onoise_n.xdut.xmp_source_p.nsg13_lv_pmos = 1.0e-08
+NOISE_PARTS_END
+"""
+
+
+def test_noise_groups_sum_the_instances():
+    groups = study.noise_groups(study.parse_noise(NOISE_OUTPUT))
+    assert groups["input pair"] == pytest.approx(25e-16, rel=1e-9, abs=0)
+    assert groups["sensing-node cells"] == pytest.approx(1e-18, rel=1e-9, abs=0)
+    assert groups[study.BIAS_GROUP] == pytest.approx(4e-20, rel=1e-9, abs=0)
+    assert groups["load"] == pytest.approx(1e-16, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("output", [
+    NOISE_OUTPUT.replace("NOISE_PARTS_END\n", ""),
+    NOISE_OUTPUT.replace("3.0e-08", "abc"),
+    NOISE_OUTPUT.replace("3.0e-08", "nan"),
+    "NOISE_PARTS_BEGIN\nNOISE_PARTS_END\n",
+    "",
+])
+def test_parse_noise_refuses_bad_output(output):
+    with pytest.raises(study.StudyError):
+        study.parse_noise(output)
+
+
+def test_gate_current_op_against_transient():
+    op_pa, tran_pa, moved_mv = study.gate_current_tran()
+    assert op_pa > 0.1
+    assert moved_mv < 5.0
+    assert tran_pa / op_pa == pytest.approx(1.0, abs=0.1)
+
+
+@pytest.mark.parametrize("off, on, least", [(70.0, 90.0, "70"), (90.0, 70.0, "70")])
+def test_headroom_table_takes_the_least_of_every_run(off, on, least):
+    runs = {"ss_hot": bounded_run(headroom_mn_in_p=off)}
+    tuned = {"ss_hot": bounded_run(headroom_mn_in_p=on, vtune=0.2)}
+    table = study.headroom_table(runs, tuned)
+    row = next(row for row in table["rows"] if row[0] == "mn_in_p")
+    assert row[-1] == least
+    tune_row = next(row for row in table["rows"] if row[0] == "mn_tune_tail")
+    assert tune_row[1] == "" and tune_row[-1] == "200"
+
+
+def fake_tuning(monkeypatch, crossing):
+    """The bench as a calibration gain that rises linearly with VTUNE and crosses the ratio at `crossing`."""
+    monkeypatch.setattr(study.sim, "settled_nodes", lambda circuit, corner: {})
+    monkeypatch.setattr(study.sim, "run", lambda deck: deck)
+    monkeypatch.setattr(study, "bench_deck", lambda netlist, corner, vtune, nodes: vtune)
+
+    def bench(vtune, corner):
+        return {"cal_gain": study.TUNE_RATIO * vtune / crossing, "bridge_gain": 1.0}
+
+    monkeypatch.setattr(study, "parse_bench", bench)
+    monkeypatch.setattr(study, "run_corner", lambda netlist, corner, vtune: {"vtune": vtune})
+    monkeypatch.setattr(study, "bench_parts", lambda netlist, vtune: ("", "", ""))
+
+
+@pytest.mark.parametrize("crossing", [0.1, 0.45])
+def test_tune_search_lands_just_above_the_crossing(monkeypatch, crossing):
+    fake_tuning(monkeypatch, crossing)
+    found = study.tune_search("stage.spice", "tt")["vtune"]
+    step = (study.TUNE_RANGE_V[1] - study.TUNE_RANGE_V[0]) / 2 ** study.TUNE_STEPS
+    assert crossing <= found <= crossing + step
+
+
+def test_tune_search_refuses_too_little_gain(monkeypatch):
+    fake_tuning(monkeypatch, 0.8)
+    with pytest.raises(study.StudyError, match="too little calibration gain"):
+        study.tune_search("stage.spice", "tt")

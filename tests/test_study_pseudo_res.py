@@ -14,6 +14,8 @@ from kotori_cells.primitives import PseudoResistor
 
 study = load_script("study_pseudo_res")
 
+CELL = (0.15, 10.0)
+
 # Figure lines of the bias deck at ff_hot for w 0.15 um, l 10 um
 BIAS = """
 r_ohm = 1.458616065950e+09
@@ -56,7 +58,7 @@ def without(output, line):
 
 
 def noise_result(noise, reference, share):
-    return {"length": 10.0, "corner": "tt", "noise": noise, "noise_fnto": reference, "induced_share": share}
+    return {"cell": CELL, "corner": "tt", "noise": noise, "noise_fnto": reference, "induced_share": share}
 
 
 # ------------------------------------------------------------------------------
@@ -64,7 +66,7 @@ def noise_result(noise, reference, share):
 # ------------------------------------------------------------------------------
 
 def test_bias_figures():
-    result = study.parse_bias(BIAS, 10.0, "ff_hot")
+    result = study.parse_bias(BIAS, CELL, "ff_hot")
     assert result["r_zero"] == 1.458616065950e9
     assert result["r_forward"] == 1.258839670216e9
     assert result["r_reverse"] == 2.743060598420e7
@@ -83,36 +85,36 @@ def test_bias_figures():
 ])
 def test_bias_missing_figure_is_refused(line, message):
     with pytest.raises(sim.SimulationError, match=message):
-        study.parse_bias(without(BIAS, line), 10.0, "ff_hot")
+        study.parse_bias(without(BIAS, line), CELL, "ff_hot")
 
 
 def test_bias_extra_figure_is_refused():
     with pytest.raises(sim.SimulationError, match="c_b printed 2 times, expected 1"):
-        study.parse_bias(BIAS + "c_b = 3.3e-15\n", 10.0, "ff_hot")
+        study.parse_bias(BIAS + "c_b = 3.3e-15\n", CELL, "ff_hot")
 
 
 @pytest.mark.parametrize("garbled", ["r_ohm = 1.4586e+0x9", "r_ohm = nan", "r_ohm = inf"])
 def test_bias_garbled_figure_is_refused(garbled):
     output = BIAS.replace("r_ohm = 1.458616065950e+09", garbled)
     with pytest.raises(sim.SimulationError, match="unparsed figure line|not finite"):
-        study.parse_bias(output, 10.0, "ff_hot")
+        study.parse_bias(output, CELL, "ff_hot")
 
 
 def test_empty_output_is_refused():
     with pytest.raises(sim.SimulationError, match="figures not printed"):
-        study.parse_bias("", 10.0, "ff_hot")
+        study.parse_bias("", CELL, "ff_hot")
 
 
 @pytest.mark.parametrize("note", FALLBACK_NOTES)
 def test_op_fallback_is_refused(note):
     with pytest.raises(sim.SimulationError, match="fell back"):
-        study.parse_bias(note + "\n" + BIAS, 10.0, "ff_hot")
+        study.parse_bias(note + "\n" + BIAS, CELL, "ff_hot")
 
 
 def test_swapped_junction_sign_is_refused():
     output = BIAS.replace("i_junction = 2.132582280127e-11", "i_junction = -2.132582280127e-11")
     with pytest.raises(sim.SimulationError, match="channel .* against ids"):
-        study.parse_bias(output, 10.0, "ff_hot")
+        study.parse_bias(output, CELL, "ff_hot")
 
 
 # ------------------------------------------------------------------------------
@@ -120,7 +122,7 @@ def test_swapped_junction_sign_is_refused():
 # ------------------------------------------------------------------------------
 
 def test_noise_figures():
-    result = study.parse_noise(NOISE, 10.0, "tt")
+    result = study.parse_noise(NOISE, CELL, "tt")
     assert result["noise"] == pytest.approx(math.sqrt(2) * 7.542321398540e-11, rel=1e-12)
     assert result["induced_share"] == pytest.approx((1.327020209386 / 7.484663525838) ** 2, rel=1e-12)
 
@@ -133,11 +135,11 @@ def test_noise_figures():
 ])
 def test_noise_bad_output_is_refused(output, message):
     with pytest.raises(sim.SimulationError, match=message):
-        study.parse_noise(output, 10.0, "tt")
+        study.parse_noise(output, CELL, "tt")
 
 
 def test_charge_figure():
-    assert study.parse_charge(CHARGE, 10.0, "tt")["c_charge"] == pytest.approx(3.081375e-15, rel=1e-6)
+    assert study.parse_charge(CHARGE, CELL, "tt")["c_charge"] == pytest.approx(3.081375e-15, rel=1e-6)
 
 
 @pytest.mark.parametrize("output, message", [
@@ -147,7 +149,7 @@ def test_charge_figure():
 ])
 def test_charge_bad_output_is_refused(output, message):
     with pytest.raises(sim.SimulationError, match=message):
-        study.parse_charge(output, 10.0, "tt")
+        study.parse_charge(output, CELL, "tt")
 
 
 # ------------------------------------------------------------------------------
@@ -249,7 +251,7 @@ def test_stretch_worst_names_every_tie():
 
 def test_lower_polarity_in_bias_result():
     swapped = BIAS.replace("r_ohm = 1.258839670216e+09", "r_ohm = 1.0e+07")
-    assert study.parse_bias(swapped, 10.0, "ff_hot")["r_lower"] == 1.0e7
+    assert study.parse_bias(swapped, CELL, "ff_hot")["r_lower"] == 1.0e7
 
 
 # ------------------------------------------------------------------------------
@@ -291,7 +293,7 @@ def test_failures_lists_only_compared_misses():
 
 
 def charge_result(resistance, capacitance=3.0e-15):
-    return {"length": 10.0, "corner": "tt", "r_zero": resistance, "c_b": capacitance, "c_charge": capacitance}
+    return {"cell": CELL, "corner": "tt", "r_zero": resistance, "c_b": capacitance, "c_charge": capacitance}
 
 
 def test_resistive_charge_limit():
@@ -352,27 +354,34 @@ def test_missing_model_file_is_refused(tmp_path):
 
 @pytest.fixture(scope="module")
 def chosen():
-    length = sizing.SENSE_PSEUDO_RES["l"]
     netlist = PseudoResistor(**sizing.SENSE_PSEUDO_RES).netlist()
-    result = {"length": length, "corner": "tt"}
+    result = {"cell": study.CHOSEN, "corner": "tt"}
     for measure in (study.measure_bias, study.measure_noise, study.measure_charge):
-        result.update(measure(netlist, length, "tt"))
+        result.update(measure(netlist, study.CHOSEN, "tt"))
     result["noise_fnto"] = study.formula_noise(result["r_zero"], "tt", study.thermal_noise_factor())
     result["noise_nyquist"] = study.formula_noise(result["r_zero"], "tt")
     return result
 
 
 def test_chosen_size_is_in_sweep():
-    assert sizing.SENSE_PSEUDO_RES["w"] == study.WIDTH
-    assert sizing.SENSE_PSEUDO_RES["l"] in study.LENGTHS
+    assert study.CHOSEN == (sizing.SENSE_PSEUDO_RES["w"], sizing.SENSE_PSEUDO_RES["l"])
+    assert study.CHOSEN in study.SIZES
 
 
+# The chosen 0.3 x 20 um cell carries about 42 percent of its noise power at
+# 1 MHz as induced gate noise, so section 2.3 leaves its .noise figure
+# without a second source.
+INDUCED_MISS = "induced gate noise of the chosen cell is over the comparison limit"
+
+
+@pytest.mark.xfail(strict=True, reason=INDUCED_MISS)
 def test_noise_agrees_with_fnto_formula(chosen):
     assert chosen["induced_share"] < study.INDUCED_LIMIT
     ratio, agrees = study.noise_check(chosen)
     assert agrees, ratio
 
 
+@pytest.mark.xfail(strict=True, reason=INDUCED_MISS)
 def test_noise_differs_from_plain_nyquist(chosen):
     # .noise carries the FNTO factor, so the plain Nyquist figure lies outside the window
     ratio, agrees = study.agreement(chosen["noise"], chosen["noise_nyquist"])
@@ -383,7 +392,7 @@ def test_noise_differs_from_plain_nyquist(chosen):
 def test_capacitance_agrees_with_charge_step(chosen):
     ratio, agrees = study.capacitance_check(chosen)
     assert agrees, ratio
-    assert 2.5e-15 < chosen["c_charge"] < 3.7e-15
+    assert 10.5e-15 < chosen["c_charge"] < 15.5e-15
 
 
 def test_capacitance_factor_of_two_fails(chosen):

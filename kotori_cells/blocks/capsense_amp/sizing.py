@@ -2,34 +2,55 @@
 # sizing.py    device sizes of the capacitive sensing amplifier
 # ==============================================================================
 
-# Sensing-node pseudo-resistor, sized at ff_hot (doc/design-notes.md, section 2)
-SENSE_PSEUDO_RES = {"w": 0.15, "l": 10.0}
+# Sensing-node pseudo-resistor, sized at ff_hot for noise and by area for its
+# threshold mismatch, which reaches the input gates (doc/design-notes.md, section 2)
+SENSE_PSEUDO_RES = {"w": 0.3, "l": 20.0}
 
 # ------------------------------------------------------------------------------
 # Stage-1 bias, as (kind, finger um, l um, unit count)
 # ------------------------------------------------------------------------------
 
-# IBIAS gives 10 uA into five units. Each unit of the NMOS mirror carries
-# 2 uA, and the sinks of the PMOS reference and of the load-diode replica are
-# cascoded from the upper reference diode, so their drains sit at the
-# reference's own VDS. The long diodes that set VCN and VCM hold their levels
-# at tt only, because they do not follow the drop across the pseudo-resistors.
+# IBIAS gives 10 uA to a replica of the input half-circuit: eight input
+# fingers over five tail units, so the tail mirror is referenced at the tail's
+# own drain voltage. A follower from IBIAS drives VBN. The replica's gate is
+# the replica sensing node, which the servo holds at VTGT. The loop through
+# the follower has poles at VBN and IBIAS near 1 MHz, so a MOS capacitor of
+# about 3 pF on IBIAS makes that node dominant.
 STAGE1_BIAS = {
-    "reference":         ("nmos", 4.8, 2.0,  5),
-    "reference_cascode": ("nmos", 4.8, 1.0,  5),
-    "sink":              ("nmos", 4.8, 2.0,  1),
-    "sink_cascode":      ("nmos", 4.8, 1.0,  1),
-    "tail":              ("nmos", 4.8, 2.0, 25),
-    "pmos_unit":         ("pmos", 2.0, 2.0,  1),
-    "cascode_bias":      ("nmos", 0.3, 12.0, 1),
-    "input_bias":        ("nmos", 0.5, 12.0, 1),
-    "cm_tail":           ("nmos", 4.8, 2.0,  1),
-    "cm_sense":          ("nmos", 1.0, 1.0,  1),
-    "cm_reference":      ("nmos", 1.0, 1.0,  2),
-    "cm_load":           ("pmos", 1.0, 1.0,  2),
-    "tune":              ("nmos", 2.0, 0.5,  2),
-    "tune_tail":         ("nmos", 4.8, 2.0,  2),
+    "reference":         ("nmos", 4.8,  2.0,  5),
+    "reference_input":   ("nmos", 1.84, 0.5,  8),
+    "follower":          ("nmos", 0.5,  4.0,  1),
+    "reference_cap":     ("nmos", 10.0, 10.0, 4),
+    "sink":              ("nmos", 4.8,  2.0,  1),
+    "sink_cascode":      ("nmos", 4.8,  1.0,  1),
+    "tail":              ("nmos", 4.8,  2.0, 25),
+    "pmos_unit":         ("pmos", 8.0,  2.0,  1),
+    "divider_diode":     ("pmos", 2.03, 0.5,  5),
+    "level_source":      ("pmos", 2.0,  2.0,  1),
+    "level_sink":        ("nmos", 1.2,  2.0,  1),
+    "input_replica":     ("nmos", 0.74, 0.5,  1),
+    "cascode_replica":   ("nmos", 0.91, 0.5,  1),
+    "servo_tail":        ("nmos", 4.8,  2.0,  1),
+    "servo_input":       ("nmos", 0.92, 1.0,  2),
+    "servo_load":        ("pmos", 4.0,  1.0,  1),
+    "cm_tail":           ("nmos", 4.8,  2.0,  1),
+    "cm_sense":          ("nmos", 1.0,  10.0, 1),
+    "cm_reference":      ("nmos", 1.0,  10.0, 2),
+    "cm_load":           ("pmos", 8.0,  1.0,  2),
+    "tune":              ("nmos", 2.0,  0.5,  2),
+    "tune_tail":         ("nmos", 4.8,  2.0,  2),
 }
+
+# Level divider, three rppd segments from the load-diode replica, as (w um,
+# l um of the top, middle and bottom segment). Its taps set the tail near a
+# third and the cascode sources near two thirds of the output level, so the
+# resistors' spread cancels. The top segment is longer to give the cascode
+# the larger share at ss_hot.
+STAGE1_DIVIDER = (0.5, 187.5, 172.0, 171.5)
+
+# Replica sensing node: half the gate area of one input device (eight
+# replica fingers and the servo's two input fingers), so half the cell width.
+REPLICA_PSEUDO_RES = {"w": 0.15, "l": 20.0}
 
 # ------------------------------------------------------------------------------
 # Stage-1 core, chosen by gm/ID (doc/design-notes.md, section 5)
@@ -41,9 +62,9 @@ STAGE1_DIODE_CURRENT  = 2e-6
 # (gm/ID 1/V, L um, fingers per side, VDS V or None where it follows the diode)
 STAGE1_CORE = {
     "input":   (23.0, 0.5,  20, 0.3),
-    "cascode": (22.0, 0.26, 20, 0.3),
+    "cascode": (24.0, 0.5,  20, 0.3),
     "diode":   (22.0, 0.5,  4,  None),
-    "source":  (13.0, 2.0,  12, None),
+    "source":  (16.0, 2.0,  18, None),
 }
 
 

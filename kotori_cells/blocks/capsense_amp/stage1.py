@@ -19,16 +19,26 @@ def transistor(kind, finger, l, count):
     return ihp_hdl21.xtors[key](params)
 
 
+def resistor(w, l):
+    """One rppd segment."""
+    from hdl21.prefix import µ
+    import ihp_hdl21
+
+    return ihp_hdl21.ress["rppd"](ihp_hdl21.IhpResParams(w=round(w, 3) * µ, l=round(l, 3) * µ, m=1))
+
+
 class Stage1(Primitive):
     """Input pair, cascodes, PMOS load with its common-mode loop, tuning pair and bias."""
 
     cell_name = "capsense_stage1"
     ports = PORTS
 
-    def __init__(self, core=None, bias=None, pseudo=None):
+    def __init__(self, core=None, bias=None, pseudo=None, replica_pseudo=None, divider=None):
         self.core = core or sizing.stage1_sizes()
         self.bias = dict(bias or sizing.STAGE1_BIAS)
         self.pseudo = PseudoResistor(**(pseudo or sizing.SENSE_PSEUDO_RES))
+        self.replica_pseudo = PseudoResistor(**(replica_pseudo or sizing.REPLICA_PSEUDO_RES))
+        self.divider = tuple(divider or sizing.STAGE1_DIVIDER)
 
     def device(self, name):
         """(kind, finger, l, count) of a core or bias device."""
@@ -45,9 +55,10 @@ class Stage1(Primitive):
             VDD, VSS = h.Inout(), h.Inout()
             INP, INN, CALP, CALN, VTUNE, IBIAS = (h.Inout() for _ in range(6))
             S1P, S1N = h.Inout(), h.Inout()
-            VBN = h.Signal()
-            VBPB, NPBC, VCN, VCM = h.Signal(), h.Signal(), h.Signal(), h.Signal()
-            VREF, NREPC, VBP = h.Signal(), h.Signal(), h.Signal()
+            VBN, NR, INR, A = h.Signal(), h.Signal(), h.Signal(), h.Signal()
+            VBPB, NPBC, VREF, NREPC, VBP = (h.Signal() for _ in range(5))
+            VTOP, VTX, VTT, VTGT, VCN = (h.Signal() for _ in range(5))
+            SERVO_TAIL, SERVO_MIRROR = h.Signal(), h.Signal()
             TAIL, X1P, X1N = h.Signal(), h.Signal(), h.Signal()
             CTAIL, CL, TTAIL = h.Signal(), h.Signal(), h.Signal()
 
@@ -58,30 +69,51 @@ class Stage1(Primitive):
             bulk = vss if self.device(part)[0] == "nmos" else vdd
             setattr(stage, label, transistor(*self.device(part))(d=d, g=g, s=s, b=bulk))
 
-        # reference: IBIAS into two stacked diodes, the upper one biasing the sink cascodes
-        place("mn_ref", "reference", stage.VBN, stage.VBN, vss)
-        place("mn_ref_cas", "reference_cascode", stage.IBIAS, stage.IBIAS, stage.VBN)
+        # reference: IBIAS through a replica of the input half-circuit
+        place("mn_ref_in", "reference_input", stage.IBIAS, stage.INR, stage.NR)
+        place("mn_ref", "reference", stage.NR, stage.VBN, vss)
+        place("mn_ref_follow", "follower", vdd, stage.IBIAS, stage.VBN)
+        place("mn_ref_sink", "sink", stage.VBN, stage.VBN, vss)
+        place("mn_ref_cap", "reference_cap", vss, stage.IBIAS, vss)
 
         # 2 uA branches with cascoded sinks
         place("mn_pref", "sink", stage.NPBC, stage.VBN, vss)
-        place("mn_pref_cas", "sink_cascode", stage.VBPB, stage.IBIAS, stage.NPBC)
+        place("mn_pref_cas", "sink_cascode", stage.VBPB, stage.VTGT, stage.NPBC)
         place("mp_pref", "pmos_unit", stage.VBPB, stage.VBPB, vdd)
         place("mn_rep", "sink", stage.NREPC, stage.VBN, vss)
-        place("mn_rep_cas", "sink_cascode", stage.VREF, stage.IBIAS, stage.NREPC)
-
-        # cascode gate and sensing-node bias
-        place("mp_vcn", "pmos_unit", stage.VCN, stage.VBPB, vdd)
-        place("mn_vcn", "cascode_bias", stage.VCN, stage.VCN, vss)
-        place("mp_vcm", "pmos_unit", stage.VCM, stage.VBPB, vdd)
-        place("mn_vcm", "input_bias", stage.VCM, stage.VCM, vss)
+        place("mn_rep_cas", "sink_cascode", stage.VREF, stage.VTGT, stage.NREPC)
 
         # replica of the load diode at its design current
         place("mp_rep", "diode", stage.VREF, stage.VREF, vdd)
 
-        # sensing nodes
+        # level divider under a second load-diode replica
+        w, top, middle, bottom = self.divider
+        place("mp_div", "divider_diode", stage.VTOP, stage.VTOP, vdd)
+        stage.r_div_a = resistor(w, top)(p=stage.VTOP, n=stage.VTX, b=vss)
+        stage.r_div_b = resistor(w, middle)(p=stage.VTX, n=stage.VTT, b=vss)
+        stage.r_div_c = resistor(w, bottom)(p=stage.VTT, n=vss, b=vss)
+
+        # input-common-mode target and cascode gate, each a replica on its tap;
+        # a matched sink takes the replica current out of the tap again
+        place("mp_tgt", "level_source", stage.VTGT, stage.VBPB, vdd)
+        place("mn_tgt", "input_replica", stage.VTGT, stage.VTGT, stage.VTT)
+        place("mn_tgt_sink", "level_sink", stage.VTT, stage.VBN, vss)
+        place("mp_vcn", "level_source", stage.VCN, stage.VBPB, vdd)
+        place("mn_vcn", "cascode_replica", stage.VCN, stage.VCN, stage.VTX)
+        place("mn_vcn_sink", "level_sink", stage.VTX, stage.VBN, vss)
+
+        # servo: drives A until the replica sensing node INR sits at VTGT
+        place("mn_servo_tail", "servo_tail", stage.SERVO_TAIL, stage.VBN, vss)
+        place("mn_servo_p", "servo_input", stage.SERVO_MIRROR, stage.VTGT, stage.SERVO_TAIL)
+        place("mn_servo_n", "servo_input", stage.A, stage.INR, stage.SERVO_TAIL)
+        place("mp_servo_d", "servo_load", stage.SERVO_MIRROR, stage.SERVO_MIRROR, vdd)
+        place("mp_servo_o", "servo_load", stage.A, stage.SERVO_MIRROR, vdd)
+
+        # sensing nodes and the replica node
         pseudo = self.pseudo.module()
-        stage.pr_p = pseudo(A=stage.VCM, B=stage.INP, VSS=vss)
-        stage.pr_n = pseudo(A=stage.VCM, B=stage.INN, VSS=vss)
+        stage.pr_p = pseudo(A=stage.A, B=stage.INP, VSS=vss)
+        stage.pr_n = pseudo(A=stage.A, B=stage.INN, VSS=vss)
+        stage.pr_rep = self.replica_pseudo.module("pseudo_res_replica")(A=stage.A, B=stage.INR, VSS=vss)
 
         # input pair and cascodes; INP pulls S1N down, so S1P rises with INP
         place("mn_tail", "tail", stage.TAIL, stage.VBN, vss)

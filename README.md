@@ -16,14 +16,14 @@ The cells listed below are judged by sign-off.
 
 | cell | ports | parameters |
 |---|---|---|
-| `pseudo_res` | A (bias side), B (sensing side), VSS (guard ring) | w = 0.15 um, l = 10 um |
+| `pseudo_res` | A (bias side), B (sensing side), VSS (guard ring) | w = 0.3 um, l = 20 um |
 | `capsense_amp` | VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, OUTP, OUTN | not drawn yet |
 
-The first stage of the amplifier exists as a schematic only, the module `capsense_stage1` (ports VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, S1P, S1N), netlisted into `build/netlists/capsense_stage1.spice`. Apart from its two `pseudo_res` cells, its devices are unit transistors until the matched-device primitives (`DiffPair`, `Mirror`, `CascodeStack`) exist, so it is not yet a block in the sense above. It is not judged by sign-off.
+The first stage of the amplifier and its bias exist as a schematic only, the module `capsense_stage1` (ports VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, S1P, S1N), netlisted into `build/netlists/capsense_stage1.spice`. Its bias holds the sensing nodes, the load's common-mode level and the tail current at every corner with the input gate current flowing (design notes section 6). Apart from its `pseudo_res` cells, its devices are unit transistors and rppd resistors until the matched-device primitives (`DiffPair`, `Mirror`, `CascodeStack`) exist, so it is not yet a block in the sense above. It is not judged by sign-off.
 
 ## 2. Design tables and estimate
 
-The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, committed in `kotori_cells/design/tables/` and remade by `make gmid-tables` (`scripts/characterise_gmid.py`). `kotori_cells/design/gmid.py` reads them, sizes the stage-1 core from the choices in `kotori_cells/blocks/capsense_amp/sizing.py`, and estimates the stage-1 gain and the noise at 1 MHz referred to the bridge voltage. `scripts/study_stage1.py` runs the stage's design bench (`benches/stage1/design.sp`) at every corner and prints the estimate beside it, and `tests/test_stage1.py` holds the two together in CI.
+The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, committed in `kotori_cells/design/tables/` and remade by `make gmid-tables` (`scripts/characterise_gmid.py`). `kotori_cells/design/gmid.py` reads them, sizes the stage-1 core from the choices in `kotori_cells/blocks/capsense_amp/sizing.py`, and estimates the stage-1 gain and the noise at 1 MHz referred to the bridge voltage. `scripts/study_stage1.py` runs the stage's design bench (`benches/stage1/design.sp`) at the seven corners and the six crossings that the corner ranges allow, with the tuning pair off and at its largest trim, and prints the estimate beside it, the stage-1 offset over fixed-seed mismatch samples (`kotori_cells/design/mismatch.py`), the stability and power-up settling of the bias loops (`kotori_cells/design/bias_loops.py`) and the stacked pseudo-resistor (`kotori_cells/design/pseudo_stack.py`). `tests/test_stage1.py` holds the estimate and the bench together at tt in CI.
 
 ## 3. Use
 
