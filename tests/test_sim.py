@@ -146,3 +146,66 @@ def test_counted_refuses_a_fallback(note):
 def test_counted_takes_an_allowed_fallback(note):
     found = sim.counted(f"{note}\n{OUTPUT}", {"i_pa": 1}, "case", fallback_allowed=True)
     assert found == {"i_pa": [-31.5423]}
+
+
+# ------------------------------------------------------------------------------
+# Settled nodes from a temperature sweep
+# ------------------------------------------------------------------------------
+
+NODE_TABLE = """ temp-sweep inp xdut.a vdd#branch v-sweep
+ 1.250000e+02 6.10e-01 7.00e-01 -1.0e-05 1.25e+02
+-4.000000e+01 6.46e-01 9.09e-01 -1.1e-05 -4.0e+01
+"""
+
+
+def fake_sweep(monkeypatch, table):
+    decks = []
+
+    def run(deck, folder=None):
+        decks.append(deck)
+        if table is not None:
+            (folder / "nodes.txt").write_text(table)
+        return ""
+
+    monkeypatch.setattr(sim, "run", run)
+    return decks
+
+
+def test_settled_nodes_read_the_last_point(monkeypatch):
+    decks = fake_sweep(monkeypatch, NODE_TABLE)
+    nodes = sim.settled_nodes("R1 a 0 1k\n", "ss_cold")
+    assert nodes == {"inp": 0.646, "xdut.a": 0.909}
+    assert ".temp 125" in decks[0] and "dc temp 125 -40 -1" in decks[0]
+
+
+def test_settled_nodes_at_the_start_temperature_is_an_op(monkeypatch):
+    decks = fake_sweep(monkeypatch, " inp\n 6.1e-01\n")
+    assert sim.settled_nodes("R1 a 0 1k\n", "ff_hot") == {"inp": 0.61}
+    assert "\nop\n" in decks[0]
+
+
+@pytest.mark.parametrize("table, message", [
+    (None, "wrote no node table"),
+    (" temp-sweep inp\n", "wrote no node table"),
+    (NODE_TABLE.replace("-4.000000e+01", "-3.900000e+01"), "ended at -39.0 C"),
+    (NODE_TABLE.replace("9.09e-01", "abc"), "unparsed node table row"),
+    (NODE_TABLE.replace(" -1.1e-05", ""), "5 names and 4 values"),
+])
+def test_settled_nodes_refuse_a_bad_table(monkeypatch, table, message):
+    fake_sweep(monkeypatch, table)
+    with pytest.raises(sim.SimulationError, match=message):
+        sim.settled_nodes("R1 a 0 1k\n", "ss_cold")
+
+
+def test_nodeset_lines():
+    assert sim.nodeset({"xdut.a": 0.9087430463801, "inp": 0.6}) == ".nodeset v(inp)=0.6\n.nodeset v(xdut.a)=0.908743046\n"
+
+
+@pytest.mark.parametrize("corner, temp", [("ss_cold", -40), ("ff_hot_1v08", 125), ("sf", 27)])
+def test_temperature(corner, temp):
+    assert sim.temperature(corner) == temp
+
+
+def test_temperature_refuses_unknown_corner():
+    with pytest.raises(ValueError):
+        sim.temperature("nokit_hot")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# mismatch.py    stage-1 offset from seeded samples and by hand
+# mismatch.py    stage-1 offset from seeded samples and Pelgrom terms
 # ==============================================================================
 
 import math

@@ -305,7 +305,7 @@ The bias holds three levels of the first stage at every corner with the gate cur
 | reference | `mn_ref_in` (8 input fingers, gate INR) over `mn_ref` (5 tail units), follower `mn_ref_follow`, sink `mn_ref_sink`, capacitor `mn_ref_cap` | IBIAS flows through a replica of the input half-circuit at the input's own current density. The follower drives VBN until `mn_ref` carries the 10 uA at the drain voltage NR, which sits where the real tail's drain does. The tail (25 units) therefore copies it at its own VDS. |
 | level divider | `mp_div` (load-diode replica) over three rppd segments `r_div_a`, `r_div_b`, `r_div_c` | The replica sits at the output level S1. The taps VTX and VTT divide that level at 0.647 and 0.323, the targets of the cascode sources and of the tail. Only the ratio of the segments matters, so the rppd spread cancels. |
 | level replicas | `mn_tgt` (input replica, gate and drain VTGT, source VTT), `mn_vcn` (cascode replica, gate and drain VCN, source VTX), each fed by 0.5 uA from `mp_tgt`, `mp_vcn` | VTGT is a tail level plus an input VGS, the target of the sensing nodes. VCN puts the cascode sources at VTX. A matched 0.5 uA sink (`mn_tgt_sink`, `mn_vcn_sink`) takes each replica's current out of its tap again. |
-| servo | `mn_servo_*`, `mp_servo_*` (2 uA), replica cell `pr_rep` (0.15 um by 20 um) | drives A until the replica sensing node INR sits at VTGT. INR is the gate of `mn_ref_in` and of `mn_servo_n`, half the gate area of one input device, behind a cell of half the width, so the replica drops what a sensing node drops. |
+| servo | `mn_servo_*`, `mp_servo_*` (2 uA), replica cell `pr_rep` (0.15 um by 20 um) | drives A until the replica sensing node INR sits at VTGT. INR is the gate of `mn_ref_in` and of `mn_servo_n`, half the gate area of one input device, behind a cell of half the width, so that each sensing node sits near INR (section 6.2). |
 | load loop | `mn_cm_*`, `mp_cm_*`, replica diode `mp_rep` on a cascoded 2 uA sink | drives VBP until S1P and S1N sit at VREF, so the load diodes carry the replica's 2 uA. |
 
 A replica servo was chosen over a loop through the sensing nodes themselves. The drop across a cell is set by the gate current and the cell's own conduction, and both are copied by a replica at half scale, so the sensing nodes follow INR without a loop through them. The servo's loop then holds a node of about 0.1 pF instead of the 0.5 pF of a sensing node with its bridge, and the bridge signal and the servo's own noise stay out of each other's way. The target VTGT is a replica level rather than a fixed voltage, because the window for the sensing nodes moves with the input device's VGS and the tail's VDSAT. In an exploratory sweep with ideal levels and an earlier 0.26 um cascode, which is not part of the committed benches, the best fixed pair of levels (0.58 V at the inputs, 0.90 V at the cascode gates) kept 70 mV of headroom over nine corners and crossings and left no room for the spread of a reference.
