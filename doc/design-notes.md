@@ -332,7 +332,7 @@ The sensing-node level is given below at the seven corners and the six crossings
 | ff_hot_wcs   | 0.593   | 0.571    | +22                | 0.422 to 0.714 | 0.605 | 0.013          | 8.74              |
 | ff_cold_wcs  | 0.642   | 0.652    | -10                | 0.472 to 0.812 | 0.816 | 0.174          | 7.04              |
 
-The sensing nodes sit within 22 mV of VTGT and inside their window everywhere. The drop from A moves from 13 mV at 125 C to 0.26 V at -40 C, which the servo takes up. The largest error is at ff_hot, where A sits only 13 mV above the nodes and the servo's input device keeps 66 mV of headroom, so its gain is lowest. The gate current moves by a factor of seven over the corners, from 1.39 pA at ss_hot to 9.11 pA at ff_hot with 1.08 V.
+The sensing nodes sit within 22 mV of VTGT and inside their window everywhere. The drop from A moves from 13 mV at 125 C to 0.26 V at -40 C, which the servo takes up. The largest error is at ff_hot, where A sits only 13 mV above the nodes and so far below the level at which the servo's amplifier is balanced that its loop gain of 24 dB (section 6.6) leaves about 22 mV. The gate current moves by a factor of seven over the corners, from 1.39 pA at ss_hot to 9.11 pA at ff_hot with 1.08 V.
 
 The gate current of the op is compared below with a second simulation of another kind at tt: a transient of the same device with its drain and source held at the op's voltages and its gate left on 100 pF from the op's gate voltage, the current read from the slope of the gate over the second half of 10 ms. `tests/test_stage1.py` holds the two within 10 percent.
 
