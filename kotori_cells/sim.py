@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from . import pdk
@@ -135,6 +136,20 @@ def settled_nodes(circuit, corner, step=1.0, start=125):
 def nodeset(nodes):
     """.nodeset lines that start an op at the given node voltages."""
     return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(nodes.items()))
+
+
+def each(task, items, jobs):
+    """task(item) for every item, `jobs` runs at a time, in the items' order; the first failure is raised."""
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        futures = [pool.submit(task, item) for item in items]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            if future in done and future.exception() is not None:
+                raise future.exception()
+        return [future.result() for future in futures]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 def figures(output, names):

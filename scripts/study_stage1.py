@@ -8,7 +8,6 @@ import math
 import re
 import sys
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -199,10 +198,8 @@ def tune_error(run):
 def run_corners(corners, jobs=MAX_JOBS, stage=None, tuned=False):
     with tempfile.TemporaryDirectory(prefix="kotori-stage1-") as folder:
         netlist = (stage or Stage1()).write_netlist(Path(folder) / "capsense_stage1.spice")
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            task = tune_search if tuned else run_corner
-            futures = {corner: pool.submit(task, netlist, corner) for corner in corners}
-            return {corner: future.result() for corner, future in futures.items()}
+        task = tune_search if tuned else run_corner
+        return dict(zip(corners, sim.each(lambda corner: task(netlist, corner), corners, jobs)))
 
 
 def gate_current_tran(stage=None, corner="tt", capacitance=100e-12, window=1e-2):

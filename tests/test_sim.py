@@ -209,3 +209,21 @@ def test_temperature(corner, temp):
 def test_temperature_refuses_unknown_corner():
     with pytest.raises(ValueError):
         sim.temperature("nokit_hot")
+
+
+# ------------------------------------------------------------------------------
+# Parallel runs
+# ------------------------------------------------------------------------------
+
+def test_each_keeps_the_order():
+    assert sim.each(lambda item: item * 2, [3, 1, 2], 2) == [6, 2, 4]
+
+
+def test_each_raises_the_first_failure():
+    def task(item):
+        if item == 2:
+            raise sim.SimulationError("item 2 failed")
+        return item
+
+    with pytest.raises(sim.SimulationError, match="item 2 failed"):
+        sim.each(task, [1, 2, 3], 2)

@@ -5,7 +5,6 @@
 import math
 import shutil
 import tempfile
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -398,20 +397,6 @@ def check_corners(corners):
     return corners
 
 
-def each_corner(task, corners, jobs):
-    """task(corner) for every corner, `jobs` at a time, in corner order; the first failure is raised."""
-    pool = ThreadPoolExecutor(max_workers=jobs)
-    try:
-        futures = [pool.submit(task, corner) for corner in corners]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        for future in futures:
-            if future in done and future.exception() is not None:
-                raise future.exception()
-        return [future.result() for future in futures]
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
-
-
 def all_corners():
     return list(sim.CORNERS) + list(sim.CROSSINGS)
 
@@ -428,7 +413,7 @@ def loop_results(corners=None, jobs=MAX_JOBS, stage=None, loops=tuple(LOOPS), wi
         netlist.write_text(loop_netlist(stage_text(stage)))
         found = wells(stage, folder) if with_wells else []
         well = sum(item.capacitance for item in found)
-        results = each_corner(lambda corner: corner_loops(netlist, corner, well, loops), corners, jobs)
+        results = sim.each(lambda corner: corner_loops(netlist, corner, well, loops), corners, jobs)
     return [result for group in results for result in group], found
 
 
@@ -530,7 +515,7 @@ def powerup_results(corners=("ss_cold", "ff_hot"), jobs=2, stage=None):
     with tempfile.TemporaryDirectory(prefix="kotori-powerup-") as folder:
         netlist = Path(folder) / NETLIST_NAME
         netlist.write_text(loop_netlist(stage_text(stage)))
-        return each_corner(lambda corner: corner_powerup(netlist, corner), corners, jobs)
+        return sim.each(lambda corner: corner_powerup(netlist, corner), corners, jobs)
 
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,6 @@ import re
 import statistics
 import tempfile
 import tomllib
-from concurrent.futures import ThreadPoolExecutor, wait, FIRST_EXCEPTION
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -171,16 +170,7 @@ def sample_text(text, count, base=SEED_BASE, jobs=MAX_JOBS):
     with tempfile.TemporaryDirectory(prefix="kotori-mismatch-") as folder:
         netlist = Path(folder) / f"{STAGE_CELL}.spice"
         netlist.write_text(text)
-        pool = ThreadPoolExecutor(max_workers=jobs)
-        try:
-            futures = [pool.submit(run_sample, netlist, seed) for seed in chosen]
-            done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-            for future in futures:
-                if future in done and future.exception() is not None:
-                    raise future.exception()
-            values = [future.result() for future in futures]
-        finally:
-            pool.shutdown(wait=True, cancel_futures=True)
+        values = sim.each(lambda seed: run_sample(netlist, seed), chosen, jobs)
     return dict(zip(chosen, values))
 
 

@@ -6,7 +6,6 @@ import io
 import math
 import re
 import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import sim
@@ -157,9 +156,8 @@ def sweep(counts=COUNTS, corners=tuple(sim.CORNERS), level=GATE_LEVEL, jobs=MAX_
 
     # Hdl21 netlists here, outside the worker threads
     texts = {count: netlist(count) for count in counts}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(measure, count, corner, level, texts[count]) for count in counts for corner in corners]
-        return [future.result() for future in futures]
+    pairs = [(count, corner) for count in counts for corner in corners]
+    return sim.each(lambda pair: measure(pair[0], pair[1], level, texts[pair[0]]), pairs, jobs)
 
 
 # ------------------------------------------------------------------------------
