@@ -6,14 +6,14 @@ PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/capsense_amp.toml
-CELLS       := pseudo_res
+CELLS       := pseudo_res input_pair load_diodes tail_mirror bias_sinks
 BLOCKS      := capsense_stage1
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 SOURCES  := $(shell find kotori_cells scripts -name '*.py') $(wildcard kotori_cells/design/tables/*.csv)
 
-.PHONY: all venv build netlists layouts samples gmid-tables signoff signoff-samples test pytest pending clean
+.PHONY: all venv build netlists layouts samples gmid-tables floorplans signoff signoff-samples test pytest pending clean
 
 all: build signoff
 
@@ -54,6 +54,10 @@ build/samples/.built: $(SOURCES) $(VENV)/.installed
 # gm/ID tables are committed; this target remakes them from the kit's models
 gmid-tables: $(VENV)/.installed
 	$(PYTHON) scripts/characterise_gmid.py --out kotori_cells/design/tables
+
+# finger patterns in the design notes are committed; this target remakes them
+floorplans: $(VENV)/.installed
+	$(PYTHON) scripts/draw_floorplans.py --out doc/img
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -49,8 +49,8 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - In the kit's MOS models ``w`` is the total width that ``ng`` divides into fingers, and only ``m`` multiplies. A 1:4 mirror written with ``ng = 4`` is netlisted 1:1 while four units are drawn.
      - medium
      - Every branch is the unit device with ``m`` equal to its unit count.
-     - The netlist side by ``tests/test_stage1.py::test_branch_is_unit_device_times_count`` and ``::test_mirror_ratio_is_a_unit_count``. A test that each branch's netlisted total width equals the width drawn, for ratios 1 and 4, comes with the ``Mirror`` layout.
-     - netlist side shown, drawn side step 3b
+     - The netlist side by ``tests/test_stage1.py::test_branch_is_unit_device_times_count`` and ``::test_mirror_ratio_is_a_unit_count``. The drawn side by ``tests/test_arrays.py::test_branch_width_matches_netlist``, which extracts drawn ``Mirror`` cells of ratio 1, ratio 4 and both, NMOS and PMOS, with the ``DiffPair`` and ``CascodeStack`` cells, by KLayout and holds each branch's drawn width to w times m of its netlisted device, and by the lvs check of ``input_pair``, ``load_diodes``, ``tail_mirror`` and ``bias_sinks`` in the main sign-off run.
+     - shown
    * - L1
      - A blanket ``capsense_amp:*`` pending row covers every check of every cell, so a landing that breaks a met LVS still ends SIGNOFF OPEN and passes CI.
      - high
@@ -61,7 +61,7 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - A fault that the generator refuses leaves the clean build in the copy, so the fault is judged on clean views and reported as not caught. Bypassing the parameter check draws a finger without contacts, which fails for the wrong reason.
      - medium
      - Every ``[[fault]]`` has a ``build`` that deletes and remakes what its patch touches and stops at the first error. Input-pair fingers are at least 0.6 um and a multiple of 20 nm. The ring_spacing patch edits the drawing after the parameter check.
-     - The finger rule by ``tests/test_gmid.py::test_input_finger_limit``. The fault ``build`` commands with the input_w_halved and ring_spacing faults of the sign-off run.
+     - The finger rule in the sizing by ``tests/test_gmid.py::test_input_finger_limit``, and in the ``DiffPair`` primitive, which refuses an input-pair finger under 0.6 um or off the 20 nm grid, by ``tests/test_array_parameters.py::test_pair_refuses_past_limit`` and ``::test_pair_input_rule_follows_flag``. The fault ``build`` commands with the input_w_halved and ring_spacing faults of the sign-off run.
      - finger rule shown, faults steps 3c and 6
    * - L3
      - An opened offset loop leaves the filter nodes at a level set by gate leakage. The faulted copy can then drive both outputs to one rail, where OUTP less OUTN stays small and the fault escapes.

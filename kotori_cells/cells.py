@@ -4,13 +4,17 @@
 
 from .blocks.capsense_amp import sizing
 from .blocks.capsense_amp.stage1 import Stage1
-from .primitives import GuardRingN, GuardRingP, PseudoResistor
+from .primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, PseudoResistor
 
 
 def library():
     """Cell name to primitive, in build order."""
     return {
-        "pseudo_res": PseudoResistor(**sizing.SENSE_PSEUDO_RES),
+        "pseudo_res":  PseudoResistor(**sizing.SENSE_PSEUDO_RES),
+        "input_pair":  DiffPair(**sizing.input_pair()),
+        "load_diodes": DiffPair(**sizing.load_diodes()),
+        "tail_mirror": Mirror(**sizing.tail_mirror()),
+        "bias_sinks":  CascodeStack(**sizing.bias_sinks()),
     }
 
 
@@ -34,4 +38,24 @@ def samples():
         "sample_pseudo_res_long": PseudoResistor(w=0.15, l=20.0),
         "sample_pseudo_res_wide": PseudoResistor(w=2.0, l=0.5),
         "sample_pseudo_res_largest": PseudoResistor(w=2.0, l=20.0),
+        "sample_pair_n_least": DiffPair("nmos", finger=0.6, l=0.13, fingers=4, rows=1, dummies=1),
+        "sample_pair_p_least": DiffPair("pmos", finger=0.3, l=0.13, fingers=4, rows=2, dummies=1, input_pair=False),
+        "sample_pair_n_largest": DiffPair("nmos", finger=10.0, l=10.0, fingers=4, rows=1, dummies=4),
+        "sample_pair_p_largest": DiffPair("pmos", finger=10.0, l=10.0, fingers=4, rows=1, dummies=4),
+        "sample_pair_n_most": DiffPair("nmos", finger=0.6, l=0.13, fingers=64, rows=8, dummies=1),
+        "sample_mirror_n_least": Mirror("nmos", finger=0.3, l=0.13, unit_fingers=2, ratios=[1]),
+        "sample_mirror_p_least": Mirror("pmos", finger=0.3, l=0.13, unit_fingers=2, ratios=[1]),
+        "sample_mirror_n_largest": Mirror("nmos", finger=10.0, l=10.0, unit_fingers=2, ratios=[1], dummies=4),
+        "sample_mirror_p_largest": Mirror("pmos", finger=10.0, l=10.0, unit_fingers=2, ratios=[1], dummies=4),
+        "sample_mirror_n_most": Mirror("nmos", finger=0.3, l=0.13, unit_fingers=8, ratios=[64, 1, 1, 1, 1, 1, 1, 1],
+                                       rows=8),
+        "sample_mirror_p_most": Mirror("pmos", finger=0.3, l=0.13, unit_fingers=2, ratios=[1, 2], rows=8,
+                                       reference_units=16),
+        "sample_cascode_n_least": CascodeStack("nmos", finger=0.3, l_main=0.13, l_cascode=0.13, fingers=2),
+        "sample_cascode_p_least": CascodeStack("pmos", finger=0.3, l_main=0.13, l_cascode=0.13, fingers=2),
+        "sample_cascode_n_largest": CascodeStack("nmos", finger=10.0, l_main=10.0, l_cascode=10.0, fingers=2,
+                                                 dummies=4),
+        "sample_cascode_p_largest": CascodeStack("pmos", finger=10.0, l_main=10.0, l_cascode=10.0, fingers=2,
+                                                 dummies=4),
+        "sample_cascode_n_most": CascodeStack("nmos", finger=0.3, l_main=0.13, l_cascode=10.0, fingers=32),
     }

@@ -75,6 +75,12 @@ LAYERS = {
     "Cont":        (6, 0),
     "Metal1":      (8, 0),
     "Metal1.text": (8, 25),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
+    "Metal2.text": (10, 25),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "Metal3.text": (30, 25),
     "pSD":         (14, 0),
     "NWell":       (31, 0),
 }

@@ -67,6 +67,19 @@ def load_script(name):
     return module
 
 
+def statements(netlist):
+    """Netlist lines with '+' continuations joined, comments dropped."""
+    joined = []
+    for line in netlist.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
 def with_corner(deck, header):
     """The deck with `header` placed right after its title line."""
     title, rest = deck.split("\n", 1)

@@ -77,7 +77,7 @@ def test_review_has_every_finding_once():
 
 def test_shown_findings():
     shown = [row[0] for row in review_rows(REVIEW.read_text()) if row[5] == "shown"]
-    assert shown == ["O2", "O4", "L1", "L5", "B4", "V5"]
+    assert shown == ["O2", "O4", "O5", "L1", "L5", "B4", "V5"]
 
 
 def test_findings_shown_in_schematic():

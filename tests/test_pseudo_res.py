@@ -5,26 +5,13 @@
 import klayout.db as db
 import pytest
 
-from conftest import (ACTIV, CONT, METAL1, METAL1_TEXT, NWELL, PSD, hole_box, margins,
+from conftest import (ACTIV, CONT, METAL1, METAL1_TEXT, NWELL, PSD, hole_box, margins, statements,
                       merged, polygons, texts)
 from kotori_cells import cells
 from kotori_cells.blocks.capsense_amp import sizing
 from kotori_cells.primitives import PseudoResistor
 
 SIZES = [(0.15, 5.0), (2.0, 0.5), (0.15, 20.0), (0.5, 1.0)]
-
-
-def statements(netlist):
-    """Netlist lines with '+' continuations joined, comments dropped."""
-    joined = []
-    for line in netlist.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line.strip())
-    return joined
 
 
 def device_line(netlist):

@@ -2,6 +2,7 @@
 # test_writers.py    atomic netlist and GDS writes and the build scripts
 # ==============================================================================
 
+import math
 import stat
 import subprocess
 import sys
@@ -12,22 +13,34 @@ import pytest
 from conftest import ROOT, folder_names
 from kotori_cells.blocks.capsense_amp import sizing
 from kotori_cells.blocks.capsense_amp.stage1 import Stage1
-from kotori_cells.primitives import GuardRingN, GuardRingP, PseudoResistor, base
+from kotori_cells.primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, PseudoResistor, base
 
 BOX   = (0, 0, 4, 2)
 KNOWN = "known contents\n"
 
 REFUSED = [
-    pytest.param(lambda: PseudoResistor(w=0.14),           id="pseudo_res_w"),
-    pytest.param(lambda: PseudoResistor(l=20.01),          id="pseudo_res_l"),
-    pytest.param(lambda: PseudoResistor(w=0.155),          id="pseudo_res_grid"),
-    pytest.param(lambda: GuardRingP(BOX, width=0.29),      id="ring_p_width"),
-    pytest.param(lambda: GuardRingN(BOX, pitch=0.335),     id="ring_n_pitch"),
-    pytest.param(lambda: GuardRingP((0, 0, 4), net="VSS"), id="ring_p_box"),
-    pytest.param(lambda: GuardRingN(BOX, net="V-DD"),      id="ring_n_net"),
+    pytest.param(lambda: PseudoResistor(w=0.14),                  id="pseudo_res_w"),
+    pytest.param(lambda: PseudoResistor(l=20.01),                 id="pseudo_res_l"),
+    pytest.param(lambda: PseudoResistor(w=0.155),                 id="pseudo_res_grid"),
+    pytest.param(lambda: GuardRingP(BOX, width=0.29),             id="ring_p_width"),
+    pytest.param(lambda: GuardRingN(BOX, pitch=0.335),            id="ring_n_pitch"),
+    pytest.param(lambda: GuardRingP((0, 0, 4), net="VSS"),        id="ring_p_box"),
+    pytest.param(lambda: GuardRingN(BOX, net="V-DD"),             id="ring_n_net"),
+    pytest.param(lambda: DiffPair(finger=0.61),                   id="pair_finger_grid"),
+    pytest.param(lambda: DiffPair(fingers=6, rows=1),             id="pair_centroid"),
+    pytest.param(lambda: DiffPair("nmos", 10.0, 10.0, 8, 4, 1),   id="pair_latchup"),
+    pytest.param(lambda: DiffPair(l=math.nan),                    id="pair_l_nan"),
+    pytest.param(lambda: Mirror(ratios=[65]),                     id="mirror_ratio"),
+    pytest.param(lambda: Mirror(names=["REF"]),                   id="mirror_name"),
+    pytest.param(lambda: Mirror(ratios=[1], rows=3),              id="mirror_rows"),
+    pytest.param(lambda: CascodeStack(l_cascode=0.12),            id="cascode_l"),
+    pytest.param(lambda: CascodeStack(fingers=3),                 id="cascode_fingers"),
 ]
 BUILT = [
     pytest.param(lambda: PseudoResistor(0.15, 5.0), "pseudo_res", id="pseudo_res"),
+    pytest.param(lambda: DiffPair(),                "diff_pair", id="diff_pair"),
+    pytest.param(lambda: Mirror(),                  "mirror", id="mirror"),
+    pytest.param(lambda: CascodeStack(),            "cascode_stack", id="cascode_stack"),
     pytest.param(lambda: GuardRingP(BOX),           "guard_ring_p", id="ring_p"),
     pytest.param(lambda: GuardRingN(BOX),           "guard_ring_n", id="ring_n"),
 ]

@@ -2,7 +2,10 @@
 # __init__.py    parameterised primitives
 # ==============================================================================
 
+from .cascode import CascodeStack
+from .diff_pair import DiffPair
 from .guard_ring import GuardRingN, GuardRingP
+from .mirror import Mirror
 from .pseudo_res import PseudoResistor
 
-__all__ = ["GuardRingN", "GuardRingP", "PseudoResistor"]
+__all__ = ["CascodeStack", "DiffPair", "GuardRingN", "GuardRingP", "Mirror", "PseudoResistor"]

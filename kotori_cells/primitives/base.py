@@ -37,15 +37,23 @@ def number(name, value):
     return value
 
 
+def ranged_number(name, value, allowed):
+    """number(), with the allowed range added to its refusal."""
+    try:
+        return number(name, value)
+    except ValueError as error:
+        raise ValueError(f"{error}; the allowed range is {allowed}") from None
+
+
 def at_least(name, value, low, unit="um"):
-    value = number(name, value)
+    value = ranged_number(name, value, f"{low:g} {unit} or more")
     if value < low - 1e-9:
         raise ValueError(f"{name} = {value:g} {unit} is below the allowed range ({low:g} {unit} or more)")
     return value
 
 
 def within(name, value, low, high, unit="um"):
-    value = number(name, value)
+    value = ranged_number(name, value, f"{low:g} to {high:g} {unit}")
     if value < low - 1e-9 or value > high + 1e-9:
         raise ValueError(f"{name} = {value:g} {unit} is outside the allowed range {low:g} to {high:g} {unit}")
     return value

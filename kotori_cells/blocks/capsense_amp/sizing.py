@@ -79,3 +79,54 @@ def stage1_sizes():
     from ...design import gmid
 
     return gmid.size_stage1(stage1_choice())
+
+
+# ------------------------------------------------------------------------------
+# Matched-device cells at the stage-1 sizes
+# ------------------------------------------------------------------------------
+
+# Layout choices that the schematic sizes leave open. A bias unit of 4.8 um
+# is drawn as two 2.4 um fingers, so every unit starts and ends on its source.
+INPUT_PAIR_ROWS    = 2
+BIAS_UNIT_FINGERS  = 2
+TAIL_MIRROR_ROWS   = 3
+CELL_DUMMIES       = 1
+
+# VBN branches of the tail mirror: the diode that the follower drives, then
+# the outputs by their drain nets in the stage-1 schematic
+TAIL_MIRROR_REFERENCE = "sink"
+TAIL_MIRROR_OUTPUTS   = {"NR": "reference", "TAIL": "tail", "SERVO_TAIL": "servo_tail", "CTAIL": "cm_tail"}
+
+
+def input_pair():
+    device = stage1_sizes().input
+    return {"kind": device.kind, "finger": device.finger, "l": device.l, "fingers": device.fingers,
+            "rows": INPUT_PAIR_ROWS, "dummies": CELL_DUMMIES}
+
+
+def load_diodes():
+    device = stage1_sizes().diode
+    return {"kind": device.kind, "finger": device.finger, "l": device.l, "fingers": device.fingers,
+            "rows": 1, "dummies": CELL_DUMMIES, "input_pair": False}
+
+
+def tail_mirror():
+    kind, finger, l, units = STAGE1_BIAS[TAIL_MIRROR_REFERENCE]
+    ratios = []
+    for part in TAIL_MIRROR_OUTPUTS.values():
+        other_kind, other_finger, other_l, count = STAGE1_BIAS[part]
+        if (other_kind, other_finger, other_l) != (kind, finger, l) or count % units:
+            raise ValueError(f"{part} is no whole multiple of the tail mirror's unit {kind} {finger}/{l} um")
+        ratios.append(count // units)
+    return {"kind": kind, "finger": round(finger / BIAS_UNIT_FINGERS, 6), "l": l,
+            "unit_fingers": BIAS_UNIT_FINGERS, "ratios": ratios, "rows": TAIL_MIRROR_ROWS,
+            "dummies": CELL_DUMMIES, "reference_units": units, "names": list(TAIL_MIRROR_OUTPUTS)}
+
+
+def bias_sinks():
+    kind, finger, l_main, units = STAGE1_BIAS["sink"]
+    cascode_kind, cascode_finger, l_cascode, cascode_units = STAGE1_BIAS["sink_cascode"]
+    if (cascode_kind, cascode_finger, cascode_units) != (kind, finger, units):
+        raise ValueError("the bias sink and its cascode must share kind, finger and count to be one stack")
+    return {"kind": kind, "finger": round(finger / BIAS_UNIT_FINGERS, 6), "l_main": l_main,
+            "l_cascode": l_cascode, "fingers": BIAS_UNIT_FINGERS * units, "dummies": CELL_DUMMIES}

@@ -11,15 +11,22 @@ The primitives below are built. Every parameter is checked before anything is dr
 | `GuardRingP` | inner box, ring width (0.30 to 2.0 um), contact pitch (0.34 to 5.0 um), net (VSS) | closed P+ Activ ring in pSD with one row of contacts and Metal1 | one port, no device |
 | `GuardRingN` | inner box, ring width, contact pitch, net (VDD) | closed N+ Activ ring in an NWell ring with contacts and Metal1 | one port, no device |
 | `PseudoResistor` | w (0.15 to 2.0 um), l (0.5 to 20 um) | sg13_lv_pmos PCell in its own NWell island, well tie and source strapped to A, P+ ring to VSS | `sg13_lv_pmos` with d = g = B and s = b = A |
+| `DiffPair` | kind, finger (0.6 to 10 um on 20 nm, or from 0.3 um on 10 nm with `input_pair=False`), l (0.13 to 10 um), fingers a side (4 to 64), rows (1 to 8), dummies (1 to 4) | two-finger units in ABBA rows on shared diffusion, A and B exchanged in odd rows, dummies at both ends, drains, gates and S on Metal3 trunks, P+ ring (NMOS) or N-well ring (PMOS) | A and B as unit devices with `m` equal to their unit count, dummies with d = s = S |
+| `Mirror` | kind, finger (0.3 to 10 um), l, unit fingers (2 to 8), ratios (1 to 64, up to 8 outputs), rows, dummies, reference units, output names | units of every branch spread point-symmetrically about the array's centre, diode-connected REF, dummies, ring | one device for each branch, the unit device with `m` equal to its unit count |
+| `CascodeStack` | kind, finger (0.3 to 10 um), l_main, l_cascode, fingers a half (2 to 32), dummies | main and cascode in series on one diffusion strip (S m X c D c X m S), half B the mirror image of half A, ring | main and cascode in series for each half |
 
 The cells listed below are judged by sign-off.
 
 | cell | ports | parameters |
 |---|---|---|
 | `pseudo_res` | A (bias side), B (sensing side), VSS (guard ring) | w = 0.3 um, l = 20 um |
+| `input_pair` | DA, DB, GA, GB, S, VSS | stage-1 input pair: nmos, finger 1.84 um, l 0.5 um, 20 fingers a side, 2 rows |
+| `load_diodes` | DA, DB, GA, GB, S, VDD | stage-1 load diodes: pmos, finger 2.03 um, l 0.5 um, 4 fingers a side, 1 row |
+| `tail_mirror` | REF, NR, TAIL, SERVO_TAIL, CTAIL, S, VSS | stage-1 VBN mirror: nmos, unit 2 x 2.4 um by 2 um, units 1, 5, 25, 1, 1, 3 rows |
+| `bias_sinks` | DA, DB, G, GC, S, VSS | stage-1 cascoded 2 uA sinks: nmos, finger 2.4 um, l 2 and 1 um, 2 fingers a half |
 | `capsense_amp` | VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, OUTP, OUTN | not drawn yet |
 
-The first stage of the amplifier and its bias exist as a schematic only, the module `capsense_stage1` (ports VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, S1P, S1N), netlisted into `build/netlists/capsense_stage1.spice`. Its bias holds the sensing nodes, the load's common-mode level and the tail current at every corner with the input gate current flowing (design notes section 6). Apart from its `pseudo_res` cells, its devices are unit transistors and rppd resistors until the matched-device primitives (`DiffPair`, `Mirror`, `CascodeStack`) exist, so it is not yet a block in the sense above. It is not judged by sign-off.
+The first stage of the amplifier and its bias exist as a schematic only, the module `capsense_stage1` (ports VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, S1P, S1N), netlisted into `build/netlists/capsense_stage1.spice`. Its bias holds the sensing nodes, the load's common-mode level and the tail current at every corner with the input gate current flowing (design notes section 6). Apart from its `pseudo_res` cells, its devices are still placed as unit transistors and rppd resistors. The matched-device cells above are drawn at its sizes and judged alone, and the stage is built from them, with a layout, in step 3c of the release plan, so it is not yet a block in the sense above. It is not judged by sign-off.
 
 ## 2. Design tables and estimate
 
@@ -42,4 +49,4 @@ The machine's `signoff` command is the project's sign-off. A block or cell is si
 
 ## 5. Documents
 
-The design notes (`doc/design-notes.md`) give the sizing and the runs behind it. The review table (`doc/design_review.rst`) gives each finding of the design review with its failing case, severity, fix and the test or run that shows the fix, and `tests/test_doc.py` holds it to one row for each of the thirty-one findings and to test names that exist.
+The design notes (`doc/design-notes.md`) give the sizing and the runs behind it, with the finger patterns of the array cells in `doc/img/`, which `make floorplans` (`scripts/draw_floorplans.py`) remakes. The review table (`doc/design_review.rst`) gives each finding of the design review with its failing case, severity, fix and the test or run that shows the fix, and `tests/test_doc.py` holds it to one row for each of the thirty-one findings and to test names that exist.
