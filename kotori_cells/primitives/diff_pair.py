@@ -2,7 +2,6 @@
 # diff_pair.py    common-centroid differential pair
 # ==============================================================================
 
-from .. import pdk
 from . import array
 from .array import SOURCE, Device, Finger, Unit
 
