@@ -11,27 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kotori_cells import cells  # noqa: E402
 from kotori_cells.files import write_text  # noqa: E402
-from kotori_cells.primitives.array import SOURCE, MatchedArray  # noqa: E402
+from kotori_cells.primitives.array import POLY_OFFSET, MatchedArray  # noqa: E402
 
 SCALE   = 12      # pixels per um
 MARGIN  = 10
 LEGEND  = 22
 DUMMY   = "#b0b0b0"
 COLOURS = ["#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b", "#e377c2", "#17becf", "#bcbd22"]
-
-
-def branch(fingers, columns, index):
-    """Net that names a finger: the drain side for a pair or mirror, gate and half for a stack."""
-    finger = fingers[index]
-    if finger.dummy:
-        return "dummy"
-    sides = [net for net in (columns[index], columns[index + 1]) if net != SOURCE]
-    if finger.gate in ("G", "GC"):
-        half = sides[0][-1]
-        return f"{'main' if finger.gate == 'G' else 'cascode'} {half}"
-    if finger.gate.startswith("G") and len(finger.gate) == 2:
-        return finger.gate[1]
-    return sides[0]
 
 
 def svg(primitive, title):
@@ -44,10 +30,10 @@ def svg(primitive, title):
     low = plan.rows[0].base_y
     for row in plan.rows:
         for index, finger in enumerate(row.fingers):
-            name = branch(row.fingers, row.columns, index)
+            name = finger.branch
             if name != "dummy" and name not in names:
                 names.append(name)
-            x = row.xs[index] + 0.34
+            x = row.xs[index] + POLY_OFFSET
             y = height - (row.base_y - low) - primitive.finger
             bars.append((name, x, y, finger.l, primitive.finger))
 
@@ -81,9 +67,9 @@ def centroids(primitive):
     places = {}
     for row in plan.rows:
         for index, finger in enumerate(row.fingers):
-            name = branch(row.fingers, row.columns, index)
+            name = finger.branch
             if name != "dummy":
-                x = row.xs[index] + 0.34 + finger.l / 2
+                x = row.xs[index] + POLY_OFFSET + finger.l / 2
                 y = row.base_y + primitive.finger / 2
                 places.setdefault(name, []).append((x, y))
     every = [point for points in places.values() for point in points]

@@ -61,6 +61,7 @@ class Finger(NamedTuple):
     gate: str
     l: float
     dummy: bool = False
+    branch: str = "dummy"
 
 
 class Unit(NamedTuple):

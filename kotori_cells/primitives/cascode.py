@@ -39,7 +39,8 @@ class CascodeStack(array.MatchedArray):
         for labels in self.pattern():
             row = []
             for label in labels:
-                main, cascode = Finger("G", self.l_main), Finger("GC", self.l_cascode)
+                main = Finger("G", self.l_main, branch=f"main {label}")
+                cascode = Finger("GC", self.l_cascode, branch=f"cascode {label}")
                 inner = (f"X{label}", f"D{label}", f"X{label}")
                 row.append(Unit((main, cascode, cascode, main), inner))
             rows.append(row)

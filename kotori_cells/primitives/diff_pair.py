@@ -60,7 +60,7 @@ class DiffPair(array.MatchedArray):
     def units(self):
         rows = []
         for labels in self.pattern():
-            rows.append([Unit((Finger(f"G{label}", self.l), Finger(f"G{label}", self.l)), (f"D{label}",))
+            rows.append([Unit((Finger(f"G{label}", self.l, branch=label),) * 2, (f"D{label}",))
                          for label in labels])
         return rows
 

@@ -82,7 +82,7 @@ class Mirror(array.MatchedArray):
         for labels in self.placement():
             row = []
             for net in labels:
-                fingers = tuple(Finger(REFERENCE, self.l) for _ in range(self.unit_fingers))
+                fingers = tuple(Finger(REFERENCE, self.l, branch=net) for _ in range(self.unit_fingers))
                 inner = tuple([net, SOURCE] * half)[:-1]
                 row.append(Unit(fingers, inner))
             rows.append(row)
