@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/capsense_amp.toml
-CELLS       := pseudo_res input_pair load_diodes tail_mirror bias_sinks
+CELLS       := capsense_amp pseudo_res input_pair load_diodes tail_mirror bias_sinks level_divider
 BLOCKS      := capsense_stage1
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)

@@ -3,18 +3,21 @@
 # ==============================================================================
 
 from .blocks.capsense_amp import sizing
+from .blocks.capsense_amp.amplifier import Amplifier
 from .blocks.capsense_amp.stage1 import Stage1
-from .primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, PseudoResistor
+from .primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, PseudoResistor, Resistor
 
 
 def library():
     """Cell name to primitive, in build order."""
     return {
-        "pseudo_res":  PseudoResistor(**sizing.SENSE_PSEUDO_RES),
-        "input_pair":  DiffPair(**sizing.input_pair()),
-        "load_diodes": DiffPair(**sizing.load_diodes()),
-        "tail_mirror": Mirror(**sizing.tail_mirror()),
-        "bias_sinks":  CascodeStack(**sizing.bias_sinks()),
+        "capsense_amp":  Amplifier(),
+        "pseudo_res":    PseudoResistor(**sizing.SENSE_PSEUDO_RES),
+        "input_pair":    DiffPair(**sizing.input_pair()),
+        "load_diodes":   DiffPair(**sizing.load_diodes()),
+        "tail_mirror":   Mirror(**sizing.tail_mirror()),
+        "bias_sinks":    CascodeStack(**sizing.bias_sinks()),
+        "level_divider": Resistor(**sizing.STAGE1_DIVIDER),
     }
 
 
@@ -58,4 +61,14 @@ def samples():
         "sample_cascode_p_largest": CascodeStack("pmos", finger=10.0, l_main=10.0, l_cascode=10.0, fingers=2,
                                                  dummies=4),
         "sample_cascode_n_most": CascodeStack("nmos", finger=0.3, l_main=0.13, l_cascode=10.0, fingers=32),
+        "sample_cascode_pair_least": DiffPair("nmos", finger=0.6, l=0.13, fingers=4, cascode_l=0.13),
+        "sample_cascode_pair_largest": DiffPair("pmos", finger=10.0, l=10.0, fingers=4, cascode_l=10.0,
+                                                rows=2, dummies=4),
+        "sample_bank_n_single": Mirror("nmos", finger=0.3, l=0.13, unit_fingers=2, ratios=[], diode=False),
+        "sample_bank_p_largest": Mirror("pmos", finger=10.0, l=10.0, unit_fingers=2, ratios=[], rows=2,
+                                        reference_units=2, dummies=4, diode=False),
+        "sample_resistor_least": Resistor(w=0.5, length=0.5, runs=(1,), dummies=1),
+        "sample_resistor_largest": Resistor(w=10.0, length=100.0, runs=(1, 1), dummies=1),
+        "sample_resistor_most": Resistor(w=0.5, length=0.5, runs=(64,) * 8, dummies=1),
+        "sample_resistor_dummies": Resistor(w=0.5, length=2.0, runs=(1, 2, 1), dummies=4),
     }

@@ -81,6 +81,9 @@ LAYERS = {
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
     "Metal3.text": (30, 25),
+    "Via3":        (49, 0),
+    "Metal4":      (50, 0),
+    "Metal4.text": (50, 25),
     "pSD":         (14, 0),
     "NWell":       (31, 0),
 }

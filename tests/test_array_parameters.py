@@ -163,8 +163,8 @@ def test_pair_accepts_centroid_rows(fingers, rows):
     ({"ratios": [65]},           "ratios[0] = 65 ",         "allowed range 1 to 64"),
     ({"ratios": [1, 0]},         "ratios[1] = 0 ",          "allowed range 1 to 64"),
     ({"ratios": [2, 4, 65]},     "ratios[2] = 65 ",         "allowed range 1 to 64"),
-    ({"ratios": []},             "ratios = [] ",            "1 to 8 whole numbers"),
-    ({"ratios": [1] * 9},        "ratios = [1, 1, ",        "1 to 8 whole numbers"),
+    ({"ratios": None},           "ratios = None ",          "0 to 8 whole numbers"),
+    ({"ratios": [1] * 9},        "ratios = [1, 1, ",        "0 to 8 whole numbers"),
 ])
 def test_mirror_refuses_past_limit(options, start, fragment):
     refused(lambda: Mirror(**options), start, fragment)

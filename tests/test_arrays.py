@@ -28,6 +28,8 @@ CELLS = {
     "pair_p_rows":     lambda: DiffPair("pmos", 2.0, 1.0, 12, 2, 1),
     "pair_three_rows": lambda: DiffPair("nmos", 1.0, 0.3, 24, 3, 3),
     "pair_four_rows":  lambda: DiffPair("pmos", 0.8, 0.2, 16, 4, 1, input_pair=False),
+    "pair_cascode":    lambda: DiffPair("nmos", 1.84, 0.5, 20, 2, 1, cascode_l=0.5),
+    "pair_cascode_p":  lambda: DiffPair("pmos", 1.0, 0.6, 8, 1, 2, cascode_l=0.3),
     "mirror_1_n":      lambda: Mirror("nmos", ratios=[1]),
     "mirror_4_n":      lambda: Mirror("nmos", ratios=[4]),
     "mirror_1_4_n":    lambda: Mirror("nmos", ratios=[1, 4]),
@@ -39,6 +41,9 @@ CELLS = {
     "mirror_tail":     lambda: Mirror("nmos", 2.4, 2.0, 2, [5, 25, 1, 1], rows=3,
                                       names=["NR", "TAIL", "SERVO_TAIL", "CTAIL"]),
     "mirror_odd_rows": lambda: Mirror("nmos", ratios=[1, 1], reference_units=2, rows=3),
+    "mirror_bank":     lambda: Mirror("pmos", 1.0, 2.0, 2, [1, 4], diode=False),
+    "mirror_single":   lambda: Mirror("nmos", 0.3, 4.0, 2, [], diode=False),
+    "mirror_diode":    lambda: Mirror("pmos", 2.03, 0.5, 2, [], reference_units=2),
     "cascode_n":       lambda: CascodeStack(),
     "cascode_p":       lambda: CascodeStack("pmos", 0.8, 0.6, 0.3, 6, 2),
     "cascode_bias":    lambda: CascodeStack("nmos", 2.4, 2.0, 1.0, 4, 1),
@@ -263,7 +268,7 @@ def test_cascode_halves_mirrored(drawn, key):
 def test_mirror_unit_counts(drawn, key):
     primitive, _, _, devices = drawn(key)
     active = [device for device in devices if device.gate != primitive.ring_net]
-    assert {device.gate for device in active} == {"REF"}
+    assert {device.gate for device in active} == {"REF" if primitive.diode else "G"}
 
     drawn_units = {}
     for device in active:
@@ -404,12 +409,15 @@ def test_port_labels(drawn, key):
     found = []
     for metal, text in TEXTS.items():
         found += [(name, metal, point) for name, point in texts(layout, cell, text)]
-    assert sorted(name for name, _, _ in found) == sorted(primitive.ports)
+    # the ring carries its net on Metal1 and on the Metal3 pad of its riser
+    assert sorted(name for name, _, _ in found) == sorted(primitive.ports + (primitive.ring_net,))
 
     for name, metal, point in found:
         owners = [polygon for polygon in polygons(merged(layout, cell, metal)) if polygon.inside(point)]
         assert len(owners) == 1, name
-        assert metal == (METAL1 if name == primitive.ring_net else METAL3), name
+        assert metal in ((METAL1, METAL3) if name == primitive.ring_net else (METAL3,)), name
+    ring_metals = sorted(metal for name, metal, _ in found if name == primitive.ring_net)
+    assert ring_metals == sorted((METAL1, METAL3))
 
 
 @pytest.mark.parametrize("key", CELLS)

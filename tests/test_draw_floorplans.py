@@ -31,8 +31,8 @@ def test_drawing_says_it_is_generated():
 
 
 def test_pair_sides_and_dummies_coloured():
-    primitive = draw.arrays()["input_pair"]
-    text = draw.svg(primitive, "input_pair")
+    primitive = draw.arrays()["load_diodes"]
+    text = draw.svg(primitive, "load_diodes")
     fills = [line.split('fill="')[1][:7] for line in text.splitlines() if line.startswith("<rect x=")]
     fingers = 2 * primitive.fingers + 2 * primitive.rows * primitive.dummies
     assert len(fills) == fingers + 3
@@ -40,9 +40,18 @@ def test_pair_sides_and_dummies_coloured():
     assert fills.count(draw.DUMMY) == 2 * primitive.rows * primitive.dummies + 1
 
 
+def test_cascoded_pair_colours_four_branches():
+    primitive = draw.arrays()["input_pair"]
+    text = draw.svg(primitive, "input_pair")
+    fills = [line.split('fill="')[1][:7] for line in text.splitlines() if line.startswith("<rect x=")]
+    for colour in draw.COLOURS[:4]:
+        assert fills.count(colour) == primitive.fingers + 1
+    assert fills.count(draw.COLOURS[4]) == 0
+
+
 def test_centroids_of_the_input_pair_coincide():
     found = draw.centroids(draw.arrays()["input_pair"])
-    assert set(found) == {"A", "B"}
+    assert set(found) == {"A", "B", "cascode A", "cascode B"}
     for count, x, y in found.values():
         assert count == 20
         assert abs(x) < 1e-9 and abs(y) < 1e-9

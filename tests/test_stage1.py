@@ -64,23 +64,32 @@ def test_sizes_come_from_the_estimator():
 ])
 def test_branch_is_unit_device_times_count(netlist, part, labels):
     device = getattr(sizing.stage1_sizes(), part)
+    input_finger = sizing.stage1_sizes().input.finger
     found = instances(netlist)
     for label in labels:
         _, model, values = found[label]
         assert model == f"sg13_lv_{device.kind}"
-        assert values["ng"] == "1"
-        assert int(values["m"]) == device.fingers
-        assert microns(values["w"]) * int(values["m"]) == pytest.approx(device.w, abs=1e-9)
+        # a unit of two fingers between source columns
+        assert values["ng"] == "2"
+        assert int(values["m"]) * 2 == device.fingers
+        finger = input_finger if part == "cascode" else device.finger
+        assert microns(values["w"]) == pytest.approx(2 * finger, abs=1e-9)
         assert microns(values["l"]) == pytest.approx(device.l, abs=1e-9)
 
 
-@pytest.mark.parametrize("part, count", [("tail", 25), ("reference", 5), ("sink", 1), ("reference_input", 8)])
-def test_mirror_ratio_is_a_unit_count(netlist, part, count):
-    kind, finger, length, units = sizing.STAGE1_BIAS[part]
-    assert units == count
-    label = {"tail": "mn_tail", "reference": "mn_ref", "sink": "mn_rep", "reference_input": "mn_ref_in"}[part]
+def test_cascode_takes_the_input_finger():
+    sizes = sizing.stage1_sizes()
+    assert sizing.input_pair()["finger"] == sizes.input.finger
+    assert abs(sizes.cascode.finger - sizes.input.finger) <= 0.02
+
+
+@pytest.mark.parametrize("label, finger, length, count", [
+    ("mn_tail", 2.4, 2.0, 25), ("mn_ref", 2.4, 2.0, 5), ("mn_ref_sink", 2.4, 2.0, 1),
+    ("mn_rep", 2.4, 2.0, 1), ("mn_pref", 2.4, 2.0, 1), ("mn_ref_in", 1.84, 0.5, 4),
+])
+def test_mirror_ratio_is_a_unit_count(netlist, label, finger, length, count):
     _, _, values = instances(netlist)[label]
-    assert (microns(values["w"]), microns(values["l"]), int(values["m"])) == (finger, length, count)
+    assert (microns(values["w"]), microns(values["l"]), int(values["m"])) == (2 * finger, length, count)
 
 
 def test_inp_pulls_s1n_so_s1p_rises_with_inp(netlist):
@@ -121,28 +130,28 @@ def test_replica_gate_area_is_half_an_input_device(netlist):
     assert sizing.REPLICA_PSEUDO_RES["l"] == sizing.SENSE_PSEUDO_RES["l"]
 
 
-@pytest.mark.parametrize("replica, core, source", [
-    ("reference_input", "input", None), ("input_replica", "input", "level_sink"),
-    ("cascode_replica", "cascode", "level_sink"),
+@pytest.mark.parametrize("replica, core, current", [
+    ("mn_ref_in", "input", 10e-6),
+    # level sinks are a quarter of a 2 uA unit of the tail mirror
+    ("mn_tgt", "input", 0.5e-6), ("mn_vcn", "input", 0.5e-6),
 ])
-def test_replicas_run_at_the_core_current_density(replica, core, source):
-    sizes = sizing.stage1_sizes()
-    part = getattr(sizes, core)
+def test_replicas_run_at_the_core_current_density(netlist, replica, core, current):
+    part = getattr(sizing.stage1_sizes(), core)
     density = sizing.STAGE1_BRANCH_CURRENT / (part.finger * part.fingers)
-    _, finger, length, count = sizing.STAGE1_BIAS[replica]
-    assert length == part.l
-    if source is None:
-        current = 10e-6
-    else:
-        # level sinks are a quarter of a 2 uA unit
-        _, sink_finger, _, _ = sizing.STAGE1_BIAS[source]
-        unit_finger = sizing.STAGE1_BIAS["sink"][1]
-        current = 2e-6 * sink_finger / unit_finger
-    assert current / (finger * count) == pytest.approx(density, rel=0.03)
+    _, _, values = instances(netlist)[replica]
+    assert microns(values["l"]) == part.l
+    assert current / (microns(values["w"]) * int(values["m"])) == pytest.approx(density, rel=0.03)
+
+
+def test_level_sinks_are_a_quarter_of_the_tail_unit(netlist):
+    found = instances(netlist)
+    unit = microns(found["mn_tail"][2]["w"])
+    for label in ("mn_tgt_sink", "mn_vcn_sink"):
+        assert microns(found[label][2]["w"]) * int(found[label][2]["m"]) == pytest.approx(unit / 4)
 
 
 def test_divider_taps_near_thirds():
-    w, top, middle, bottom = sizing.STAGE1_DIVIDER
+    top, middle, bottom = sizing.STAGE1_DIVIDER["runs"]
     total = top + middle + bottom
     assert 0.30 < bottom / total < 0.34
     assert 0.62 < (middle + bottom) / total < 0.67

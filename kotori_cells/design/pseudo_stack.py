@@ -69,14 +69,16 @@ def input_module(device=None):
     """One stage-1 input device with its bulk on VSS."""
     import hdl21 as h
     from ..blocks.capsense_amp.stage1 import transistor
+    from ..primitives.array import Device
 
     device = device or sizing.stage1_sizes().input
+    unit = Device("m1", "D", "G", "S", device.finger, device.l, 1, device.fingers)
 
     @h.module
     class stage1_input:
         D, G, S, VSS = h.Inout(), h.Inout(), h.Inout(), h.Inout()
 
-    stage1_input.m1 = transistor(device.kind, device.finger, device.l, device.fingers)(
+    stage1_input.m1 = transistor(device.kind, unit)(
         d=stage1_input.D, g=stage1_input.G, s=stage1_input.S, b=stage1_input.VSS)
     return stage1_input
 

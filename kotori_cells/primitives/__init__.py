@@ -7,5 +7,6 @@ from .diff_pair import DiffPair
 from .guard_ring import GuardRingN, GuardRingP
 from .mirror import Mirror
 from .pseudo_res import PseudoResistor
+from .resistor import Resistor
 
-__all__ = ["CascodeStack", "DiffPair", "GuardRingN", "GuardRingP", "Mirror", "PseudoResistor"]
+__all__ = ["CascodeStack", "DiffPair", "GuardRingN", "GuardRingP", "Mirror", "PseudoResistor", "Resistor"]

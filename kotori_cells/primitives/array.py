@@ -403,6 +403,7 @@ class MatchedArray(base.Primitive):
         ring = (GuardRingP if self.kind == "nmos" else GuardRingN)(
             plan.inner, width=RING_WIDTH, pitch=RING_PITCH, net=self.ring_net)
         ring.draw(layout, cell)
+        ring.draw_riser(layout, cell)
 
         # dummy gates strapped out to the ring
         for x0, x1, y0, y1, side in dummy_pads:

@@ -87,6 +87,27 @@ def label(layout, cell, net, x, y, metal="Metal1"):
     cell.shapes(pdk.layer(layout, f"{metal}.text")).insert(text)
 
 
+RISER_WIDTH  = 0.30
+RISER_HEIGHT = 0.60
+RISER_VIA    = 0.19
+
+
+def riser(layout, cell, net, x, y):
+    """Via1, Metal2, Via2 and a Metal3 pad centred on (x, y) of a Metal1 shape, labelled on Metal3.
+
+    The Metal1 below must enclose a 0.19 um via by 0.05 um on two opposite sides.
+    """
+    import klayout.db as db
+
+    x, y = round(x / pdk.GRID) * pdk.GRID, round(y / pdk.GRID) * pdk.GRID
+    half_w, half_h, half_v = RISER_WIDTH / 2, RISER_HEIGHT / 2, RISER_VIA / 2
+    for name, (hx, hy) in (("Via1", (half_v, half_v)), ("Metal2", (half_w, half_h)),
+                           ("Via2", (half_v, half_v)), ("Metal3", (half_w, half_h))):
+        cell.shapes(pdk.layer(layout, name)).insert(
+            db.Box(to_dbu(x - hx), to_dbu(y - hy), to_dbu(x + hx), to_dbu(y + hy)))
+    label(layout, cell, net, x, y, metal="Metal3")
+
+
 # ------------------------------------------------------------------------------
 # Views of one parameter set
 # ------------------------------------------------------------------------------

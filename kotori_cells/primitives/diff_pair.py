@@ -17,13 +17,19 @@ GRID = 0.01
 
 
 class DiffPair(array.MatchedArray):
-    """Two matched devices A and B on one source, ABBA in each row, odd rows exchanged."""
+    """Two matched devices A and B on one source, ABBA in each row, odd rows exchanged.
+
+    With cascode_l set, each unit is a main device under its cascode on one
+    strip of diffusion (S m X c D c X m S), the cascodes on a common gate GC.
+    """
 
     cell_name = "diff_pair"
     size_parameters = "finger, l, fingers or rows"
 
-    def __init__(self, kind="nmos", finger=1.0, l=0.5, fingers=4, rows=1, dummies=1, input_pair=True):
+    def __init__(self, kind="nmos", finger=1.0, l=0.5, fingers=4, rows=1, dummies=1, input_pair=True,
+                 cascode_l=None):
         self.kind = array.kind_name(kind)
+        self.cascode_l = None if cascode_l is None else array.length("cascode_l", cascode_l)
         self.input_pair = array.flag("input_pair", input_pair)
         if self.input_pair:
             self.finger = array.finger_width("finger", finger, INPUT_FINGER_MIN, INPUT_GRID)
@@ -60,15 +66,30 @@ class DiffPair(array.MatchedArray):
     def units(self):
         rows = []
         for labels in self.pattern():
-            rows.append([Unit((Finger(f"G{label}", self.l, branch=label),) * 2, (f"D{label}",))
-                         for label in labels])
+            row = []
+            for label in labels:
+                main = Finger(f"G{label}", self.l, branch=label)
+                if self.cascode_l is None:
+                    row.append(Unit((main, main), (f"D{label}",)))
+                else:
+                    cascode = Finger("GC", self.cascode_l, branch=f"cascode {label}")
+                    row.append(Unit((main, cascode, cascode, main), (f"X{label}", f"D{label}", f"X{label}")))
+            rows.append(row)
         return rows
 
     def devices(self):
         units = self.fingers // 2
+        w = 2 * self.finger
+        if self.cascode_l is None:
+            return [
+                Device("a", "DA", "GA", SOURCE, w, self.l, 2, units),
+                Device("b", "DB", "GB", SOURCE, w, self.l, 2, units),
+            ] + self.dummy_devices(self.rows)
         return [
-            Device("a", "DA", "GA", SOURCE, 2 * self.finger, self.l, 2, units),
-            Device("b", "DB", "GB", SOURCE, 2 * self.finger, self.l, 2, units),
+            Device("a",         "XA", "GA", SOURCE, w, self.l,         2, units),
+            Device("cascode_a", "DA", "GC", "XA",   w, self.cascode_l, 2, units),
+            Device("b",         "XB", "GB", SOURCE, w, self.l,         2, units),
+            Device("cascode_b", "DB", "GC", "XB",   w, self.cascode_l, 2, units),
         ] + self.dummy_devices(self.rows)
 
     # --------------------------------------------------------------------------
@@ -81,15 +102,22 @@ class DiffPair(array.MatchedArray):
         # bus lies next to a bus of the row below. Without them one drain
         # coupled 9 times more to the opposite gate than the other did.
         drains = ["DA", "DB"] if row % 2 == 0 else ["DB", "DA"]
+        if self.cascode_l is not None:
+            drains = [drains[0].replace("D", "X")] + drains + [drains[1].replace("D", "X")]
         return [SOURCE] + drains + [SOURCE]
 
     def gate_order(self, row):
         gates = ["GA", "GB"] if row % 2 == 0 else ["GB", "GA"]
+        if self.cascode_l is not None:
+            gates = [gates[0], "GC", gates[1]]
         return [SOURCE] + gates + [SOURCE]
 
     def trunk_sides(self):
-        return {"DA": ("left",), "GA": ("left",), "DB": ("right",), "GB": ("right",),
-                SOURCE: ("left", "right")}
+        sides = {"DA": ("left",), "GA": ("left",), "DB": ("right",), "GB": ("right",),
+                 SOURCE: ("left", "right")}
+        if self.cascode_l is not None:
+            sides.update({"XA": ("left",), "XB": ("right",), "GC": ("left", "right")})
+        return sides
 
     def port_nets(self):
-        return ("DA", "DB", "GA", "GB", SOURCE)
+        return ("DA", "DB", "GA", "GB", SOURCE) + (() if self.cascode_l is None else ("GC",))

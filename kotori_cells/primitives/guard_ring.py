@@ -107,6 +107,11 @@ class GuardRing(base.Primitive):
     def draw_implants(self, layout, cell):
         raise NotImplementedError
 
+    def draw_riser(self, layout, cell):
+        """The ring's net brought up to a Metal3 pad on the middle of its left side."""
+        x0, y0, x1, y1 = self.inner
+        base.riser(layout, cell, self.net, x0 - self.width / 2, (y0 + y1) / 2)
+
     # --------------------------------------------------------------------------
     # Schematic
     # --------------------------------------------------------------------------

@@ -6,6 +6,7 @@ from . import array, base
 from .array import SOURCE, Device, Finger, Unit
 
 REFERENCE = "REF"
+GATE = "G"
 FINGER_MIN = 0.3
 GRID = 0.01
 UNIT_FINGERS_MAX = 8
@@ -15,13 +16,18 @@ REFERENCE_UNITS_MAX = 16
 
 
 class Mirror(array.MatchedArray):
-    """A diode-connected reference and outputs of whole unit counts, spread over the rows."""
+    """A diode-connected reference and outputs of whole unit counts, spread over the rows.
+
+    With diode=False the reference is not diode-connected and the common gate
+    is a port G of its own, so the same array holds a bank of sources on one
+    gate, or a single device when there are no outputs.
+    """
 
     cell_name = "mirror"
     size_parameters = "finger, l, unit_fingers, ratios, reference_units or rows"
 
     def __init__(self, kind="nmos", finger=1.0, l=1.0, unit_fingers=2, ratios=(1,), dummies=1, rows=1,
-                 reference_units=1, names=None):
+                 reference_units=1, names=None, diode=True):
         self.kind = array.kind_name(kind)
         self.finger = array.finger_width("finger", finger, FINGER_MIN, GRID)
         self.l = array.length("l", l)
@@ -29,9 +35,10 @@ class Mirror(array.MatchedArray):
         self.dummies = array.whole("dummies", dummies, 1, array.DUMMIES_MAX)
         self.rows = array.whole("rows", rows, 1, array.ROWS_MAX)
         self.reference_units = array.whole("reference_units", reference_units, 1, REFERENCE_UNITS_MAX)
+        self.diode = array.flag("diode", diode)
 
-        if not isinstance(ratios, (list, tuple)) or not 1 <= len(ratios) <= OUTPUTS_MAX:
-            raise ValueError(f"ratios = {ratios!r} must be a list of 1 to {OUTPUTS_MAX} whole numbers")
+        if not isinstance(ratios, (list, tuple)) or not 0 <= len(ratios) <= OUTPUTS_MAX:
+            raise ValueError(f"ratios = {ratios!r} must be a list of 0 to {OUTPUTS_MAX} whole numbers")
         self.ratios = tuple(array.whole(f"ratios[{index}]", value, 1, RATIO_MAX)
                             for index, value in enumerate(ratios))
 
@@ -39,7 +46,7 @@ class Mirror(array.MatchedArray):
             names = [f"OUT{index + 1}" for index in range(len(self.ratios))]
         if not isinstance(names, (list, tuple)) or len(names) != len(self.ratios):
             raise ValueError(f"names = {names!r} must give one net name for each of the {len(self.ratios)} ratios")
-        reserved = {REFERENCE, SOURCE, "VSS", "VDD"}
+        reserved = {REFERENCE, GATE, SOURCE, "VSS", "VDD"}
         for index, name in enumerate(names):
             base.net_name(f"names[{index}]", name)
             if name.upper() in reserved:
@@ -82,7 +89,7 @@ class Mirror(array.MatchedArray):
         for labels in self.placement():
             row = []
             for net in labels:
-                fingers = tuple(Finger(REFERENCE, self.l, branch=net) for _ in range(self.unit_fingers))
+                fingers = tuple(Finger(self.gate, self.l, branch=net) for _ in range(self.unit_fingers))
                 inner = tuple([net, SOURCE] * half)[:-1]
                 row.append(Unit(fingers, inner))
             rows.append(row)
@@ -90,9 +97,9 @@ class Mirror(array.MatchedArray):
 
     def devices(self):
         w = self.finger * self.unit_fingers
-        found = [Device("ref", REFERENCE, REFERENCE, SOURCE, w, self.l, self.unit_fingers, self.reference_units)]
+        found = [Device("ref", REFERENCE, self.gate, SOURCE, w, self.l, self.unit_fingers, self.reference_units)]
         for index, (name, count) in enumerate(list(self.counts().items())[1:]):
-            found.append(Device(f"out{index + 1}", name, REFERENCE, SOURCE, w, self.l, self.unit_fingers, count))
+            found.append(Device(f"out{index + 1}", name, self.gate, SOURCE, w, self.l, self.unit_fingers, count))
         return found + self.dummy_devices(self.rows)
 
     # --------------------------------------------------------------------------
@@ -103,17 +110,21 @@ class Mirror(array.MatchedArray):
         present = set(self.placement()[row])
         return [net for net in self.counts() if net in present] + [SOURCE]
 
+    @property
+    def gate(self):
+        return REFERENCE if self.diode else GATE
+
     def gate_order(self, row):
-        return [REFERENCE]
+        return [self.gate]
 
     def trunk_sides(self):
-        sides = {REFERENCE: ("left",), SOURCE: ("left", "right")}
+        sides = {REFERENCE: ("left",), SOURCE: ("left", "right"), GATE: ("right",)}
         for index, name in enumerate(self.names):
             sides[name] = ("right",) if index % 2 == 0 else ("left",)
         return sides
 
     def port_nets(self):
-        return (REFERENCE,) + self.names + (SOURCE,)
+        return (REFERENCE,) + self.names + (SOURCE,) + (() if self.diode else (GATE,))
 
 
 def spread(counts, rows, columns, across=1.0, up=1.0):

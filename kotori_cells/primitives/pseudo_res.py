@@ -18,6 +18,7 @@ L_MIN = 0.5
 L_MAX = 20.0
 RING_GAP = 0.5
 TAP_PITCH = 1.0
+RISER_PAD = 0.29    # Metal1 that holds Via1 with its end cap on every side
 
 
 class PseudoResistor(base.Primitive):
@@ -113,7 +114,15 @@ class PseudoResistor(base.Primitive):
         ring = GuardRingP((island.left / um - RING_GAP, island.bottom / um - RING_GAP,
                            island.right / um + RING_GAP, island.top / um + RING_GAP), net="VSS")
         ring.draw(layout, cell)
+        ring.draw_riser(layout, cell)
 
         base.label(layout, cell, "A", (source.left + source.right) / 2 / um, tap.center().y / um)
         base.label(layout, cell, "B", drain.center().x / um, drain.center().y / um)
+
+        # ports up to Metal3: A on the tie, B on a pad over the drain strap
+        base.riser(layout, cell, "A", (source.left + source.right) / 2 / um, tap.center().y / um)
+        pad = to_dbu(RISER_PAD)
+        centre = db.Point(drain.center().x, gate_metal.top - pad // 2)
+        shapes["Metal1"].insert(db.Box(centre.x - pad // 2, centre.y - pad // 2, centre.x + pad // 2, centre.y + pad // 2))
+        base.riser(layout, cell, "B", centre.x / um, centre.y / um)
         return cell

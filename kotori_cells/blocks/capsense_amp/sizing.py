@@ -7,7 +7,7 @@
 SENSE_PSEUDO_RES = {"w": 0.3, "l": 20.0}
 
 # ------------------------------------------------------------------------------
-# Stage-1 bias, as (kind, finger um, l um, unit count)
+# Stage-1 bias
 # ------------------------------------------------------------------------------
 
 # IBIAS gives 10 uA to a replica of the input half-circuit: eight input
@@ -16,37 +16,53 @@ SENSE_PSEUDO_RES = {"w": 0.3, "l": 20.0}
 # the replica sensing node, which the servo holds at VTGT. The loop through
 # the follower has poles at VBN and IBIAS near 1 MHz, so a MOS capacitor of
 # about 3 pF on IBIAS makes that node dominant.
+#
+# Each entry is one drawn cell, as the keyword arguments of its primitive.
+# A bank is a Mirror with diode=False, whose devices share the gate G.
+TAIL_UNIT = {"kind": "nmos", "finger": 2.4, "l": 2.0, "unit_fingers": 2}
+
 STAGE1_BIAS = {
-    "reference":         ("nmos", 4.8,  2.0,  5),
-    "reference_input":   ("nmos", 1.84, 0.5,  8),
-    "follower":          ("nmos", 0.5,  4.0,  1),
-    "reference_cap":     ("nmos", 10.0, 10.0, 4),
-    "sink":              ("nmos", 4.8,  2.0,  1),
-    "sink_cascode":      ("nmos", 4.8,  1.0,  1),
-    "tail":              ("nmos", 4.8,  2.0, 25),
-    "pmos_unit":         ("pmos", 8.0,  2.0,  1),
-    "divider_diode":     ("pmos", 2.03, 0.5,  5),
-    "level_source":      ("pmos", 2.0,  2.0,  1),
-    "level_sink":        ("nmos", 1.2,  2.0,  1),
-    "input_replica":     ("nmos", 0.74, 0.5,  1),
-    "cascode_replica":   ("nmos", 0.91, 0.5,  1),
-    "servo_tail":        ("nmos", 4.8,  2.0,  1),
-    "servo_input":       ("nmos", 0.92, 1.0,  2),
-    "servo_load":        ("pmos", 4.0,  1.0,  1),
-    "cm_tail":           ("nmos", 4.8,  2.0,  1),
-    "cm_sense":          ("nmos", 1.0,  10.0, 1),
-    "cm_reference":      ("nmos", 1.0,  10.0, 2),
-    "cm_load":           ("pmos", 8.0,  1.0,  2),
-    "tune":              ("nmos", 2.0,  0.5,  2),
-    "tune_tail":         ("nmos", 4.8,  2.0,  2),
+    "tail_mirror":       ("Mirror", dict(TAIL_UNIT, ratios=[5, 25, 1, 1], rows=3,
+                                         names=["NR", "TAIL", "SERVO_TAIL", "CTAIL"])),
+    "bias_sinks":        ("CascodeStack", {"kind": "nmos", "finger": 2.4, "l_main": 2.0, "l_cascode": 1.0,
+                                           "fingers": 2}),
+    "tune_tail":         ("Mirror", dict(TAIL_UNIT, ratios=[], reference_units=2, diode=False)),
+    "reference_input":   ("Mirror", {"kind": "nmos", "finger": 1.84, "l": 0.5, "unit_fingers": 2, "ratios": [],
+                                     "reference_units": 4, "diode": False}),
+    "follower":          ("Mirror", {"kind": "nmos", "finger": 0.3, "l": 4.0, "unit_fingers": 2, "ratios": [],
+                                     "diode": False}),
+    "reference_cap":     ("Mirror", {"kind": "nmos", "finger": 10.0, "l": 10.0, "unit_fingers": 2, "ratios": [],
+                                     "reference_units": 2, "rows": 2, "diode": False}),
+    "level_sinks":       ("Mirror", {"kind": "nmos", "finger": 0.6, "l": 2.0, "unit_fingers": 2, "ratios": [1],
+                                     "diode": False}),
+    "target_replica":    ("Mirror", {"kind": "nmos", "finger": 0.37, "l": 0.5, "unit_fingers": 2, "ratios": []}),
+    "cascode_replica":   ("Mirror", {"kind": "nmos", "finger": 0.37, "l": 0.5, "unit_fingers": 2, "ratios": []}),
+    "servo_pair":        ("DiffPair", {"kind": "nmos", "finger": 0.46, "l": 1.0, "fingers": 4,
+                                       "input_pair": False}),
+    "servo_load":        ("Mirror", {"kind": "pmos", "finger": 2.0, "l": 1.0, "unit_fingers": 2, "ratios": [1]}),
+    "level_sources":     ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [1, 4],
+                                     "diode": False}),
+    "replica_diode":     ("Mirror", {"kind": "pmos", "finger": 2.03, "l": 0.5, "unit_fingers": 2, "ratios": [],
+                                     "reference_units": 2}),
+    "divider_diode":     ("Mirror", {"kind": "pmos", "finger": 2.54, "l": 0.5, "unit_fingers": 2, "ratios": [],
+                                     "reference_units": 2}),
+    "cm_sense_p":        ("Mirror", {"kind": "nmos", "finger": 0.5, "l": 10.0, "unit_fingers": 2, "ratios": [],
+                                     "diode": False}),
+    "cm_sense_n":        ("Mirror", {"kind": "nmos", "finger": 0.5, "l": 10.0, "unit_fingers": 2, "ratios": [],
+                                     "diode": False}),
+    "cm_reference":      ("Mirror", {"kind": "nmos", "finger": 0.5, "l": 10.0, "unit_fingers": 2, "ratios": [],
+                                     "reference_units": 2, "rows": 2, "diode": False}),
+    "cm_load":           ("Mirror", {"kind": "pmos", "finger": 4.0, "l": 1.0, "unit_fingers": 2, "ratios": [1],
+                                     "reference_units": 2}),
+    "tune_pair":         ("DiffPair", {"kind": "nmos", "finger": 1.0, "l": 0.5, "fingers": 4}),
 }
 
-# Level divider, three rppd segments from the load-diode replica, as (w um,
-# l um of the top, middle and bottom segment). Its taps set the tail near a
-# third and the cascode sources near two thirds of the output level, so the
-# resistors' spread cancels. The top segment is longer to give the cascode
-# the larger share at ss_hot.
-STAGE1_DIVIDER = (0.5, 187.5, 172.0, 171.5)
+# Level divider, rppd segments of one size from the load-diode replica, as
+# runs of whole segments from the top. Its taps set the cascode sources near
+# two thirds and the tail near a third of the output level, so the
+# resistors' spread cancels. The top run is one segment longer to give the
+# cascode the larger share at ss_hot.
+STAGE1_DIVIDER = {"w": 0.5, "length": 15.6, "runs": (12, 11, 11), "dummies": 1}
 
 # Replica sensing node: half the gate area of one input device (eight
 # replica fingers and the servo's two input fingers), so half the cell width.
@@ -62,9 +78,9 @@ STAGE1_DIODE_CURRENT  = 2e-6
 # (gm/ID 1/V, L um, fingers per side, VDS V or None where it follows the diode)
 STAGE1_CORE = {
     "input":   (23.0, 0.5,  20, 0.3),
-    "cascode": (24.0, 0.5,  20, 0.3),
+    "cascode": (23.0, 0.5,  20, 0.3),
     "diode":   (22.0, 0.5,  4,  None),
-    "source":  (16.0, 2.0,  18, None),
+    "source":  (16.0, 2.0,  20, None),
 }
 
 
@@ -82,26 +98,24 @@ def stage1_sizes():
 
 
 # ------------------------------------------------------------------------------
-# Matched-device cells at the stage-1 sizes
+# Core cells
 # ------------------------------------------------------------------------------
 
-# Layout choices that the schematic sizes leave open. A bias unit of 4.8 um
-# is drawn as two 2.4 um fingers, so every unit starts and ends on its source.
-INPUT_PAIR_ROWS    = 2
-BIAS_UNIT_FINGERS  = 2
-TAIL_MIRROR_ROWS   = 3
-CELL_DUMMIES       = 1
-
-# VBN branches of the tail mirror: the diode that the follower drives, then
-# the outputs by their drain nets in the stage-1 schematic
-TAIL_MIRROR_REFERENCE = "sink"
-TAIL_MIRROR_OUTPUTS   = {"NR": "reference", "TAIL": "tail", "SERVO_TAIL": "servo_tail", "CTAIL": "cm_tail"}
+# Layout choices that the schematic sizes leave open
+INPUT_PAIR_ROWS   = 2
+LOAD_SOURCE_ROWS  = 4
+CELL_DUMMIES      = 1
 
 
 def input_pair():
-    device = stage1_sizes().input
+    """Input pair with its cascodes, which share its diffusion and so take the input's finger."""
+    sizes = stage1_sizes()
+    device, cascode = sizes.input, sizes.cascode
+    if cascode.fingers != device.fingers or abs(cascode.finger - device.finger) > 0.02:
+        raise ValueError(f"the cascode ({cascode.fingers} x {cascode.finger} um) must be sized as the input "
+                         f"({device.fingers} x {device.finger} um) to share its diffusion")
     return {"kind": device.kind, "finger": device.finger, "l": device.l, "fingers": device.fingers,
-            "rows": INPUT_PAIR_ROWS, "dummies": CELL_DUMMIES}
+            "rows": INPUT_PAIR_ROWS, "dummies": CELL_DUMMIES, "cascode_l": cascode.l}
 
 
 def load_diodes():
@@ -110,23 +124,17 @@ def load_diodes():
             "rows": 1, "dummies": CELL_DUMMIES, "input_pair": False}
 
 
+def load_sources():
+    device = stage1_sizes().source
+    if device.fingers % 2:
+        raise ValueError(f"the load source has {device.fingers} fingers a side, which no unit of two divides")
+    return {"kind": device.kind, "finger": device.finger, "l": device.l, "unit_fingers": 2, "ratios": [1],
+            "reference_units": device.fingers // 2, "rows": LOAD_SOURCE_ROWS, "diode": False}
+
+
 def tail_mirror():
-    kind, finger, l, units = STAGE1_BIAS[TAIL_MIRROR_REFERENCE]
-    ratios = []
-    for part in TAIL_MIRROR_OUTPUTS.values():
-        other_kind, other_finger, other_l, count = STAGE1_BIAS[part]
-        if (other_kind, other_finger, other_l) != (kind, finger, l) or count % units:
-            raise ValueError(f"{part} is no whole multiple of the tail mirror's unit {kind} {finger}/{l} um")
-        ratios.append(count // units)
-    return {"kind": kind, "finger": round(finger / BIAS_UNIT_FINGERS, 6), "l": l,
-            "unit_fingers": BIAS_UNIT_FINGERS, "ratios": ratios, "rows": TAIL_MIRROR_ROWS,
-            "dummies": CELL_DUMMIES, "reference_units": units, "names": list(TAIL_MIRROR_OUTPUTS)}
+    return STAGE1_BIAS["tail_mirror"][1]
 
 
 def bias_sinks():
-    kind, finger, l_main, units = STAGE1_BIAS["sink"]
-    cascode_kind, cascode_finger, l_cascode, cascode_units = STAGE1_BIAS["sink_cascode"]
-    if (cascode_kind, cascode_finger, cascode_units) != (kind, finger, units):
-        raise ValueError("the bias sink and its cascode must share kind, finger and count to be one stack")
-    return {"kind": kind, "finger": round(finger / BIAS_UNIT_FINGERS, 6), "l_main": l_main,
-            "l_cascode": l_cascode, "fingers": BIAS_UNIT_FINGERS * units, "dummies": CELL_DUMMIES}
+    return STAGE1_BIAS["bias_sinks"][1]

@@ -2,144 +2,182 @@
 # stage1.py    first stage of the capacitive sensing amplifier
 # ==============================================================================
 
-from ...primitives import PseudoResistor
+from typing import NamedTuple
+
+from ...primitives import CascodeStack, DiffPair, Mirror, PseudoResistor, Resistor
+from ...primitives.array import MatchedArray
 from ...primitives.base import Primitive
 from . import sizing
 
 PORTS = ("VDD", "VSS", "INP", "INN", "CALP", "CALN", "VTUNE", "IBIAS", "S1P", "S1N")
+KINDS = {"Mirror": Mirror, "DiffPair": DiffPair, "CascodeStack": CascodeStack}
 
 
-def transistor(kind, finger, l, count):
-    """One branch: the unit device of one finger, with m equal to its unit count."""
+class Part(NamedTuple):
+    """One drawn cell of the stage: its instance, its cell, and its nets in the stage."""
+    instance: str
+    cell: str
+    primitive: Primitive
+    nets: dict
+    devices: dict = {}
+
+
+def bias_cell(name):
+    kind, parameters = sizing.STAGE1_BIAS[name]
+    return KINDS[kind](**parameters)
+
+
+def parts():
+    """Every cell of the stage with the stage net of each of its nets, and the flat name of each device."""
+    pseudo = PseudoResistor(**sizing.SENSE_PSEUDO_RES)
+    replica_pseudo = PseudoResistor(**sizing.REPLICA_PSEUDO_RES)
+    found = [
+        # reference: IBIAS through a replica of the input half-circuit
+        Part("reference_input", "reference_input", bias_cell("reference_input"),
+             {"REF": "IBIAS", "G": "INR", "S": "NR"}, {"ref": "mn_ref_in"}),
+        Part("tail_mirror", "tail_mirror", bias_cell("tail_mirror"),
+             {"REF": "VBN", "NR": "NR", "TAIL": "TAIL", "SERVO_TAIL": "SERVO_TAIL", "CTAIL": "CTAIL", "S": "VSS"},
+             {"ref": "mn_ref_sink", "out1": "mn_ref", "out2": "mn_tail", "out3": "mn_servo_tail",
+              "out4": "mn_cm_tail"}),
+        Part("follower", "follower", bias_cell("follower"),
+             {"REF": "VDD", "G": "IBIAS", "S": "VBN"}, {"ref": "mn_ref_follow"}),
+        Part("reference_cap", "reference_cap", bias_cell("reference_cap"),
+             {"REF": "VSS", "G": "IBIAS", "S": "VSS"}, {"ref": "mn_ref_cap"}),
+
+        # 2 uA branches with cascoded sinks, and the PMOS level sources
+        Part("bias_sinks", "bias_sinks", bias_cell("bias_sinks"),
+             {"DA": "VBPB", "DB": "VREF", "G": "VBN", "GC": "VTGT", "S": "VSS", "XA": "NPBC", "XB": "NREPC"},
+             {"main_a": "mn_pref", "cascode_a": "mn_pref_cas", "main_b": "mn_rep", "cascode_b": "mn_rep_cas"}),
+        Part("level_sources", "level_sources", bias_cell("level_sources"),
+             {"REF": "VTGT", "OUT1": "VCN", "OUT2": "VBPB", "G": "VBPB", "S": "VDD"},
+             {"ref": "mp_tgt", "out1": "mp_vcn", "out2": "mp_pref"}),
+
+        # replica of the load diode at its design current
+        Part("replica_diode", "replica_diode", bias_cell("replica_diode"),
+             {"REF": "VREF", "S": "VDD"}, {"ref": "mp_rep"}),
+
+        # level divider under a second load-diode replica
+        Part("divider_diode", "divider_diode", bias_cell("divider_diode"),
+             {"REF": "VTOP", "S": "VDD"}, {"ref": "mp_div"}),
+        Part("level_divider", "level_divider", Resistor(**sizing.STAGE1_DIVIDER),
+             {"T0": "VTOP", "T1": "VTX", "T2": "VTT", "T3": "VSS", "VSS": "VSS"}),
+
+        # input-common-mode target and cascode gate, each a replica on its tap;
+        # a matched sink takes the replica current out of the tap again
+        Part("target_replica", "target_replica", bias_cell("target_replica"),
+             {"REF": "VTGT", "S": "VTT"}, {"ref": "mn_tgt"}),
+        Part("cascode_replica", "cascode_replica", bias_cell("cascode_replica"),
+             {"REF": "VCN", "S": "VTX"}, {"ref": "mn_vcn"}),
+        Part("level_sinks", "level_sinks", bias_cell("level_sinks"),
+             {"REF": "VTT", "OUT1": "VTX", "G": "VBN", "S": "VSS"}, {"ref": "mn_tgt_sink", "out1": "mn_vcn_sink"}),
+
+        # servo: drives A until the replica sensing node INR sits at VTGT
+        Part("servo_pair", "servo_pair", bias_cell("servo_pair"),
+             {"DA": "SERVO_MIRROR", "DB": "A", "GA": "VTGT", "GB": "INR", "S": "SERVO_TAIL"},
+             {"a": "mn_servo_p", "b": "mn_servo_n"}),
+        Part("servo_load", "servo_load", bias_cell("servo_load"),
+             {"REF": "SERVO_MIRROR", "OUT1": "A", "S": "VDD"}, {"ref": "mp_servo_d", "out1": "mp_servo_o"}),
+
+        # sensing nodes and the replica node
+        Part("pr_p", "pseudo_res", pseudo, {"A": "A", "B": "INP", "VSS": "VSS"}),
+        Part("pr_n", "pseudo_res", pseudo, {"A": "A", "B": "INN", "VSS": "VSS"}),
+        Part("pr_rep", "pseudo_res_replica", replica_pseudo, {"A": "A", "B": "INR", "VSS": "VSS"}),
+
+        # input pair and cascodes; INP pulls S1N down, so S1P rises with INP
+        Part("input_pair", "input_pair", DiffPair(**sizing.input_pair()),
+             {"DA": "S1N", "DB": "S1P", "GA": "INP", "GB": "INN", "S": "TAIL", "GC": "VCN",
+              "XA": "X1N", "XB": "X1P"},
+             {"a": "mn_in_p", "b": "mn_in_n", "cascode_a": "mn_cas_p", "cascode_b": "mn_cas_n"}),
+
+        # load: diode beside a current source
+        Part("load_diodes", "load_diodes", DiffPair(**sizing.load_diodes()),
+             {"DA": "S1P", "GA": "S1P", "DB": "S1N", "GB": "S1N", "S": "VDD"},
+             {"a": "mp_diode_p", "b": "mp_diode_n"}),
+        Part("load_sources", "load_sources", Mirror(**sizing.load_sources()),
+             {"REF": "S1P", "OUT1": "S1N", "G": "VBP", "S": "VDD"}, {"ref": "mp_source_p", "out1": "mp_source_n"}),
+
+        # common-mode loop on the load sources' gates
+        Part("cm_sense_p", "cm_sense_p", bias_cell("cm_sense_p"),
+             {"REF": "CL", "G": "S1P", "S": "CTAIL"}, {"ref": "mn_cm_p"}),
+        Part("cm_sense_n", "cm_sense_n", bias_cell("cm_sense_n"),
+             {"REF": "CL", "G": "S1N", "S": "CTAIL"}, {"ref": "mn_cm_n"}),
+        Part("cm_reference", "cm_reference", bias_cell("cm_reference"),
+             {"REF": "VBP", "G": "VREF", "S": "CTAIL"}, {"ref": "mn_cm_ref"}),
+        Part("cm_load", "cm_load", bias_cell("cm_load"),
+             {"REF": "CL", "OUT1": "VBP", "S": "VDD"}, {"ref": "mp_cm_diode", "out1": "mp_cm_out"}),
+
+        # tuning pair, CALP on the same side as INP
+        Part("tune_tail", "tune_tail", bias_cell("tune_tail"),
+             {"REF": "TTAIL", "G": "VTUNE", "S": "VSS"}, {"ref": "mn_tune_tail"}),
+        Part("tune_pair", "tune_pair", bias_cell("tune_pair"),
+             {"DA": "S1N", "DB": "S1P", "GA": "CALP", "GB": "CALN", "S": "TTAIL"},
+             {"a": "mn_tune_p", "b": "mn_tune_n"}),
+    ]
+    for part in found:
+        ring = getattr(part.primitive, "ring_net", None)
+        if ring is not None and part.nets.setdefault(ring, ring) != ring:
+            raise ValueError(f"{part.instance}: its ring must be on {ring}")
+        missing = [port for port in part.primitive.ports if port not in part.nets]
+        if missing:
+            raise ValueError(f"{part.instance}: ports {', '.join(missing)} have no stage net")
+    return found
+
+
+def stage_nets(found):
+    nets = []
+    for part in found:
+        for net in part.nets.values():
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+def transistor(kind, device):
     from hdl21.prefix import µ
     import ihp_hdl21
 
     key = next(k for k in ihp_hdl21.xtors if k[0] == {"nmos": "LV_NMOS", "pmos": "LV_PMOS"}[kind])
-    params = ihp_hdl21.IhpMosParams(w=round(finger, 3) * µ, l=round(l, 3) * µ, ng=1, m=int(count))
+    params = ihp_hdl21.IhpMosParams(w=round(device.w, 3) * µ, l=round(device.l, 3) * µ, ng=device.ng,
+                                    m=device.m)
     return ihp_hdl21.xtors[key](params)
 
 
-def resistor(w, l):
-    """One rppd segment."""
-    from hdl21.prefix import µ
-    import ihp_hdl21
-
-    return ihp_hdl21.ress["rppd"](ihp_hdl21.IhpResParams(w=round(w, 3) * µ, l=round(l, 3) * µ, m=1))
-
-
 class Stage1(Primitive):
-    """Input pair, cascodes, PMOS load with its common-mode loop, tuning pair and bias."""
+    """Input pair, cascodes, PMOS load with its common-mode loop, tuning pair and bias, flattened to devices.
+
+    The devices are those of the drawn cells, dummies included, under the
+    names that the design benches probe.
+    """
 
     cell_name = "capsense_stage1"
     ports = PORTS
 
-    def __init__(self, core=None, bias=None, pseudo=None, replica_pseudo=None, divider=None):
-        self.core = core or sizing.stage1_sizes()
-        self.bias = dict(bias or sizing.STAGE1_BIAS)
-        self.pseudo = PseudoResistor(**(pseudo or sizing.SENSE_PSEUDO_RES))
-        self.replica_pseudo = PseudoResistor(**(replica_pseudo or sizing.REPLICA_PSEUDO_RES))
-        self.divider = tuple(divider or sizing.STAGE1_DIVIDER)
-
-    def device(self, name):
-        """(kind, finger, l, count) of a core or bias device."""
-        if name in ("input", "cascode", "diode", "source"):
-            part = getattr(self.core, name)
-            return part.kind, part.finger, part.l, part.fingers
-        return self.bias[name]
+    def __init__(self, found=None):
+        self.parts = list(found or parts())
+        self.core = sizing.stage1_sizes()
 
     def module(self, name=None):
         import hdl21 as h
 
-        @h.module
-        class capsense_stage1:
-            VDD, VSS = h.Inout(), h.Inout()
-            INP, INN, CALP, CALN, VTUNE, IBIAS = (h.Inout() for _ in range(6))
-            S1P, S1N = h.Inout(), h.Inout()
-            VBN, NR, INR, A = h.Signal(), h.Signal(), h.Signal(), h.Signal()
-            VBPB, NPBC, VREF, NREPC, VBP = (h.Signal() for _ in range(5))
-            VTOP, VTX, VTT, VTGT, VCN = (h.Signal() for _ in range(5))
-            SERVO_TAIL, SERVO_MIRROR = h.Signal(), h.Signal()
-            TAIL, X1P, X1N = h.Signal(), h.Signal(), h.Signal()
-            CTAIL, CL, TTAIL = h.Signal(), h.Signal(), h.Signal()
+        stage = h.Module(name=name or self.cell_name)
+        nets = {net: stage.add(h.Inout(name=net)) for net in self.ports}
+        for net in stage_nets(self.parts):
+            if net not in nets:
+                nets[net] = stage.add(h.Signal(name=net))
 
-        stage = capsense_stage1
-        vdd, vss = stage.VDD, stage.VSS
-
-        def place(label, part, d, g, s):
-            bulk = vss if self.device(part)[0] == "nmos" else vdd
-            setattr(stage, label, transistor(*self.device(part))(d=d, g=g, s=s, b=bulk))
-
-        # reference: IBIAS through a replica of the input half-circuit
-        place("mn_ref_in", "reference_input", stage.IBIAS, stage.INR, stage.NR)
-        place("mn_ref", "reference", stage.NR, stage.VBN, vss)
-        place("mn_ref_follow", "follower", vdd, stage.IBIAS, stage.VBN)
-        place("mn_ref_sink", "sink", stage.VBN, stage.VBN, vss)
-        place("mn_ref_cap", "reference_cap", vss, stage.IBIAS, vss)
-
-        # 2 uA branches with cascoded sinks
-        place("mn_pref", "sink", stage.NPBC, stage.VBN, vss)
-        place("mn_pref_cas", "sink_cascode", stage.VBPB, stage.VTGT, stage.NPBC)
-        place("mp_pref", "pmos_unit", stage.VBPB, stage.VBPB, vdd)
-        place("mn_rep", "sink", stage.NREPC, stage.VBN, vss)
-        place("mn_rep_cas", "sink_cascode", stage.VREF, stage.VTGT, stage.NREPC)
-
-        # replica of the load diode at its design current
-        place("mp_rep", "diode", stage.VREF, stage.VREF, vdd)
-
-        # level divider under a second load-diode replica
-        w, top, middle, bottom = self.divider
-        place("mp_div", "divider_diode", stage.VTOP, stage.VTOP, vdd)
-        stage.r_div_a = resistor(w, top)(p=stage.VTOP, n=stage.VTX, b=vss)
-        stage.r_div_b = resistor(w, middle)(p=stage.VTX, n=stage.VTT, b=vss)
-        stage.r_div_c = resistor(w, bottom)(p=stage.VTT, n=vss, b=vss)
-
-        # input-common-mode target and cascode gate, each a replica on its tap;
-        # a matched sink takes the replica current out of the tap again
-        place("mp_tgt", "level_source", stage.VTGT, stage.VBPB, vdd)
-        place("mn_tgt", "input_replica", stage.VTGT, stage.VTGT, stage.VTT)
-        place("mn_tgt_sink", "level_sink", stage.VTT, stage.VBN, vss)
-        place("mp_vcn", "level_source", stage.VCN, stage.VBPB, vdd)
-        place("mn_vcn", "cascode_replica", stage.VCN, stage.VCN, stage.VTX)
-        place("mn_vcn_sink", "level_sink", stage.VTX, stage.VBN, vss)
-
-        # servo: drives A until the replica sensing node INR sits at VTGT
-        place("mn_servo_tail", "servo_tail", stage.SERVO_TAIL, stage.VBN, vss)
-        place("mn_servo_p", "servo_input", stage.SERVO_MIRROR, stage.VTGT, stage.SERVO_TAIL)
-        place("mn_servo_n", "servo_input", stage.A, stage.INR, stage.SERVO_TAIL)
-        place("mp_servo_d", "servo_load", stage.SERVO_MIRROR, stage.SERVO_MIRROR, vdd)
-        place("mp_servo_o", "servo_load", stage.A, stage.SERVO_MIRROR, vdd)
-
-        # sensing nodes and the replica node
-        pseudo = self.pseudo.module()
-        stage.pr_p = pseudo(A=stage.A, B=stage.INP, VSS=vss)
-        stage.pr_n = pseudo(A=stage.A, B=stage.INN, VSS=vss)
-        stage.pr_rep = self.replica_pseudo.module("pseudo_res_replica")(A=stage.A, B=stage.INR, VSS=vss)
-
-        # input pair and cascodes; INP pulls S1N down, so S1P rises with INP
-        place("mn_tail", "tail", stage.TAIL, stage.VBN, vss)
-        place("mn_in_p", "input", stage.X1N, stage.INP, stage.TAIL)
-        place("mn_in_n", "input", stage.X1P, stage.INN, stage.TAIL)
-        place("mn_cas_p", "cascode", stage.S1N, stage.VCN, stage.X1N)
-        place("mn_cas_n", "cascode", stage.S1P, stage.VCN, stage.X1P)
-
-        # load: diode beside a current source
-        place("mp_diode_p", "diode", stage.S1P, stage.S1P, vdd)
-        place("mp_diode_n", "diode", stage.S1N, stage.S1N, vdd)
-        place("mp_source_p", "source", stage.S1P, stage.VBP, vdd)
-        place("mp_source_n", "source", stage.S1N, stage.VBP, vdd)
-
-        # common-mode loop on the load sources' gates
-        place("mn_cm_tail", "cm_tail", stage.CTAIL, stage.VBN, vss)
-        place("mn_cm_p", "cm_sense", stage.CL, stage.S1P, stage.CTAIL)
-        place("mn_cm_n", "cm_sense", stage.CL, stage.S1N, stage.CTAIL)
-        place("mn_cm_ref", "cm_reference", stage.VBP, stage.VREF, stage.CTAIL)
-        place("mp_cm_diode", "cm_load", stage.CL, stage.CL, vdd)
-        place("mp_cm_out", "cm_load", stage.VBP, stage.CL, vdd)
-
-        # tuning pair, CALP on the same side as INP
-        place("mn_tune_tail", "tune_tail", stage.TTAIL, stage.VTUNE, vss)
-        place("mn_tune_p", "tune", stage.S1N, stage.CALP, stage.TTAIL)
-        place("mn_tune_n", "tune", stage.S1P, stage.CALN, stage.TTAIL)
-
-        stage.name = name or self.cell_name
+        cells = {}
+        for part in self.parts:
+            primitive = part.primitive
+            if not isinstance(primitive, MatchedArray):
+                if part.cell not in cells:
+                    cells[part.cell] = primitive.module(part.cell)
+                connections = {port: nets[part.nets[port]] for port in primitive.ports}
+                stage.add(cells[part.cell](**connections), name=part.instance)
+                continue
+            bulk = nets[part.nets[primitive.ring_net]]
+            for device in primitive.devices():
+                label = part.devices.get(device.name, f"{part.instance}_{device.name}")
+                instance = transistor(primitive.kind, device)(
+                    d=nets[part.nets[device.d]], g=nets[part.nets[device.g]], s=nets[part.nets[device.s]], b=bulk)
+                stage.add(instance, name=label)
         return stage
