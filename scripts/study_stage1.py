@@ -393,6 +393,77 @@ def headroom_table(runs, tuned):
                      "wanted, * below", "head": head, "rows": rows}
 
 
+# ------------------------------------------------------------------------------
+# Extracted layout
+# ------------------------------------------------------------------------------
+
+EXTRACTED = ROOT / "build" / "signoff" / "capsense_amp" / "netlists" / "capsense_amp.spice"
+
+
+def extracted_run(netlist, corner, matched):
+    """Settled op of the extracted amplifier at one corner, with the headroom of every stacked finger."""
+    import bench_capsense
+    from kotori_cells.design import headroom
+
+    with tempfile.TemporaryDirectory(prefix="kotori-extracted-") as folder:
+        header = sim.header(corner)
+        title, circuit, control = bench_capsense.deck_parts("op", header, netlist)
+        nodes = sim.settled_nodes_from_header(circuit, header, corner)
+        lines = control.splitlines()
+        end = lines.index(".endc")
+        control = "\n".join(lines[:end] + headroom.control_lines(matched) + lines[end:]) + "\n"
+        deck = f"{title}\n{header}{circuit}{sim.nodeset(nodes)}{control}"
+        output, failed = sim.run_measured(deck, bench_capsense.MAY_FAIL["op"], folder=folder)
+    figures = bench_capsense.read_figures(output, failed, "op")
+    worst_net, worst_mv = bench_capsense.settle_miss(figures, nodes, corner)
+    return {"figures": figures, "headroom": headroom.least(output, matched), "settle_mv": worst_mv}
+
+
+def extracted_runs(netlist, corners, jobs):
+    from kotori_cells.blocks.capsense_amp import stage1
+    from kotori_cells.design import headroom
+
+    devices = headroom.extracted_devices(headroom.netlist_text(netlist))
+    matched = headroom.match(devices, headroom.roles(stage1.parts(), STACKED))
+    results = sim.each(lambda corner: extracted_run(netlist, corner, matched), corners, jobs)
+    return dict(zip(corners, results))
+
+
+def extracted_table(runs, schematic=None):
+    """Headroom of the extracted stage beside the schematic's, least over the judged corners."""
+    corners = list(runs)
+    rows = []
+    for part in STACKED:
+        if part in TUNING:
+            continue
+        row = [part]
+        for corner in corners:
+            value = runs[corner]["headroom"][part]
+            row.append(f"{value:.0f}" + ("*" if value < HEADROOM_MV else ""))
+        if schematic is not None:
+            row += [f"{schematic[corner][f'headroom_{part}']:.0f}" for corner in corners]
+        rows.append(row)
+    head = ["device"] + [f"{corner} extracted" for corner in corners]
+    if schematic is not None:
+        head += [f"{corner} schematic" for corner in corners]
+    return {"title": f"Headroom |VDS| less VDSAT in mV of the extracted stage, tuning pair off, "
+                     f"{HEADROOM_MV:g} mV or more wanted, * below", "head": head, "rows": rows}
+
+
+def extracted_levels_table(runs):
+    names = ("idd_ua", "stage1_ua", "bias_ua", "stage1_offset_mv", "sense_cm_v", "sense_cm_error_mv",
+             "sense_drop_mv")
+    rows = [[corner] + [f"{run['figures'][name]:.4g}" for name in names] + [f"{run['settle_mv']:.3f}"]
+            for corner, run in runs.items()]
+    return {"title": "Operating point of the extracted stage", "head": ["corner", *names, "settle miss (mV)"],
+            "rows": rows}
+
+
+def extracted_failures(runs):
+    return [f"{corner}: {part} keeps {value:.0f} mV" for corner, run in runs.items()
+            for part, value in run["headroom"].items() if part not in TUNING and value < HEADROOM_MV]
+
+
 def noise_table(runs):
     names = [name for name, _ in NOISE_GROUPS] + [BIAS_GROUP]
     rows = []
@@ -418,10 +489,12 @@ def main():
     parser.add_argument("--markdown", action="store_true")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
     parser.add_argument("--parts", default="stage,offset,loops,stack",
-                        help="comma-separated: stage, offset, loops, stack")
+                        help="comma-separated: stage, offset, loops, stack, extracted")
+    parser.add_argument("--netlist", default=str(EXTRACTED),
+                        help="extracted netlist of capsense_amp for --parts extracted")
     args = parser.parse_args()
     parts = set(args.parts.split(","))
-    unknown = parts - {"stage", "offset", "loops", "stack"}
+    unknown = parts - {"stage", "offset", "loops", "stack", "extracted"}
     if unknown:
         parser.error(f"unknown parts: {', '.join(sorted(unknown))}")
 
@@ -452,6 +525,11 @@ def main():
         if "loops" in parts:
             from kotori_cells.design import bias_loops
             found += bias_loops.loop_tables(jobs=args.jobs) + bias_loops.powerup_tables()
+        if "extracted" in parts:
+            extracted = extracted_runs(args.netlist, list(HEADROOM_CORNERS), args.jobs)
+            schematic = run_corners(list(HEADROOM_CORNERS), args.jobs)
+            found += [extracted_levels_table(extracted), extracted_table(extracted, schematic)]
+            failed += extracted_failures(extracted)
         if "stack" in parts:
             from kotori_cells.design import pseudo_stack
             found += pseudo_stack.tables(pseudo_stack.sweep(jobs=min(args.jobs, pseudo_stack.MAX_JOBS)))

@@ -120,20 +120,21 @@ def test_servo_drives_a_from_the_replica_node(netlist):
     assert found["mn_ref_in"][0][:3] == ["IBIAS", "INR", "NR"]
 
 
-def test_replica_gate_area_is_half_an_input_device(netlist):
+def test_replica_cell_scales_with_the_replica_gate_area(netlist):
     found = instances(netlist)
     core = sizing.stage1_sizes().input
     area = sum(microns(found[label][2]["w"]) * microns(found[label][2]["l"]) * int(found[label][2]["m"])
                for label in ("mn_ref_in", "mn_servo_n"))
-    assert area == pytest.approx(core.w * core.l / 2, rel=0.01)
-    assert sizing.REPLICA_PSEUDO_RES["w"] * 2 == pytest.approx(sizing.SENSE_PSEUDO_RES["w"], abs=0)
+    share = area / (core.w * core.l)
+    assert 0.4 < share < 0.8
+    assert sizing.REPLICA_PSEUDO_RES["w"] == pytest.approx(share * sizing.SENSE_PSEUDO_RES["w"], rel=0.01)
     assert sizing.REPLICA_PSEUDO_RES["l"] == sizing.SENSE_PSEUDO_RES["l"]
 
 
 @pytest.mark.parametrize("replica, core, current", [
     ("mn_ref_in", "input", 10e-6),
-    # level sinks are a quarter of a 2 uA unit of the tail mirror
-    ("mn_tgt", "input", 0.5e-6), ("mn_vcn", "input", 0.5e-6),
+    # level sinks are half a 2 uA unit of the tail mirror
+    ("mn_tgt", "input", 1e-6), ("mn_vcn", "input", 1e-6),
 ])
 def test_replicas_run_at_the_core_current_density(netlist, replica, core, current):
     part = getattr(sizing.stage1_sizes(), core)
@@ -143,11 +144,15 @@ def test_replicas_run_at_the_core_current_density(netlist, replica, core, curren
     assert current / (microns(values["w"]) * int(values["m"])) == pytest.approx(density, rel=0.03)
 
 
-def test_level_sinks_are_a_quarter_of_the_tail_unit(netlist):
+def test_level_sinks_and_sources_carry_the_replica_current(netlist):
     found = instances(netlist)
     unit = microns(found["mn_tail"][2]["w"])
     for label in ("mn_tgt_sink", "mn_vcn_sink"):
-        assert microns(found[label][2]["w"]) * int(found[label][2]["m"]) == pytest.approx(unit / 4)
+        assert microns(found[label][2]["w"]) * int(found[label][2]["m"]) == pytest.approx(unit / 2)
+    # the 2 uA diode mp_pref against each 1 uA source
+    diode = microns(found["mp_pref"][2]["w"]) * int(found["mp_pref"][2]["m"])
+    for label in ("mp_tgt", "mp_vcn"):
+        assert microns(found[label][2]["w"]) * int(found[label][2]["m"]) == pytest.approx(diode / 2)
 
 
 def test_divider_taps_near_thirds():

@@ -74,7 +74,12 @@ class Amplifier(base.Primitive):
             missing = sorted(set(names) - set(placed))
             extra = sorted(set(placed) - set(names))
             raise ValueError(f"the floorplan does not place every cell once (unplaced {missing}, unknown {extra})")
-        self.nets = stage1.stage_nets(self.parts)
+        # nets inside a cell (the cascode sources) get no track
+        self.nets = []
+        for part in self.parts:
+            for port in part.primitive.ports:
+                if part.nets[port] not in self.nets:
+                    self.nets.append(part.nets[port])
         unused = [port for port in PORTS if port not in self.nets and port not in UNDRIVEN]
         if unused:
             raise ValueError(f"ports {', '.join(unused)} reach no cell")

@@ -19,6 +19,12 @@ SENSE_PSEUDO_RES = {"w": 0.3, "l": 20.0}
 #
 # Each entry is one drawn cell, as the keyword arguments of its primitive.
 # A bank is a Mirror with diode=False, whose devices share the gate G.
+#
+# A cell draws each device as units of two fingers. Fingers under about
+# 0.5 um lower the VGS by 11 to 13 mV at ff_hot with 1.08 V, so the level
+# replicas carry 1 uA on 0.74 um fingers, the input device's density on a
+# finger that tracks it, and the servo pair's 0.46 um fingers get a 2 um
+# channel, which raises their VGS and the room of the servo's input there.
 TAIL_UNIT = {"kind": "nmos", "finger": 2.4, "l": 2.0, "unit_fingers": 2}
 
 STAGE1_BIAS = {
@@ -33,15 +39,15 @@ STAGE1_BIAS = {
                                      "diode": False}),
     "reference_cap":     ("Mirror", {"kind": "nmos", "finger": 10.0, "l": 10.0, "unit_fingers": 2, "ratios": [],
                                      "reference_units": 2, "rows": 2, "diode": False}),
-    "level_sinks":       ("Mirror", {"kind": "nmos", "finger": 0.6, "l": 2.0, "unit_fingers": 2, "ratios": [1],
+    "level_sinks":       ("Mirror", {"kind": "nmos", "finger": 1.2, "l": 2.0, "unit_fingers": 2, "ratios": [1],
                                      "diode": False}),
-    "target_replica":    ("Mirror", {"kind": "nmos", "finger": 0.37, "l": 0.5, "unit_fingers": 2, "ratios": []}),
-    "cascode_replica":   ("Mirror", {"kind": "nmos", "finger": 0.37, "l": 0.5, "unit_fingers": 2, "ratios": []}),
-    "servo_pair":        ("DiffPair", {"kind": "nmos", "finger": 0.46, "l": 1.0, "fingers": 4,
+    "target_replica":    ("Mirror", {"kind": "nmos", "finger": 0.74, "l": 0.5, "unit_fingers": 2, "ratios": []}),
+    "cascode_replica":   ("Mirror", {"kind": "nmos", "finger": 0.74, "l": 0.5, "unit_fingers": 2, "ratios": []}),
+    "servo_pair":        ("DiffPair", {"kind": "nmos", "finger": 0.46, "l": 2.0, "fingers": 4,
                                        "input_pair": False}),
     "servo_load":        ("Mirror", {"kind": "pmos", "finger": 2.0, "l": 1.0, "unit_fingers": 2, "ratios": [1]}),
-    "level_sources":     ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [1, 4],
-                                     "diode": False}),
+    "level_sources":     ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [1, 2],
+                                     "reference_units": 2, "diode": False}),
     "replica_diode":     ("Mirror", {"kind": "pmos", "finger": 2.03, "l": 0.5, "unit_fingers": 2, "ratios": [],
                                      "reference_units": 2}),
     "divider_diode":     ("Mirror", {"kind": "pmos", "finger": 2.54, "l": 0.5, "unit_fingers": 2, "ratios": [],
@@ -64,9 +70,9 @@ STAGE1_BIAS = {
 # cascode the larger share at ss_hot.
 STAGE1_DIVIDER = {"w": 0.5, "length": 15.6, "runs": (12, 11, 11), "dummies": 1}
 
-# Replica sensing node: half the gate area of one input device (eight
-# replica fingers and the servo's two input fingers), so half the cell width.
-REPLICA_PSEUDO_RES = {"w": 0.15, "l": 20.0}
+# Replica sensing node: 0.6 of the gate area of one input device (eight
+# replica fingers and the servo's input), so 0.6 of the cell width.
+REPLICA_PSEUDO_RES = {"w": 0.18, "l": 20.0}
 
 # ------------------------------------------------------------------------------
 # Stage-1 core, chosen by gm/ID (doc/design-notes.md, section 5)
