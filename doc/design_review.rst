@@ -5,11 +5,13 @@ kotori-cells design review table
 1. Findings
 ===========
 
-The design review of the first release plan found thirty-one faults over five readings: ordinary operation (O), limits, errors and mode changes (L) and budgets (B) in its section 2, two cases of a second reading (S) in its section 4, a review of the plan's second revision (T) in its section 5, and feasibility sketches of stage 2 and the offset loop (U) and of stage 1 (V) in its sections 6 and 7. The table below gives one row for each finding, with the failing case, its severity, the fix or the reason for none, and the test or run that shows the fix.
+The design review of the first release plan holds forty-five findings: ordinary operation (O), limits, errors and mode changes (L) and budgets (B) in its section 2, two cases of a second reading (S) in its section 4, a review of the plan's second revision (T) in its section 5, feasibility sketches of stage 2 and the offset loop (U) and of stage 1 (V) in its sections 6 and 7, a review of the stage-2 revision (W) in its section 8, and feasibility sketches of the offset loop (X), of stage 2 behind the real stage 1 (Y) and of the linear load (Z) in its sections 9, 10 and 11. The table below gives one row for each finding, with the failing case, its severity, the fix or the reason for none, and the test or run that shows the fix.
 
 Severity is high where the fault would let a wrong chip pass sign-off, medium where it would cost a row or a release, and low otherwise.
 
-A finding is marked shown only where the named test or run is part of ``make test``. A finding marked shown in schematic is shown by the named run of ``scripts/study_stage1.py`` on the schematic, which CI does not make, and names the step that will show it on the extracted layout. Any other status names the step of the release plan (kotori-cells architecture, section 11) that will show it. Step 3a is the sensing-node bias of stage 1, step 3b the matched-device primitives, and step 3c stage 1 laid out inside ``capsense_amp``.
+A finding is marked shown only where the named test or run is part of ``make test``. A status that begins with a part shown, such as "stage 1 shown", means that this part is shown by a test or run of ``make test``, and the status names the step that will show the rest. The one exception is "stage 1 shown in the study" (B3), whose stage-1 headroom is taken by ``scripts/study_stage1.py --parts extracted`` on the extracted layout, which CI does not make. A finding marked shown in schematic is shown by the named run of ``scripts/study_stage1.py`` on the schematic, which CI does not make, and names the step that will show it on the extracted layout. Any other status names the step of the release plan (kotori-cells architecture, section 11) that will show it. Step 3a is the sensing-node bias of stage 1, step 3b the matched-device primitives, step 3c stage 1 laid out inside ``capsense_amp``, steps 4a and 4c stage 2 in schematic and laid out, and step 5a the offset loop in schematic.
+
+The main sign-off run judges the extracted layout of ``capsense_amp`` at all seven corners. Where the review asks for a ``[[goal]]`` bound on a bench figure, the project's configuration writes a row of its own (for example ``sense_drop``), because sign-off's goals see only the figures of rows.
 
 .. list-table:: Findings of the design review and the tests that show their fixes
    :header-rows: 1
@@ -61,8 +63,8 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - A fault that the generator refuses leaves the clean build in the copy, so the fault is judged on clean views and reported as not caught. Bypassing the parameter check draws a finger without contacts, which fails for the wrong reason.
      - medium
      - Every ``[[fault]]`` has a ``build`` that deletes and remakes what its patch touches and stops at the first error. Input-pair fingers are at least 0.6 um and a multiple of 20 nm. The ring_spacing patch edits the drawing after the parameter check.
-     - The finger rule in the sizing by ``tests/test_gmid.py::test_input_finger_limit``, and in the ``DiffPair`` primitive, which refuses an input-pair finger under 0.6 um or off the 20 nm grid, by ``tests/test_array_parameters.py::test_pair_refuses_past_limit`` and ``::test_pair_input_rule_follows_flag``. The fault ``build`` commands with the input_w_halved and ring_spacing faults of the sign-off run.
-     - finger rule shown, faults steps 3c and 6
+     - The finger rule in the sizing by ``tests/test_gmid.py::test_input_finger_limit``, and in the ``DiffPair`` primitive, which refuses an input-pair finger under 0.6 um or off the 20 nm grid, by ``tests/test_array_parameters.py::test_pair_refuses_past_limit`` and ``::test_pair_input_rule_follows_flag``. The fault ``input_w_halved`` of the main sign-off run, whose ``build`` deletes and remakes every netlist and GDS before the faulted copy is judged, and which ``spec:stage1_offset`` catches. The ring_spacing fault follows in step 6.
+     - input_w_halved shown, ring_spacing step 6
    * - L3
      - An opened offset loop leaves the filter nodes at a level set by gate leakage. The faulted copy can then drive both outputs to one rail, where OUTP less OUTN stays small and the fault escapes.
      - medium
@@ -91,14 +93,14 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - Eight 1:1 bias branches drew 80 uA beside the 10 uA reference, bringing the supply current to 245 to 265 uA at tt, and a reference fed from VDD would count its current twice.
      - medium
      - A current table by stage (30, 60, 100 and 20 uA, with 40 uA held back), 2 uA bias branches through 1:5 mirrors, one cascode bias for both stages, the reference fed from its own supply, and each stage's current bounded by a ``[[goal]]``.
-     - Stage currents printed by the op bench under ``[[goal]]`` bounds. ``scripts/study_stage1.py`` prints the stage-1 current today (63.1 uA at ff_hot against 60 uA, design notes section 5.5).
-     - step 3c
+     - The rows ``stage1_current`` (60 uA) and ``bias_current`` (30 uA) of the main sign-off run, which bound the op bench's stage-1 and bias currents at all seven corners on the extracted layout. The stage-2 current and its bound follow in step 4c.
+     - stage 1 shown, stage 2 step 4c
    * - B3
      - A PMOS offset-OTA pair kept its tail current only up to an input common mode of 0.44 V at ss_cold, and source degeneration in each leg costs another 0.33 V.
      - medium
      - Degeneration between two separately fed sources, the output common-mode level and the OTA input stage chosen together, and a headroom table at the extreme corners.
-     - Headroom tables of VDS less VDSAT, 50 mV or more on every stacked device, at ss_cold, ss_hot and ff_hot in the design notes. The stage-1 table (section 5.5, ``scripts/study_stage1.py``) exists and fails at all three corners.
-     - steps 3a to 5
+     - Headroom tables of VDS less VDSAT, 50 mV or more on every stacked device, at ss_cold, ss_hot and ff_hot in the design notes. The stage-1 table is taken on the extracted netlist of ``capsense_amp`` by ``scripts/study_stage1.py --parts extracted``, outside CI, and its matching of extracted fingers to devices is tested in ``tests/test_headroom.py``. The offset OTA's table follows in step 5a.
+     - stage 1 shown in the study, offset loop step 5a
    * - B4
      - A thermal-only gm/ID noise estimate cannot meet its 25 percent window, because flicker noise is still a large part of the drain noise at 1 MHz.
      - medium
@@ -115,8 +117,8 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - No port, bench or model defines the sense of the gain. A chain whose stage-2 inputs are joined P to P across an inverting stage passes every row, because the rows are magnitudes in dB and LVS compares the layout with the same schematic.
      - high
      - Raising INP over INN, or CALP over CALN, raises OUTP over OUTN (kotori-cells architecture, section 5.2). S1P is the stage-1 output that rises with INP. The ac bench fails on a negative real part of either gain at 1 MHz, and the Verilog-A model keeps the sign.
-     - The stage-1 schematic by ``tests/test_stage1.py::test_inp_pulls_s1n_so_s1p_rises_with_inp`` and ``::test_s1p_rises_with_inp`` at tt. The sign check of the ac bench, open row ``kotori:bench:ac``.
-     - stage-1 schematic shown, steps 3c and 4
+     - The row ``sense_stage1`` of the main sign-off run, which holds the real part of v(S1P, S1N) over v(INP, INN) at 1 MHz at 0 or above at all seven corners on the extracted layout. The stage-1 schematic by ``tests/test_stage1.py::test_inp_pulls_s1n_so_s1p_rises_with_inp`` and ``::test_s1p_rises_with_inp`` at tt. The sense at the output (``sense_out``) follows with stage 2 from step 4a (open row ``kotori:bench:ac``).
+     - stage 1 shown, whole chain step 4a
    * - S2
      - The ring check takes a label as proof of connection. A closed ring with a VSS label and no strap is clean in DRC, matches in LVS and is invisible to extraction.
      - high
@@ -126,9 +128,9 @@ A finding is marked shown only where the named test or run is part of ``make tes
    * - T1
      - The input device's gate current flows only through the sensing-node pseudo-resistor. One 0.15 um by 10 um cell let the sensing node sit 0.13 V below the bias side at tt and 0.23 to 0.34 V below at ss_cold, which cut the input device to a fifth of its current. A stack of 12 dropped 0.32 V at tt.
      - medium
-     - The stack is recorded as the fourth attempt of the stretch row ``pseudo_resistance``. The bias side is driven so that the sensing nodes sit at their target at every corner, and the op bench prints the input common-mode level and the drop under ``[[goal]]`` bounds.
-     - ``scripts/study_stage1.py --parts stage``: at the seven corners and the six crossings, with the gate current of 1.39 to 9.11 pA flowing, the sensing nodes sit within 22 mV of their target VTGT and inside the window where the tail and the input devices keep 50 mV of headroom, 0.013 to 0.263 V below the bias side A (design notes section 6.2). ``tests/test_stage1.py::test_gate_current_op_against_transient`` holds the gate current of the op to a transient within 10 percent. The stack of the fourth attempt is in design notes section 2.6. The ``[[goal]]`` bounds of the op bench follow with the extracted stage.
-     - shown in schematic, step 3c for the extracted stage
+     - The stack is recorded as the fourth attempt of the stretch row ``pseudo_resistance``. The bias side is driven so that the sensing nodes sit at their target at every corner, and the op bench prints the sensing-node common mode and the drop, each bounded by a row of the project's configuration.
+     - The rows ``sense_cm_error`` (sensing-node common mode within 30 mV of VTGT) and ``sense_drop`` (bias side A less that common mode, 5 to 330 mV) of the main sign-off run, at all seven corners on the extracted layout. On the schematic, ``scripts/study_stage1.py --parts stage`` puts the sensing nodes within 22 mV of VTGT and inside the window where the tail and the input devices keep 50 mV of headroom, 0.013 to 0.263 V below A, at the seven corners and the six crossings with 1.39 to 9.11 pA of gate current (design notes section 6.2). ``tests/test_stage1.py::test_gate_current_op_against_transient`` holds the gate current of the op to a transient within 10 percent. The stack of the fourth attempt is in design notes section 2.6.
+     - shown
    * - T2
      - A shield ring on TopMetal1 or a Metal3 plate has no diffusion, so a check that traces from diffusion passes a shield drawn without its via stack or with only a label, and extraction leaves the plate held only by capacitance.
      - high
@@ -145,14 +147,14 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - The kit draws mismatch in netlist order, so with the same seeds a 40-sample stage-1 figure ranged from 21.9 to 29.9 mV as unrelated devices were placed ahead of it.
      - medium
      - The first stage and the offset loop are sized to about 70 percent of their limits and confirmed with 300 samples.
-     - 300-sample runs recorded beside the 40-sample figures.
-     - steps 3c and 5
+     - For stage 1, the row ``stage1_offset`` of the main sign-off run (100 mV at 3 sigma over 40 fixed-seed samples at tt) on the extracted layout, with the 300-sample figure of ``signoff sim`` with ``--samples 300``, outside CI, recorded beside it in design notes section 12. The offset loop's 40 and 300 samples follow in step 5a.
+     - stage 1 shown, offset loop step 5a
    * - T5
      - With OUTP and OUTN undriven, a sign check at the output passes with nothing to check, and ``db()`` of a zero gain voids the ac run with its stage-1 figure.
      - medium
-     - The ac bench checks the sign of v(S1P, S1N) over v(INP, INN) at 1 MHz, and every whole-amplifier figure is taken with ``meas``.
-     - The stage-1 sign check of the ac bench, and ``meas`` for every whole-amplifier figure.
-     - step 3c
+     - The ac bench prints the real part of v(S1P, S1N) over v(INP, INN) at 1 MHz as a bounded figure, and every whole-amplifier figure is taken with ``meas``.
+     - The row ``sense_stage1`` of the main sign-off run at all seven corners on the extracted layout. The ac bench's whole-amplifier figures (``gain_1m_db``, ``flat_100k_db``, ``flat_2m_db`` and ``sense_out``) are taken with ``meas`` and fail while stage 2 is missing, and ``tests/test_bench_capsense.py::test_whole_amplifier_measures_may_fail`` checks that such a failure leaves ``sense_stage1`` standing.
+     - shown
    * - U1
      - The gain budget left out the bridge's attenuation by the input capacitance (3.5 to 4.3 dB) and the coupling loss (2.3 to 2.7 dB). A folded cascode with diode loads gave a total of 33 to 34 dB against the 37 dB floor.
      - medium
@@ -181,13 +183,13 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - With mirrored load sources the load diode's current is a difference of two mirrored currents. It ran from 0 to 5.5 uA over the corners, and the stage-1 gain from 15.5 to 40 dB.
      - medium
      - A common-mode loop on the load sources' gates holds the outputs at the level of a replica diode at its design current.
-     - ``scripts/study_stage1.py --parts stage,loops``: the stage-1 gain is 19.7 to 20.9 dB at every corner and crossing with the tuning pair off and on, the load diode carries 2.14 to 2.17 uA, and the load loop keeps 74 degrees or more of phase margin and settles from power-up (design notes sections 6.4, 6.6 and 6.7). The extracted stage follows.
-     - shown in schematic, step 3c for the extracted stage
+     - The row ``stage1_gain`` (16 to 24 dB) of the main sign-off run at all seven corners on the extracted layout. On the schematic, ``scripts/study_stage1.py --parts stage,loops`` gives 19.7 to 20.9 dB at every corner and crossing with the tuning pair off and on, with 2.14 to 2.16 uA in the load diode, and the load loop keeps 73 degrees or more of phase margin and settles from power-up (design notes sections 6.4, 6.6 and 6.7).
+     - shown
    * - V2
      - The tail's replica sat at another drain voltage, so the tail rose at ff_hot and, with the tuning pair on, the stage passed its 60 uA budget.
      - low
      - The tail is biased from a replica held at the tail's own drain voltage, or cascoded.
-     - ``scripts/study_stage1.py --parts stage,loops``: the tail carries 49.3 to 49.9 uA at every corner and crossing, and the stage with the tuning pair at its largest trim draws at most 53.7 uA (ff_hot), within 60 uA. The reference loop keeps 72 degrees or more of phase margin (design notes sections 6.4 and 6.6). The extracted stage follows.
+     - ``scripts/study_stage1.py --parts stage,loops``: the tail carries 49.3 to 49.9 uA at every corner and crossing, and the stage with the tuning pair at its largest trim draws at most 53.6 uA (ff_hot), within 60 uA. The reference loop keeps 72 degrees or more of phase margin (design notes sections 6.4 and 6.6). The extracted stage follows.
      - shown in schematic, step 3c for the extracted stage
    * - V3
      - The calibration drive's amplitude was not defined, and the largest trim setting depends on it. At 10 mV the tuning tail needs about 17 uA, which the stage budget cannot carry.
@@ -199,11 +201,95 @@ A finding is marked shown only where the named test or run is part of ``make tes
      - A forward-conducting pseudo-resistor passes its threshold mismatch to the input gate, and the 40-sample stage-1 offset was 78 mV at 3 sigma against a 70 mV design target.
      - medium
      - A cell of the same W/L and a larger area (0.3 um by 20 um gave 45 mV), with its bench rerun.
-     - ``scripts/study_stage1.py --parts offset`` with the 0.3 um by 20 um cell: 34.2 mV at 3 sigma over 40 fixed-seed samples and 37.6 mV over 300, beside 38.6 mV by hand (design notes section 6.8). The ``pseudo_resistor`` bench was rerun for the cell (design notes section 2.8). The extracted stage follows.
-     - shown in schematic, step 3c for the extracted stage
+     - The row ``stage1_offset`` of the main sign-off run over 40 fixed-seed samples at tt on the extracted layout, with the 300-sample figure in design notes section 12. On the schematic, ``scripts/study_stage1.py --parts offset`` with the 0.3 um by 20 um cell gives 34.2 mV at 3 sigma over 40 samples and 37.6 mV over 300, beside 38.6 mV by hand (design notes section 6.8). The ``pseudo_resistor`` bench was rerun for the cell (design notes section 2.8).
+     - shown
    * - V5
      - The same ``set rndseed`` value gave 13.3 mV and -28.5 mV on two runs, so the project's own mismatch runs would not repeat.
      - medium
      - The project's own mismatch decks set ``.options seed=N``, which repeats exactly.
      - ``tests/test_mismatch.py::test_same_seed_repeats_exactly`` runs one sample twice with ``.options seed=7`` and expects the same figure, and ``tests/test_mismatch.py::test_other_seed_draws_again`` expects another seed to differ.
      - shown
+   * - W1
+     - At 37 to 46 dB the 1 mV bridge signal swings each output by 35 to 100 mV. For a diode load the signal current over the bias current is that swing times its gm/ID, whatever its size, so a weak-inversion diode (20 to 34 /V) is driven at 1 to 3.4 times its bias. Two 40/0.5 um sg13_lv_pmos diodes at 2 uA beside 8 uA sources lost 1.5, 2.0 and 1.1 dB of large-signal gain at tt, ss_cold and ff_hot at a total of 41.5 dB, which fails ``tran_vs_ac`` (1 dB).
+     - high
+     - The stage-2 load is linear over the whole output swing. It is built of ``Resistor`` segments, as the linearised transimpedance load of Fang and Xie (section 3), with a common-mode loop of its own.
+     - The chopped transient of the whole path on the schematic at every corner, whose demodulated gain must lie within 0.5 dB of the .ac gain at the largest gain, and the row ``tran_vs_ac`` with the transient bench.
+     - steps 4a and 7
+   * - W2
+     - With INP at VSS (the pseudo_res_short fault) the INN half acts as a follower into the tail, and the real part of the stage-1 gain turns negative. An ac bench that stops on a wrong sense leaves every row it feeds in error rather than failed, and sign-off reports the fault as not caught.
+     - high
+     - The ac bench prints each sense (the real part at 1 MHz) and the ratio of the CAL gain with the tuning pair off as figures with bounds, and never stops on them, so ``gain_1m`` is still judged under the fault.
+     - The pseudo_res_short fault of the main sign-off run, caught by ``spec:gain_1m`` with the sense figures in place.
+     - step 6
+   * - W3
+     - The tuning-on runs of the ac, noise and op benches use the largest trim setting, which only the tuning bench of step 11 defined. The CAL pair sees 100 mV differential, where a weak-inversion pair delivers 0.90 of its tail against 1.47 in the linear estimate, so a VTUNE found from .ac is off by a factor of about 1.6.
+     - medium
+     - A large-signal VTUNE search at each corner, by transient on the CAL and bridge drives, comes in step 6 ahead of the benches that use it.
+     - The large-signal VTUNE at each corner in the design notes, beside the .ac estimate.
+     - step 6
+   * - W4
+     - The stage-2 and bias lines of the current budget did not close. A diode-load stage 2 at the gain aim needed about 108 uA, and the bias network, already at 23.0 of its 30 uA for stage 1, needs at least four more 2 uA branches for stage 2.
+     - medium
+     - The budget is set from the parts of each stage (bias 35 uA, stage 1 60 uA, stage 2 110 uA, offset OTA 20 uA, 25 uA held back), and the bounds of the stage currents follow that table.
+     - The op bench with the current of each stage and its bound.
+     - steps 4a and 4c
+   * - W5
+     - A 5 mV bridge offset at 37 to 46 dB would swing each output by 177 to 500 mV, more than the cascodes leave at ss_cold. The untrimmed reading at the output then clips and understates the attenuation.
+     - low
+     - The tuning bench reads the untrimmed and the trimmed offset at S1P less S1N, where the tuning pair acts and the offset gives about 20 mV a side.
+     - The tuning bench's reading at S1P less S1N.
+     - step 11
+   * - X1
+     - With 1.3 uA in each feedback device the loop had 43 dB of gain at tt, yet the residual offset reached 26 mV at 3 sigma, because in the worst samples one feedback device was cut off and the OTA output sat at its rail. The raw stage-2 offset (43 mV sigma, 30 mV of it from the stage-2 input pseudo-resistors) needs about 1.9 uA sigma of correction at the folding nodes.
+     - medium
+     - About 3 uA in each feedback device, and larger stage-2 input pseudo-resistor cells to shrink the raw offset at its source.
+     - The least feedback-device current over the 40 and 300 samples.
+     - step 5a
+   * - X2
+     - With only the floating capacitor between FBP and FBN, the OTA's common-mode loop crossed unity at 6.8 MHz with -32 degrees of phase margin.
+     - medium
+     - About 2 pF from each filter node to VSS, which gave 62 to 64 degrees, or a common-mode loop with a dominant pole of its own.
+     - The phase margin of the OTA's common-mode loop at every corner.
+     - step 5a
+   * - X3
+     - An sg13_lv_nmos of 2 um by 20 um at 0.16 uA showed an Early voltage of about 4 V, and an OTA with a long single sink reached only 38 dB.
+     - low
+     - The OTA's output devices are cascoded.
+     - The OTA's DC gain at every corner.
+     - step 5a
+   * - X4
+     - The bottom sinks and top sources of the OTA kept 63 and 66 mV at ff_hot only because ideal offsets set their VDS, and the input pair keeps 64 mV at the low-voltage hot crossing from the other side.
+     - medium
+     - Every bias level that sets a margin of 70 mV or less comes from a replica that tracks its devices, and the headroom is taken with the real bias.
+     - The OTA's headroom table with its real bias at every corner and crossing.
+     - step 5a
+   * - Y1
+     - The PMOS stage-2 input's gate current flows out through the flipped cell, which drops 43 mV at ff_hot and 274 mV at ss_cold. With the inputs at 0.35 V the bias side A2 must then run from 0.306 V down to 0.076 V. Inputs at 0.30 V needed A2 below ground at ss_cold, and inputs at 0.40 V left the tail 40 mV.
+     - medium
+     - The inputs sit near 0.35 V and the servo's output reaches 50 mV at ss_cold, or a cell that drops less at the cold corners is used with its high-pass corner checked.
+     - The stage-2 input levels and A2 at every corner and crossing.
+     - step 4a
+   * - Y2
+     - At ss_cold a plain op of stage 1, alone or with stage 2, ended with v(inp) at 0.563 to 0.565 V and A at 1.000 V, while a transient from there settles to 0.646 V (0.738 V at 1.32 V), the point that the project's settling method finds. Stage 2 then did not converge at the 1.32 V crossing, and an infinite-gain behavioural servo at A2 stopped the op at ss_cold. Under mismatch at tt a plain op missed the settled point in 10 of the 40 samples by up to 20 mV and gave -40.8 mV at 3 sigma against the settled -34.2 mV.
+     - medium
+     - Every bench of the stage and of the whole path, the sign-off benches included, starts from a settled point (the temperature sweep of step 3a or a transient) and checks it, and no servo in an op has unbounded gain.
+     - The op and ac benches of the main sign-off run, through ``scripts/bench_capsense.py``, start every run from a temperature sweep and refuse an op that misses the swept levels by more than 1 mV, as ``tests/test_bench_capsense.py::test_level_just_past_fails`` and ``::test_run_with_a_missed_level_fails`` check. The benches of stage 2 follow in steps 4a and 4c.
+     - stage 1 shown, steps 4a and 4c
+   * - Y3
+     - The stage-2 gain was 1.7 to 2.2 dB under the ratio of the input gm to the load gm at every corner, because the cascodes and sinks load the folding node.
+     - low
+     - The second check of the gain uses the small-signal model of the folding node rather than the bare ratio, or the stage is sized by simulation.
+     - The second check of the stage-2 gain from the op at tt.
+     - step 4a
+   * - Z1
+     - With the tail at a fixed 40 uA the stage-2 gain ran from 23.63 dB (ff_hot) to 27.96 dB (ss_cold), and fell to 23.31 dB at the fast, hot, 1.08 V crossing, under the 23.5 dB that the gain budget leaves.
+     - medium
+     - The input pair's tail comes from a constant-gm reference on the same resistor type as the load, with a real start-up circuit. With it the sketch spread 2.3 dB.
+     - The stage-2 gain at every corner and crossing with the reference, and the reference's start-up from a VDD ramp.
+     - step 4a
+   * - Z2
+     - The two 0.5 um branches of the beta multiplier carried 2.7 and 2.1 uA at tt, so its gm does not follow 1/R exactly and the gain is not a pure ratio of resistors.
+     - low
+     - A longer-channel or cascoded reference whose branches match, with the branch currents reported at every corner.
+     - The branch currents of the reference at every corner.
+     - step 4a

@@ -15,6 +15,8 @@ from . import pdk
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FALLBACK = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+MEASURE_FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed!\s*$", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^\s*Error:\s+measure\s+(\w+)\s", re.IGNORECASE)
 CORNERS = {
     "tt":      ("mos_tt", 1.2, 27),
     "ss_hot":  ("mos_ss", 1.08, 125),
@@ -62,6 +64,15 @@ def header(corner="tt"):
 
 def run(deck, folder=None):
     """Run one deck in batch mode with one thread; return its standard output."""
+    return run_measured(deck, (), folder)[0]
+
+
+def run_measured(deck, may_fail, folder=None):
+    """Run one deck as run() does, where the measures named in `may_fail` may fail.
+
+    Returns the output and the set of those measures that failed. Any other
+    error, or a failed measure not named, is refused.
+    """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SimulationError("ngspice is not on PATH")
@@ -74,15 +85,33 @@ def run(deck, folder=None):
         result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True)
         output = result.stdout + result.stderr
-        errors = [line for line in output.splitlines()
-                  if re.match(r"\s*(Error|ERROR)\b", line) or "could not find" in line.lower()]
-        if result.returncode != 0 or errors:
-            detail = "\n".join(errors[:5]) or output[-2000:]
-            raise SimulationError(f"ngspice failed (exit {result.returncode}):\n{detail}")
-        return output
     finally:
         if own:
             shutil.rmtree(folder, ignore_errors=True)
+    return output, measured_failures(output, may_fail, result.returncode)
+
+
+def measured_failures(output, may_fail, returncode=0):
+    """Measures of `may_fail` that failed in `output`; any other error or failed measure is refused."""
+    failed, errors = failed_measures(output)
+    unexpected = sorted(failed - set(may_fail))
+    if returncode != 0 or errors or unexpected:
+        detail = "\n".join(errors[:5]) or (f"measures failed: {', '.join(unexpected)}" if unexpected
+                                           else output[-2000:])
+        raise SimulationError(f"ngspice failed (exit {returncode}):\n{detail}")
+    return failed
+
+
+def failed_measures(output):
+    """Names of the measures that failed, and every other error line of the output."""
+    failed, errors = set(), []
+    for line in output.splitlines():
+        match = MEASURE_FAILED.match(line) or MEASURE_ERROR.match(line)
+        if match:
+            failed.add(match.group(1).lower())
+        elif re.match(r"\s*(Error|ERROR)\b", line) or "could not find" in line.lower():
+            errors.append(line.strip())
+    return failed, errors
 
 
 def temperature(corner):
@@ -102,33 +131,74 @@ def settled_nodes(circuit, corner, step=1.0, start=125):
     caller must still confirm the result with an op started from these
     voltages.
     """
-    temp = temperature(corner)
-    head = header(corner).replace(f".temp {temp}\n", f".temp {start}\n")
+    return settled_nodes_from_header(circuit, header(corner), corner, step=step, start=start)
+
+
+def header_temperature(text):
+    """Temperature in C of the one .temp line of a header."""
+    found = [line.split() for line in text.splitlines() if line.strip().lower().startswith(".temp")]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise SimulationError(f"the header must hold exactly one '.temp T' line, found {len(found)}")
+    try:
+        return float(found[0][1])
+    except ValueError:
+        raise SimulationError(f"unparsed temperature line: {' '.join(found[0])!r}") from None
+
+
+def settled_nodes_from_header(circuit, text, label, step=1.0, start=125, folder=None):
+    """Node voltages of `circuit` under the header `text`, by the sweep of settled_nodes.
+
+    The header names the models, supply, temperature and any mismatch seed,
+    as a sign-off header does, so the sweep runs in the same sample as a deck
+    that uses the same header and circuit. The node table is kept in
+    `folder` when one is given.
+    """
+    temp = header_temperature(text)
+    head = "".join(f".temp {start}\n" if line.strip().lower().startswith(".temp") else f"{line}\n"
+                   for line in text.splitlines())
     if temp == start:
         analysis = "op"
     else:
-        analysis = f"dc temp {start} {temp} {step if temp > start else -step}"
-    deck = (f"* settled nodes at {corner}\n{head}{circuit}\n"
+        analysis = f"dc temp {start} {temp:g} {sweep_step(start, temp, step):.9g}"
+    deck = (f"* settled nodes at {label}\n{head}{circuit}\n"
             ".options gmin=1e-15 abstol=1e-15 reltol=1e-5\n"
             f".control\nset num_threads=1\n{analysis}\n"
             "set wr_vecnames\nset wr_singlescale\noption numdgt=12\nwrdata nodes.txt all\n.endc\n.end\n")
-    folder = Path(tempfile.mkdtemp(prefix="kotori-settle-"))
+    own = folder is None
+    folder = Path(tempfile.mkdtemp(prefix="kotori-settle-") if own else folder)
     try:
-        run(deck, folder)
-        lines = (folder / "nodes.txt").read_text().splitlines() if (folder / "nodes.txt").is_file() else []
+        (folder / "sweep.log").write_text(run(deck, folder))
+        table = folder / "nodes.txt"
+        lines = table.read_text().splitlines() if table.is_file() else []
     finally:
-        shutil.rmtree(folder, ignore_errors=True)
+        if own:
+            shutil.rmtree(folder, ignore_errors=True)
+    return node_table(lines, label, temp if temp != start else None)
+
+
+def sweep_step(start, stop, step):
+    """The step nearest `step`, no larger, that lands a sweep from `start` exactly on `stop`, signed."""
+    if not step > 0:
+        raise ValueError(f"step = {step!r} must be positive")
+    count = max(1, math.ceil(round(abs(stop - start) / step, 9)))
+    return (stop - start) / count
+
+
+def node_table(lines, label, temp=None):
+    """Last row of a wrdata node table as node voltages; `temp`, when given, must end the sweep."""
     if len(lines) < 2:
-        raise SimulationError(f"{corner}: the temperature sweep wrote no node table")
+        raise SimulationError(f"{label}: the temperature sweep wrote no node table")
     names, last = lines[0].split(), lines[-1].split()
     if len(names) != len(last):
-        raise SimulationError(f"{corner}: node table has {len(names)} names and {len(last)} values")
+        raise SimulationError(f"{label}: node table has {len(names)} names and {len(last)} values")
     try:
         values = [float(value) for value in last]
     except ValueError:
-        raise SimulationError(f"{corner}: unparsed node table row {lines[-1]!r}") from None
-    if temp != start and abs(values[0] - temp) > 1e-6:
-        raise SimulationError(f"{corner}: the sweep ended at {values[0]} C, not {temp} C")
+        raise SimulationError(f"{label}: unparsed node table row {lines[-1]!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise SimulationError(f"{label}: node table row is not finite: {lines[-1]!r}")
+    if temp is not None and abs(values[0] - temp) > 1e-6:
+        raise SimulationError(f"{label}: the sweep ended at {values[0]} C, not {temp} C")
     return {name: value for name, value in zip(names, values)
             if "#" not in name and name not in ("temp-sweep", "temp", "v-sweep") and "(" not in name}
 

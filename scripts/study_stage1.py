@@ -459,6 +459,47 @@ def extracted_levels_table(runs):
             "rows": rows}
 
 
+def bench_runs(netlist, corners, jobs):
+    """The sign-off op and ac benches on the extracted netlist at corners or crossings that sign-off does not run."""
+    import bench_capsense
+
+    def one(corner):
+        with tempfile.TemporaryDirectory(prefix="kotori-bench-") as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text(f"* {corner}\n{sim.header(corner)}")
+            found = {}
+            for bench in ("op", "ac"):
+                text = bench_capsense.run_bench(bench, header, netlist, Path(folder) / bench)
+                for line in text.splitlines():
+                    match = sim.FIGURE.match(line)
+                    if match:
+                        found[match.group(1)] = float(match.group(2))
+            return found
+
+    return dict(zip(corners, sim.each(one, corners, jobs)))
+
+
+def bench_table(runs):
+    names = ("idd_ua", "stage1_ua", "bias_ua", "stage1_offset_mv", "sense_cm_v", "sense_cm_error_mv",
+             "sense_drop_mv", "stage1_gain_db", "sense_stage1")
+    rows = [[corner] + [f"{run[name]:.4g}" for name in names] for corner, run in runs.items()]
+    return {"title": "Sign-off op and ac benches on the extracted netlist, tuning pair off",
+            "head": ["corner", *names], "rows": rows}
+
+
+def bench_failures(runs):
+    """The specification's and the project's bounds that the benches judge, at each run."""
+    bounds = {"stage1_gain_db": GAIN_ROW_DB, "stage1_ua": (None, STAGE_BUDGET_UA), "bias_ua": (None, BIAS_BUDGET_UA),
+              "sense_stage1": (0.0, None), "sense_cm_error_mv": (-30.0, 30.0), "sense_drop_mv": (5.0, 330.0)}
+    failed = []
+    for corner, run in runs.items():
+        for name, (low, high) in bounds.items():
+            value = run[name]
+            if (low is not None and value < low) or (high is not None and value > high):
+                failed.append(f"{corner}: {name} = {value:.4g}")
+    return failed
+
+
 def extracted_failures(runs):
     return [f"{corner}: {part} keeps {value:.0f} mV" for corner, run in runs.items()
             for part, value in run["headroom"].items() if part not in TUNING and value < HEADROOM_MV]
@@ -489,12 +530,12 @@ def main():
     parser.add_argument("--markdown", action="store_true")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
     parser.add_argument("--parts", default="stage,offset,loops,stack",
-                        help="comma-separated: stage, offset, loops, stack, extracted")
+                        help="comma-separated: stage, offset, loops, stack, extracted, crossings")
     parser.add_argument("--netlist", default=str(EXTRACTED),
                         help="extracted netlist of capsense_amp for --parts extracted")
     args = parser.parse_args()
     parts = set(args.parts.split(","))
-    unknown = parts - {"stage", "offset", "loops", "stack", "extracted"}
+    unknown = parts - {"stage", "offset", "loops", "stack", "extracted", "crossings"}
     if unknown:
         parser.error(f"unknown parts: {', '.join(sorted(unknown))}")
 
@@ -530,6 +571,10 @@ def main():
             schematic = run_corners(list(HEADROOM_CORNERS), args.jobs)
             found += [extracted_levels_table(extracted), extracted_table(extracted, schematic)]
             failed += extracted_failures(extracted)
+        if "crossings" in parts:
+            benches = bench_runs(args.netlist, list(sim.CROSSINGS), args.jobs)
+            found += [bench_table(benches)]
+            failed += bench_failures(benches)
         if "stack" in parts:
             from kotori_cells.design import pseudo_stack
             found += pseudo_stack.tables(pseudo_stack.sweep(jobs=min(args.jobs, pseudo_stack.MAX_JOBS)))

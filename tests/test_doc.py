@@ -15,7 +15,8 @@ REVIEW   = ROOT / "doc" / "design_review.rst"
 COLUMNS  = ["finding", "failing case", "severity", "fix or reason for none", "test or run", "status"]
 FINDINGS = ([f"O{n}" for n in range(1, 6)] + [f"L{n}" for n in range(1, 6)] + [f"B{n}" for n in range(1, 6)]
             + ["S1", "S2"] + [f"T{n}" for n in range(1, 6)] + [f"U{n}" for n in range(1, 5)]
-            + [f"V{n}" for n in range(1, 6)])
+            + [f"V{n}" for n in range(1, 6)] + [f"W{n}" for n in range(1, 6)] + [f"X{n}" for n in range(1, 5)]
+            + [f"Y{n}" for n in range(1, 4)] + ["Z1", "Z2"])
 SEVERITY = "Severity is high where the fault would let a wrong chip pass sign-off"
 
 
@@ -72,17 +73,24 @@ def check_references(finding, covered, root):
 
 def test_review_has_every_finding_once():
     assert [row[0] for row in review_rows(REVIEW.read_text())] == FINDINGS
-    assert len(set(FINDINGS)) == 31
+    assert len(set(FINDINGS)) == 45
 
 
 def test_shown_findings():
     shown = [row[0] for row in review_rows(REVIEW.read_text()) if row[5] == "shown"]
-    assert shown == ["O2", "O4", "O5", "L1", "L5", "B4", "V5"]
+    assert shown == ["O2", "O4", "O5", "L1", "L5", "B4", "T1", "T5", "V1", "V4", "V5"]
 
 
 def test_findings_shown_in_schematic():
     found = [row[0] for row in review_rows(REVIEW.read_text()) if row[5].startswith("shown in schematic")]
-    assert found == ["T1", "V1", "V2", "V4"]
+    assert found == ["V2"]
+
+
+def test_findings_shown_in_part():
+    parts = {row[0]: row[5].split(",")[0] for row in review_rows(REVIEW.read_text())
+             if " shown" in row[5] and not row[5].startswith("shown")}
+    assert parts == {"L2": "input_w_halved shown", "B2": "stage 1 shown", "B3": "stage 1 shown in the study",
+                     "S1": "stage 1 shown", "T4": "stage 1 shown", "Y2": "stage 1 shown"}
 
 
 # ------------------------------------------------------------------------------
@@ -114,8 +122,10 @@ def test_missing_file_is_refused(tmp_path):
      "O4 names test_pdk.py::test_nmos_operating_points"),
     ("``::test_mirror_ratio_is_a_unit_count``", "``tests/test_stage9.py::test_mirror_ratio_is_a_unit_count``",
      "O5 names tests/test_stage9.py"),
-    ("   * - V5\n", "   * - V6\n", "findings"),
+    ("   * - Z2\n", "   * - Z3\n", "findings"),
+    ("   * - W1\n", "   * - V6\n", "findings"),
     ("   * - T2\n", "   * - T1\n", "findings"),
+    ("     - stage 1 shown, stage 2 step 4c\n", "     - stage 1 shown\n", "B2 has status 'stage 1 shown'"),
     ("Severity is high where", "Severity is set where", "severity is missing"),
     ("\n.. list-table::", "\n.. list-table:: first\n\n   * - a\n\n.. list-table::", "expected one table, found 2"),
 ])

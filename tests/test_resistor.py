@@ -224,3 +224,30 @@ def test_extracted_runs_between_taps(drawn, key):
     # the dummies, every one from VSS to VSS, combine in parallel
     assert len(dummies) == 1
     assert 1 / dummies[0][1] == pytest.approx(2 * primitive.dummies * primitive.w / primitive.length)
+
+
+# ------------------------------------------------------------------------------
+# Resistance against a hand calculation
+# ------------------------------------------------------------------------------
+
+SHEET_OHM  = 260.0     # rppd at res_typ, per square
+WIDTH_GROW = 0.006     # rppd width offset of the PCell, um
+END_OHM_UM = 35.0      # rppd end resistance, Ohm um
+
+
+def test_divider_runs_against_hand_calculation(tmp_path):
+    from kotori_cells import sim
+    from kotori_cells.blocks.capsense_amp import sizing
+
+    divider = Resistor(**sizing.STAGE1_DIVIDER)
+    netlist = divider.write_netlist(tmp_path / "divider.spice", name="divider")
+    deck = "\n".join([
+        "* level divider runs", ".lib cornerRES.lib res_typ", f".include {netlist}",
+        "x1 t0 t1 t2 t3 0 divider", "i1 0 t0 10u", "v3 t3 0 0", ".temp 27",
+        ".control", "op", "let r1 = (v(t0) - v(t1)) / 10u", "let r2 = (v(t1) - v(t2)) / 10u",
+        "let r3 = (v(t2) - v(t3)) / 10u", "print r1 r2 r3", ".endc", ".end", ""])
+    found = sim.figures(sim.run(deck), ["r1", "r2", "r3"])
+    w, length = divider.w, divider.length
+    for name, count in zip(("r1", "r2", "r3"), divider.runs):
+        hand = SHEET_OHM * count * length / (w + WIDTH_GROW) + 2 * END_OHM_UM / w
+        assert found[name][0] == pytest.approx(hand, rel=0.02), name

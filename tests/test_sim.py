@@ -227,3 +227,23 @@ def test_each_raises_the_first_failure():
 
     with pytest.raises(sim.SimulationError, match="item 2 failed"):
         sim.each(task, [1, 2, 3], 2)
+
+
+# ------------------------------------------------------------------------------
+# Sweep step
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start, stop, step, found", [
+    (125, 27, 5.0, -4.9), (125, -40, 5.0, -5.0), (125, 27, 1.0, -1.0), (125, 30, 5.0, -5.0),
+    (27, 125, 5.0, 4.9), (125, 124, 5.0, -1.0),
+])
+def test_sweep_step_lands_on_the_stop(start, stop, step, found):
+    assert sim.sweep_step(start, stop, step) == pytest.approx(found)
+    count = round((stop - start) / sim.sweep_step(start, stop, step))
+    assert start + count * sim.sweep_step(start, stop, step) == pytest.approx(stop)
+
+
+@pytest.mark.parametrize("step", [0.0, -1.0])
+def test_sweep_step_must_be_positive(step):
+    with pytest.raises(ValueError, match="must be positive"):
+        sim.sweep_step(125, 27, step)

@@ -155,6 +155,8 @@ class Stage1(Primitive):
     def __init__(self, found=None):
         self.parts = list(found or parts())
         self.core = sizing.stage1_sizes()
+        cells = {part.instance: part.primitive for part in self.parts}
+        self.pseudo, self.replica_pseudo = cells["pr_p"], cells["pr_rep"]
 
     def module(self, name=None):
         import hdl21 as h

@@ -246,7 +246,7 @@ The excess of the drain noise over the channel's thermal noise 4kT gm is given b
 
 The first stage follows the block diagram of Fang and Xie (section 2, figure 1). An NMOS input pair with NMOS cascodes drives a load of a diode-connected PMOS beside a PMOS current source on each side. The diode carries a small share of the branch current, so the gain gm1/gm_diode is near 10 V/V while the branch current stays high for noise. The gate of INP drives S1N through its cascode, so S1P is the output that rises with INP. The tuning pair (gates CALP and CALN, tail gate VTUNE) is placed on the same outputs, CALP on the side of INP. The sensing nodes are biased through two `pseudo_res` cells from the net A, which a servo drives (section 6).
 
-The stage is built from the Hdl21 module of `kotori_cells/blocks/capsense_amp/stage1.py`, the cell `pseudo_res` and three rppd resistors. The matched-device primitives do not exist yet, so the other devices are placed as unit transistors and have no layout. Every branch is netlisted as the unit device of one finger with `m` equal to its finger count (finding O5). The netlist is `build/netlists/capsense_stage1.spice`.
+The stage is drawn in the top cell `capsense_amp` (section 12) from the library's primitives. The input pair with its cascodes, the load diodes, the servo pair and the tuning pair are `DiffPair` cells, the load sources and the bias devices are `Mirror` cells and one `CascodeStack`, the level divider is a `Resistor` and the sensing nodes are `pseudo_res` cells. The flat schematic module `capsense_stage1` is generated from the same list of drawn cells (`parts()` in `kotori_cells/blocks/capsense_amp/stage1.py`). It contains every device of those cells, dummies included, under the names that the design benches probe (`mn_in_p`, `mn_tail` and so on). Every branch is netlisted as a unit of two fingers (ng = 2, w twice the finger) with `m` equal to its unit count (finding O5). The netlist is `build/netlists/capsense_stage1.spice`.
 
 ### 5.2 Sizing
 
@@ -255,11 +255,11 @@ The core is chosen by gm/ID in `kotori_cells/blocks/capsense_amp/sizing.py` and 
 | device  | kind | gm/ID (1/V) | L (um) | current (uA) | fingers | finger (um) | W (um) | VGS (V) | VDSAT (V) |
 | ------- | ---- | ----------- | ------ | ------------ | ------- | ----------- | ------ | ------- | --------- |
 | input   | nmos | 23          | 0.5    | 25           | 20      | 1.84        | 36.8   | 0.272   | 0.119     |
-| cascode | nmos | 24          | 0.5    | 25           | 20      | 2.28        | 45.6   | 0.263   | 0.117     |
+| cascode | nmos | 23          | 0.5    | 25           | 20      | 1.85        | 37.0   | 0.272   | 0.119     |
 | diode   | pmos | 22          | 0.5    | 2            | 4       | 2.03        | 8.12   | 0.378   | 0.118     |
-| source  | pmos | 16          | 2      | 23           | 18      | 6.43        | 115.7  | 0.422   | 0.136     |
+| source  | pmos | 16          | 2      | 23           | 20      | 5.79        | 115.8  | 0.422   | 0.136     |
 
-The input pair is run in weak inversion at a gm/ID of 23, where its drain noise at 1 MHz is close to thermal and its VDSAT is near 4kT/q. The load diode is kept in weak inversion too, because its VSG sets the output level and with it the room left for the tail, the input device and the cascode at ss_cold. The cascode has the input device's length, which gives it a lower VGS than a 0.26 um device at the same gm/ID (0.263 V against 0.327 V in the tables of section 4), so that its gate VCN stays far enough below VDD at ss_hot for the source that feeds the cascode gate's replica. The current source carries 23 uA with the output level as its whole VDS. Its gm/ID of 16 keeps its VDSAT below the diode's VSG at ff_hot, where the source keeps 83 mV (section 6.5). Input-pair fingers are on the 20 nm grid and at least 0.6 um wide (finding L2), so half of one is still a legal finger.
+The input pair is run in weak inversion at a gm/ID of 23, where its drain noise at 1 MHz is close to thermal and its VDSAT is near 4kT/q. The load diode is kept in weak inversion too, because its VSG sets the output level and with it the room left for the tail, the input device and the cascode at ss_cold. The cascode has the input device's length and gm/ID, and with them its VGS of 0.272 V, which is lower than a 0.26 um device needs at the same gm/ID (section 4). Its gate VCN therefore stays far enough below VDD at ss_hot for the source that feeds the cascode gate's replica. The estimate gives the cascode a finger of 1.85 um, and it is drawn with the input's finger of 1.84 um because the two share one diffusion (section 5.4). The current source carries 23 uA with the output level as its whole VDS. Its gm/ID of 16 keeps its VDSAT below the diode's VSG at ff_hot, where the source keeps 83 mV (section 6.5). Input-pair fingers are on the 20 nm grid and at least 0.6 um wide (finding L2), so half of one is still a legal finger.
 
 ### 5.3 Estimate beside the simulation
 
@@ -267,17 +267,17 @@ The estimate takes gm1 = (gm/ID) ID of the input device and the output conductan
 
 The design bench `benches/stage1/design.sp` runs the schematic with the conditions of the amplifier's testbenches: 10 uA into IBIAS from its own supply, the bridge replaced by half the open-circuit voltage behind 400 fF on each sensing node, CALP and CALN at the input common-mode level and VTUNE at 0. It prints the operating point, the gain at 1 MHz from `.ac` and the noise at 1 MHz from `.noise` referred to the bridge source. The estimate is compared below with the bench at tt. `tests/test_stage1.py` runs the same comparison in CI and fails beyond 2 dB of gain or 25 percent of noise.
 
-| figure                    | estimate | bench | bench / estimate       |
-| ------------------------- | -------- | ----- | ---------------------- |
-| input gm (uS)             | 574.7    | 569.9 | 0.992                  |
-| diode gm (uS)             | 44.0     | 46.8  | 1.064                  |
-| output conductance (uS)   | 47.9     | 53.3  | 1.112                  |
-| branch current (uA)       | 25.00    | 24.80 | 0.992                  |
-| diode current (uA)        | 2.00     | 2.14  | 1.070                  |
-| gain at 1 MHz (dB)        | 21.58    | 20.59 | -0.99 dB, within 2 dB  |
-| noise at 1 MHz (nV/rtHz)  | 13.87    | 14.55 | 1.049, within 25 %     |
+| figure                   | estimate | bench | bench / estimate      |
+| ------------------------ | -------- | ----- | --------------------- |
+| input gm (uS)            | 574.7    | 571.9 | 0.995                 |
+| diode gm (uS)            | 44.0     | 46.6  | 1.058                 |
+| output conductance (uS)  | 47.9     | 53.1  | 1.108                 |
+| branch current (uA)      | 25.00    | 24.92 | 0.997                 |
+| diode current (uA)       | 2.00     | 2.12  | 1.062                 |
+| gain at 1 MHz (dB)       | 21.58    | 20.64 | -0.93 dB, within 2 dB |
+| noise at 1 MHz (nV/rtHz) | 13.87    | 14.34 | 1.034, within 25 %    |
 
-With the tuning pair at its largest trim (section 6.4) the bench gives 20.42 dB and 14.73 nV/rtHz at tt, -1.16 dB and 1.062 times the estimate, which leaves the tuning pair out.
+With the tuning pair at its largest trim (section 6.4) the bench gives 20.48 dB and 14.52 nV/rtHz at tt, -1.09 dB and 1.047 times the estimate, which leaves the tuning pair out.
 
 The estimate's noise terms are given below. The input pair and the load source carry nearly all of the noise at tt. The pseudo-resistors add 0.16 nV/rtHz at tt and 3.57 nV/rtHz at ff_hot, which raises the estimate to 14.3 nV/rtHz there. C_in is 113.6 fF, so the bridge keeps 0.779 of its voltage at the inputs (-2.2 dB).
 
@@ -286,13 +286,35 @@ The estimate's noise terms are given below. The input pair and the load source c
 | input pair               | 9.74    | 49.2 %                |
 | load source              | 9.28    | 44.7 %                |
 | load diode               | 3.41    | 6.0 %                 |
-| cascode                  | 0.012   | 0.0 %                 |
+| cascode                  | 0.011   | 0.0 %                 |
 | pseudo-resistors, tt     | 0.16    | 0.0 %                 |
 | pseudo-resistors, ff_hot | 3.57    | not in the tt sum     |
 
-The bench's output conductance is 11 percent above the estimate, which accounts for most of the 0.99 dB. The bench's noise is 5 percent above the estimate. The estimate leaves out the shot noise of the gate current in the pseudo-resistors, the body effect on the input device (its source is 0.29 V above the substrate) and the input device's Miller capacitance.
+The bench's output conductance is 11 percent above the estimate, which accounts for most of the 0.93 dB. The bench's noise is 3 percent above the estimate. The estimate leaves out the shot noise of the gate current in the pseudo-resistors, the body effect on the input device (its source sits at the tail's drain, above the substrate) and the input device's Miller capacitance.
 
-Made by `.venv/bin/python scripts/study_stage1.py --parts stage --markdown` on the tree of the commit that adds section 6. Every figure in sections 5.2 and 5.3 comes from that run.
+Made by `.venv/bin/python scripts/study_stage1.py --parts stage --markdown --jobs 3` on the tree of the commit that adds section 12. Every figure in sections 5.2 and 5.3 comes from that run.
+
+### 5.4 Changes for the layout
+
+The sizes of step 3a were adapted so that every device is drawn from the primitives as whole units of two fingers, and so that the replicas keep tracking the input device on the fingers they are drawn with. The changes are listed below with their reasons.
+
+| part                              | step 3a                                       | drawn                                                                                                  | reason                                                                                                             |
+| --------------------------------- | --------------------------------------------- | ------------------------------------------------------------------------------------------------------ | ------------------------------------------------------------------------------------------------------------------ |
+| cascode                           | gm/ID 24, 20 x 2.28 um                        | gm/ID 23, 20 x 1.84 um (1.85 um by the estimate)                                                       | shares the input pair's diffusion in one `DiffPair` with `cascode_l` (units S m X c D c X m S in the ABBA pattern) |
+| load source                       | 18 x 6.43 um (115.7 um)                       | 20 x 5.79 um (115.8 um), a bank of 10 units a side in 4 rows                                           | whole units of two fingers on each side                                                                            |
+| level divider                     | rppd resistors of 187.5, 172 and 171.5 um     | `Resistor`, 34 rppd segments of 0.5 by 15.6 um in runs of 12, 11 and 11, one dummy segment at each end | segments of one size, taps kept at 0.647 and 0.324 of VTOP                                                         |
+| divider diode `mp_div`            | 5 x 2.03 um                                   | 4 x 2.54 um (two units)                                                                                | whole units at the same density                                                                                    |
+| level replicas `mn_tgt`, `mn_vcn` | 0.5 uA on 0.74 um                             | 1 uA on two 0.74 um fingers (1.48 um)                                                                  | fingers under about 0.5 um no longer track the input device                                                        |
+| level sinks                       | 0.5 uA                                        | half a tail unit (two 1.2 um fingers), 1 uA                                                            | carry the replicas' 1 uA                                                                                           |
+| level sources                     | 0.5 uA                                        | two 2 by 2 um units each, beside the 4-unit diode `mp_pref` (2 uA)                                     | carry the replicas' 1 uA                                                                                           |
+| servo pair                        | two 0.92 by 1 um devices a side               | common-centroid `DiffPair`, 4 x 0.46 um a side, L = 2 um                                               | the longer channel raises the servo input's VGS                                                                    |
+| replica cell `pr_rep`             | 0.15 by 20 um                                 | 0.18 by 20 um                                                                                          | INR carries 0.6 of an input device's gate area                                                                     |
+| follower `mn_ref_follow`          | 0.5 by 4 um                                   | 0.6 by 4 um (two 0.3 um fingers)                                                                       | one unit of two fingers                                                                                            |
+| tuning pair                       | 4 um a side                                   | `DiffPair`, 4 x 1.0 um a side                                                                          | the same 4 um                                                                                                      |
+| common-mode sense and reference   | 1.0 by 10 um each, reference 2 x 1.0 by 10 um | the same sizes, drawn as banks                                                                         | sizes kept                                                                                                         |
+| reference capacitor `mn_ref_cap`  | four 10 by 10 um units                        | two units of 2 x 10 by 10 um                                                                           | the same 400 um2                                                                                                   |
+
+Fingers under about 0.5 um lower the VGS by 11 to 13 mV in single-device ops at ff_hot with 1.08 V. A 0.74 um device drawn as two 0.37 um fingers gave 151.6 mV there, against 164.6 mV as one finger and 166.7 mV for the input device at its own density, so a replica on such fingers no longer tracks the input device. The level replicas therefore carry 1 uA on two 0.74 um fingers, which keeps the input device's current density. In a first run the servo pair's 0.46 um fingers alone lowered the servo input's VGS by 11 mV and its headroom to 41 mV at ff_hot with 1.08 V. The 2 um channel raises its VGS, and the servo input keeps 56 mV or more in section 6.5.
 
 ## 6. Stage-1 bias
 
@@ -300,15 +322,15 @@ Made by `.venv/bin/python scripts/study_stage1.py --parts stage --markdown` on t
 
 The bias holds three levels of the first stage at every corner with the gate current of the input devices flowing: the sensing nodes (finding T1), the output common-mode level at the replica of the load diode (finding V1), and the tail current at the tail's own drain voltage (finding V2). It is built from IBIAS alone and contains no ideal element. Its parts are listed below.
 
-| part | devices | function |
-| ---- | ------- | -------- |
-| reference | `mn_ref_in` (8 input fingers, gate INR) over `mn_ref` (5 tail units), follower `mn_ref_follow`, sink `mn_ref_sink`, capacitor `mn_ref_cap` | IBIAS flows through a replica of the input half-circuit at the input's own current density. The follower drives VBN until `mn_ref` carries the 10 uA at the drain voltage NR, which sits where the real tail's drain does. The tail (25 units) therefore copies it at its own VDS. |
-| level divider | `mp_div` (load-diode replica) over three rppd segments `r_div_a`, `r_div_b`, `r_div_c` | The replica sits at the output level S1. The taps VTX and VTT divide that level at 0.647 and 0.323, the targets of the cascode sources and of the tail. Only the ratio of the segments matters, so the rppd spread cancels. |
-| level replicas | `mn_tgt` (input replica, gate and drain VTGT, source VTT), `mn_vcn` (cascode replica, gate and drain VCN, source VTX), each fed by 0.5 uA from `mp_tgt`, `mp_vcn` | VTGT is a tail level plus an input VGS, the target of the sensing nodes. VCN puts the cascode sources at VTX. A matched 0.5 uA sink (`mn_tgt_sink`, `mn_vcn_sink`) takes each replica's current out of its tap again. |
-| servo | `mn_servo_*`, `mp_servo_*` (2 uA), replica cell `pr_rep` (0.15 um by 20 um) | drives A until the replica sensing node INR sits at VTGT. INR is the gate of `mn_ref_in` and of `mn_servo_n`, half the gate area of one input device, behind a cell of half the width, so that each sensing node sits near INR (section 6.2). |
-| load loop | `mn_cm_*`, `mp_cm_*`, replica diode `mp_rep` on a cascoded 2 uA sink | drives VBP until S1P and S1N sit at VREF, so the load diodes carry the replica's 2 uA. |
+| part           | devices                                                                                                                                                         | function                                                                                                                                                                                                                                                                           |
+| -------------- | --------------------------------------------------------------------------------------------------------------------------------------------------------------- | ---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------- |
+| reference      | `mn_ref_in` (8 input fingers, gate INR) over `mn_ref` (5 tail units), follower `mn_ref_follow`, sink `mn_ref_sink`, capacitor `mn_ref_cap`                      | IBIAS flows through a replica of the input half-circuit at the input's own current density. The follower drives VBN until `mn_ref` carries the 10 uA at the drain voltage NR, which sits where the real tail's drain does. The tail (25 units) therefore copies it at its own VDS. |
+| level divider  | `mp_div` (load-diode replica) over the `Resistor` cell `level_divider`, 34 rppd segments in runs of 12, 11 and 11                                               | The replica sits at the output level S1. The taps VTX and VTT divide that level at 0.647 and 0.324, the targets of the cascode sources and of the tail. Only the ratio of the runs matters, so the rppd spread cancels.                                                            |
+| level replicas | `mn_tgt` (input replica, gate and drain VTGT, source VTT), `mn_vcn` (cascode replica, gate and drain VCN, source VTX), each fed by 1 uA from `mp_tgt`, `mp_vcn` | VTGT is a tail level plus an input VGS, the target of the sensing nodes. VCN puts the cascode sources at VTX. A matched 1 uA sink (`mn_tgt_sink`, `mn_vcn_sink`) takes each replica's current out of its tap again.                                                                |
+| servo          | `mn_servo_*`, `mp_servo_*` (2 uA), replica cell `pr_rep` (0.18 um by 20 um)                                                                                     | drives A until the replica sensing node INR sits at VTGT. INR is the gate of `mn_ref_in` and of `mn_servo_n`, 0.6 of the gate area of one input device, behind a cell of 0.6 of the width, so that each sensing node sits near INR (section 6.2).                                  |
+| load loop      | `mn_cm_*`, `mp_cm_*`, replica diode `mp_rep` on a cascoded 2 uA sink                                                                                            | drives VBP until S1P and S1N sit at VREF, so the load diodes carry the replica's 2 uA.                                                                                                                                                                                             |
 
-A replica servo was chosen over a loop through the sensing nodes themselves. The drop across a cell is set by the gate current and the cell's own conduction, and both are copied by a replica at half scale, so the sensing nodes follow INR without a loop through them. The servo's loop then holds a node of about 0.1 pF instead of the 0.5 pF of a sensing node with its bridge, and the bridge signal and the servo's own noise stay out of each other's way. The target VTGT is a replica level rather than a fixed voltage, because the window for the sensing nodes moves with the input device's VGS and the tail's VDSAT. In an exploratory sweep with ideal levels and an earlier 0.26 um cascode, which is not part of the committed benches, the best fixed pair of levels (0.58 V at the inputs, 0.90 V at the cascode gates) kept 70 mV of headroom over nine corners and crossings and left no room for the spread of a reference.
+A replica servo was chosen over a loop through the sensing nodes themselves. The drop across a cell is set by the gate current and the cell's own conduction, and both are copied by a replica at 0.6 scale, so the sensing nodes follow INR without a loop through them. The servo's loop then holds a node of about 0.1 pF instead of the 0.5 pF of a sensing node with its bridge, and the bridge signal and the servo's own noise stay out of each other's way. The target VTGT is a replica level rather than a fixed voltage, because the window for the sensing nodes moves with the input device's VGS and the tail's VDSAT. In an exploratory sweep with ideal levels and an earlier 0.26 um cascode, which is not part of the committed benches, the best fixed pair of levels (0.58 V at the inputs, 0.90 V at the cascode gates) kept 70 mV of headroom over nine corners and crossings and left no room for the spread of a reference.
 
 An op of this stage does not settle reliably by itself. The sensing nodes and INR carry pA through resistances of tens of GOhm, and a plain op at -40 C, and at 27 C at sf, ended with gmin stepping on a point that broke KCL at those nodes by nA. Every run therefore starts from a temperature sweep from 125 C, where the cells conduct a thousand times more, to the corner's temperature (`kotori_cells/sim.py`, `settled_nodes`), and its op starts from those voltages and must reproduce INP, INR, A, VBP and VBN within 1 mV. The mismatch deck reads its figure at the end of the same sweep.
 
@@ -316,33 +338,33 @@ An op of this stage does not settle reliably by itself. The sensing nodes and IN
 
 The sensing-node level is given below at the seven corners and the six crossings that the corner ranges allow: slow transistors at -40 C and 1.32 V, fast at 125 C and 1.08 V, slow with best-case passives and fast with worst-case passives at both temperatures. The window is the range of the input common-mode level over which the tail and the input devices keep 50 mV of headroom, read from their headroom in the same run. The gate current is that of one input device at its own terminal voltages, from a copy of the device in the bench driven by voltage-controlled sources.
 
-| corner       | INP (V) | VTGT (V) | INP less VTGT (mV) | window (V)     | A (V) | A less INP (V) | gate current (pA) |
-| ------------ | ------- | -------- | ------------------ | -------------- | ----- | -------------- | ----------------- |
-| tt           | 0.615   | 0.611    | +3                 | 0.501 to 0.708 | 0.753 | 0.138          | 3.51              |
-| ss_hot       | 0.570   | 0.565    | +5                 | 0.518 to 0.601 | 0.588 | 0.018          | 1.39              |
-| ss_cold      | 0.646   | 0.650    | -4                 | 0.570 to 0.706 | 0.909 | 0.262          | 1.95              |
-| ff_hot       | 0.586   | 0.564    | +22                | 0.421 to 0.704 | 0.599 | 0.013          | 8.73              |
-| ff_cold      | 0.635   | 0.645    | -10                | 0.471 to 0.803 | 0.810 | 0.174          | 7.01              |
-| sf           | 0.647   | 0.650    | -4                 | 0.527 to 0.754 | 0.741 | 0.094          | 2.31              |
-| fs           | 0.582   | 0.574    | +7                 | 0.476 to 0.664 | 0.761 | 0.180          | 5.38              |
-| ss_cold_1v32 | 0.738   | 0.732    | +6                 | 0.575 to 0.865 | 1.001 | 0.263          | 1.97              |
-| ff_hot_1v08  | 0.495   | 0.482    | +13                | 0.416 to 0.546 | 0.508 | 0.013          | 9.11              |
-| ss_hot_bcs   | 0.563   | 0.558    | +5                 | 0.518 to 0.591 | 0.581 | 0.018          | 1.39              |
-| ss_cold_bcs  | 0.639   | 0.643    | -4                 | 0.569 to 0.697 | 0.901 | 0.262          | 1.94              |
-| ff_hot_wcs   | 0.593   | 0.571    | +22                | 0.422 to 0.714 | 0.605 | 0.013          | 8.74              |
-| ff_cold_wcs  | 0.642   | 0.652    | -10                | 0.472 to 0.812 | 0.816 | 0.174          | 7.04              |
+| corner       | INP (V) | VTGT (V) | INP less VTGT (mV) | window (V)     | A (V) | A less INP (V) | gate current (pA) | INR (V) |
+| ------------ | ------- | -------- | ------------------ | -------------- | ----- | -------------- | ----------------- | ------- |
+| tt           | 0.609   | 0.597    | +12                | 0.502 to 0.689 | 0.748 | 0.139          | 3.56              | 0.598   |
+| ss_hot       | 0.566   | 0.553    | +13                | 0.519 to 0.585 | 0.584 | 0.019          | 1.42              | 0.557   |
+| ss_cold      | 0.639   | 0.638    | +1                 | 0.570 to 0.691 | 0.902 | 0.263          | 1.96              | 0.629   |
+| ff_hot       | 0.570   | 0.548    | +22                | 0.420 to 0.682 | 0.582 | 0.013          | 8.74              | 0.563   |
+| ff_cold      | 0.628   | 0.628    | +0                 | 0.471 to 0.781 | 0.803 | 0.175          | 7.14              | 0.631   |
+| sf           | 0.644   | 0.636    | +8                 | 0.528 to 0.736 | 0.738 | 0.095          | 2.36              | 0.638   |
+| fs           | 0.573   | 0.559    | +14                | 0.476 to 0.645 | 0.754 | 0.180          | 5.43              | 0.560   |
+| ss_cold_1v32 | 0.730   | 0.721    | +9                 | 0.575 to 0.849 | 0.993 | 0.263          | 1.97              | 0.717   |
+| ff_hot_1v08  | 0.480   | 0.465    | +15                | 0.415 to 0.524 | 0.493 | 0.013          | 9.13              | 0.477   |
+| ss_hot_bcs   | 0.560   | 0.547    | +13                | 0.518 to 0.577 | 0.579 | 0.018          | 1.41              | 0.552   |
+| ss_cold_bcs  | 0.634   | 0.632    | +1                 | 0.569 to 0.684 | 0.896 | 0.263          | 1.95              | 0.624   |
+| ff_hot_wcs   | 0.574   | 0.552    | +22                | 0.421 to 0.688 | 0.587 | 0.013          | 8.74              | 0.568   |
+| ff_cold_wcs  | 0.631   | 0.631    | +0                 | 0.472 to 0.785 | 0.806 | 0.175          | 7.15              | 0.635   |
 
-The sensing nodes sit within 22 mV of VTGT and inside their window everywhere. The drop from A moves from 13 mV at 125 C to 0.26 V at -40 C, which the servo takes up. The largest error is at ff_hot, where A sits only 13 mV above the nodes and so far below the level at which the servo's amplifier is balanced that its loop gain of 24 dB (section 6.6) leaves about 22 mV. The gate current moves by a factor of seven over the corners, from 1.39 pA at ss_hot to 9.11 pA at ff_hot with 1.08 V.
+The sensing nodes sit 0 to 22 mV above VTGT and inside their window everywhere. The drop from A moves from 13 mV at 125 C to 0.26 V at -40 C, which the servo takes up. The largest error is at ff_hot, where A sits only 13 mV above the nodes and so far below the level at which the servo's amplifier is balanced that its loop gain of 26.5 dB (section 6.6) leaves INR 15 mV above VTGT. The sensing nodes themselves sit between 4 mV below and 13 mV above INR. The gate current moves by a factor of 6.5 over the corners, from 1.41 pA at ss_hot with best-case passives to 9.13 pA at ff_hot with 1.08 V.
 
 The gate current of the op is compared below with a second simulation of another kind at tt: a transient of the same device with its drain and source held at the op's voltages and its gate left on 100 pF from the op's gate voltage, the current read from the slope of the gate over the second half of 10 ms. `tests/test_stage1.py` holds the two within 10 percent.
 
 | op (pA) | transient (pA) | transient / op | gate moved (mV) |
 | ------- | -------------- | -------------- | --------------- |
-| 3.506   | 3.466          | 0.989          | 0.35            |
+| 3.561   | 3.521          | 0.989          | 0.35            |
 
 ### 6.3 Tuning pair at the largest trim
 
-The largest trim setting is the VTUNE at which the calibration drive cancels the 1 fF sensor offset. CALP and CALN swing 50 mV each in antiphase (100 mV differential) and the 1 fF imbalance gives 5 mV of open-circuit bridge voltage, so the gain from CALP less CALN must be 0.05 of the gain from the bridge voltage. The script finds that VTUNE at each corner by bisection on the two `.ac` gains at 1 MHz. It lies between 0.089 V (ff_hot) and 0.301 V (ss_cold), where the tuning tail carries 1.39 to 1.47 uA.
+The largest trim setting is the VTUNE at which the calibration drive cancels the 1 fF sensor offset. CALP and CALN swing 50 mV each in antiphase (100 mV differential) and the 1 fF imbalance gives 5 mV of open-circuit bridge voltage, so the gain from CALP less CALN must be 0.05 of the gain from the bridge voltage. The script finds that VTUNE at each corner by bisection on the two `.ac` gains at 1 MHz. It lies between 0.100 V (ff_hot) and 0.314 V (ss_cold), where the tuning tail carries 1.43 to 1.50 uA.
 
 ### 6.4 Gain and current at each corner
 
@@ -350,113 +372,113 @@ The design bench is given below at every corner and crossing with the tuning pai
 
 | corner       | gain off (dB) | gain on (dB) | noise off (nV/rtHz) | diode (uA) | tail (uA) | stage off (uA) | stage on (uA) | bias (uA) |
 | ------------ | ------------- | ------------ | ------------------- | ---------- | --------- | -------------- | ------------- | --------- |
-| tt           | 20.59         | 20.42        | 14.55               | 2.14       | 49.6      | 51.7           | 53.2          | 22.0      |
-| ss_hot       | 20.03         | 19.82        | 19.27               | 2.14       | 49.4      | 51.4           | 52.9          | 21.3      |
-| ss_cold      | 20.69         | 20.52        | 11.92               | 2.16       | 49.5      | 51.4           | 52.9          | 21.3      |
-| ff_hot       | 20.03         | 19.88        | 19.25               | 2.15       | 49.9      | 52.4           | 53.6          | 23.0      |
-| ff_cold      | 20.87         | 20.75        | 11.66               | 2.14       | 49.3      | 51.6           | 53.0          | 22.9      |
-| sf           | 20.54         | 20.38        | 14.56               | 2.14       | 49.4      | 51.5           | 52.9          | 22.1      |
-| fs           | 20.66         | 20.49        | 14.52               | 2.14       | 49.7      | 51.9           | 53.3          | 21.9      |
-| ss_cold_1v32 | 20.80         | 20.66        | 11.75               | 2.15       | 49.9      | 52.0           | 53.4          | 22.0      |
-| ff_hot_1v08  | 19.90         | 19.74        | 19.50               | 2.15       | 49.6      | 52.0           | 53.2          | 22.1      |
-| ss_hot_bcs   | 20.04         | 19.82        | 19.29               | 2.14       | 49.4      | 51.4           | 52.8          | 21.8      |
-| ss_cold_bcs  | 20.69         | 20.52        | 11.93               | 2.16       | 49.5      | 51.4           | 52.8          | 21.8      |
-| ff_hot_wcs   | 20.02         | 19.88        | 19.24               | 2.15       | 49.9      | 52.4           | 53.6          | 22.3      |
-| ff_cold_wcs  | 20.87         | 20.75        | 11.66               | 2.14       | 49.4      | 51.6           | 53.0          | 22.2      |
+| tt           | 20.64         | 20.48        | 14.34               | 2.12       | 49.8      | 52.0           | 53.5          | 23.0      |
+| ss_hot       | 20.09         | 19.88        | 19.00               | 2.13       | 49.6      | 51.7           | 53.1          | 22.3      |
+| ss_cold      | 20.75         | 20.59        | 11.76               | 2.13       | 49.6      | 51.5           | 53.0          | 22.3      |
+| ff_hot       | 20.05         | 19.91        | 18.98               | 2.15       | 50.1      | 52.6           | 53.9          | 24.1      |
+| ff_cold      | 20.92         | 20.80        | 11.51               | 2.12       | 49.6      | 51.9           | 53.4          | 24.0      |
+| sf           | 20.61         | 20.45        | 14.35               | 2.13       | 49.7      | 51.8           | 53.3          | 23.1      |
+| fs           | 20.71         | 20.55        | 14.32               | 2.12       | 49.9      | 52.1           | 53.6          | 23.0      |
+| ss_cold_1v32 | 20.85         | 20.72        | 11.59               | 2.13       | 49.9      | 52.0           | 53.4          | 23.0      |
+| ff_hot_1v08  | 19.93         | 19.77        | 19.22               | 2.15       | 49.8      | 52.1           | 53.5          | 23.2      |
+| ss_hot_bcs   | 20.09         | 19.89        | 19.01               | 2.13       | 49.6      | 51.7           | 53.1          | 22.8      |
+| ss_cold_bcs  | 20.75         | 20.59        | 11.76               | 2.13       | 49.6      | 51.5           | 52.9          | 22.7      |
+| ff_hot_wcs   | 20.05         | 19.91        | 18.97               | 2.15       | 50.1      | 52.6           | 53.9          | 23.3      |
+| ff_cold_wcs  | 20.92         | 20.80        | 11.50               | 2.12       | 49.7      | 51.9           | 53.4          | 23.3      |
 
-The stage-1 gain stays within 19.7 to 20.9 dB, inside the 16 to 24 dB of the `stage1_gain` row, with the tuning pair off and on, and its real part is positive everywhere, so S1P rises with INP. The load loop holds the diode at 2.14 to 2.16 uA, and the reference holds the tail at 49.3 to 49.9 uA. The stage draws at most 53.6 uA with the tuning pair on (ff_hot), against 63.1 uA with the tuning pair off before this bias, and the bias at most 23.0 uA. The noise is highest at 125 C, 19.5 nV/rtHz.
+The stage-1 gain stays within 19.8 to 20.9 dB, inside the 16 to 24 dB of the `stage1_gain` row, with the tuning pair off and on, and its real part is positive everywhere, so S1P rises with INP. The load loop holds the diode at 2.12 to 2.15 uA, and the reference holds the tail at 49.6 to 50.1 uA. The stage draws at most 53.9 uA with the tuning pair on (ff_hot), against 63.1 uA with the tuning pair off before this bias, and the bias at most 24.1 uA (ff_hot). The noise is highest at 125 C, 19.2 nV/rtHz.
 
 ### 6.5 Headroom
 
 The headroom |VDS| less VDSAT of every stacked device of the stage and its bias is given below in mV at ss_cold, ss_hot and ff_hot with the tuning pair off and on (finding B3), with VDSAT from the PSP model. The last column is the least over all thirteen corners and crossings, off and on. The tuning pair is judged only when it carries current.
 
-| device          | ss_cold | ss_cold on | ss_hot | ss_hot on | ff_hot | ff_hot on | least, every run |
-| --------------- | ------- | ---------- | ------ | --------- | ------ | --------- | ---------------- |
-| mn_tail         | 127     | 127        | 102    | 102       | 215    | 215       | 95               |
-| mn_in_p         | 110     | 110        | 80     | 80        | 168    | 168       | 78               |
-| mn_cas_p        | 91      | 91         | 78     | 78        | 217    | 217       | 78               |
-| mp_source_p     | 351     | 350        | 181    | 181       | 84     | 83        | 83               |
-| mn_tune_tail    |         | 182        |        | 187       |        | 302       | 176              |
-| mn_tune_p       |         | 257        |        | 248       |        | 469       | 248              |
-| mn_cm_tail      | 78      | 78         | 138    | 138       | 502    | 502       | 78               |
-| mn_cm_p         | 325     | 325        | 227    | 227       | 191    | 191       | 168              |
-| mn_cm_ref       | 255     | 254        | 119    | 117       | 89     | 87        | 62               |
-| mp_cm_out       | 408     | 410        | 268    | 271       | 170    | 172       | 169              |
-| mn_ref          | 138     | 138        | 121    | 121       | 210    | 210       | 115              |
-| mn_ref_in       | 626     | 626        | 421    | 421       | 99     | 99        | 92               |
-| mn_ref_follow   | 504     | 504        | 486    | 486       | 838    | 838       | 486              |
-| mn_pref         | 177     | 177        | 142    | 142       | 233    | 233       | 136              |
-| mn_pref_cas     | 197     | 197        | 187    | 187       | 440    | 440       | 187              |
-| mn_rep          | 179     | 179        | 146    | 146       | 235    | 235       | 140              |
-| mn_rep_cas      | 245     | 245        | 267    | 267       | 521    | 521       | 245              |
-| mn_tgt_sink     | 132     | 132        | 95     | 95        | 186    | 186       | 89               |
-| mn_vcn_sink     | 335     | 335        | 332    | 332       | 522    | 522       | 322              |
-| mp_tgt          | 311     | 311        | 335    | 335       | 578    | 578       | 311              |
-| mp_vcn          | 97      | 97         | 84     | 84        | 216    | 216       | 84               |
-| mn_servo_tail   | 146     | 146        | 110    | 110       | 210    | 210       | 104              |
-| mn_servo_p      | 256     | 256        | 267    | 267       | 509    | 509       | 256              |
-| mn_servo_n      | 567     | 567        | 156    | 156       | 66     | 66        | 54               |
-| mp_servo_o      | 68      | 68         | 331    | 331       | 562    | 562       | 68               |
+| device        | ss_cold | ss_cold on | ss_hot | ss_hot on | ff_hot | ff_hot on | least, every run |
+| ------------- | ------- | ---------- | ------ | --------- | ------ | --------- | ---------------- |
+| mn_tail       | 120     | 120        | 97     | 97        | 199    | 199       | 92               |
+| mn_in_p       | 102     | 102        | 69     | 69        | 162    | 162       | 67               |
+| mn_cas_p      | 105     | 105        | 93     | 93        | 237    | 237       | 93               |
+| mp_source_p   | 350     | 350        | 181    | 180       | 84     | 83        | 83               |
+| mn_tune_tail  |         | 167        |        | 175       |        | 285       | 163              |
+| mn_tune_p     |         | 272        |        | 260       |        | 487       | 260              |
+| mn_cm_tail    | 72      | 72         | 135    | 135       | 510    | 510       | 72               |
+| mn_cm_p       | 330     | 330        | 230    | 230       | 183    | 183       | 160              |
+| mn_cm_ref     | 259     | 258        | 121    | 118       | 80     | 77        | 53               |
+| mp_cm_out     | 408     | 410        | 268    | 271       | 169    | 172       | 169              |
+| mn_ref        | 129     | 129        | 108    | 108       | 189    | 189       | 103              |
+| mn_ref_in     | 634     | 634        | 416    | 416       | 84     | 84        | 80               |
+| mn_ref_follow | 500     | 500        | 493    | 493       | 846    | 846       | 493              |
+| mn_pref       | 155     | 155        | 121    | 121       | 210    | 210       | 116              |
+| mn_pref_cas   | 227     | 227        | 219    | 219       | 478    | 478       | 219              |
+| mn_rep        | 156     | 156        | 124    | 124       | 212    | 212       | 119              |
+| mn_rep_cas    | 268     | 268        | 290    | 290       | 544    | 544       | 268              |
+| mn_tgt_sink   | 120     | 120        | 84     | 84        | 174    | 174       | 78               |
+| mn_vcn_sink   | 319     | 319        | 317    | 317       | 505    | 505       | 309              |
+| mp_tgt        | 326     | 326        | 351    | 351       | 599    | 599       | 326              |
+| mp_vcn        | 107     | 107        | 92     | 92        | 231    | 231       | 92               |
+| mn_servo_tail | 128     | 128        | 79     | 79        | 178    | 178       | 74               |
+| mn_servo_p    | 266     | 266        | 288    | 288       | 534    | 534       | 266              |
+| mn_servo_n    | 568     | 568        | 169    | 169       | 69     | 69        | 56               |
+| mp_servo_o    | 76      | 76         | 336    | 336       | 579    | 579       | 76               |
 
-Every device keeps 50 mV or more at every corner and crossing. The least figures are the servo's input device at ff_hot with 1.08 V (54 mV), where A sits just above the sensing nodes, and the load loop's reference device (62 mV). In the core the input device and the cascode keep 78 mV at ss_hot, where the divider shares the room between them and the tail keeps 102 mV.
+Every device keeps 50 mV or more at every corner and crossing. The least figures are at ff_hot with 1.08 V, where the load loop's reference device keeps 53 mV with the tuning pair on and the servo's input device keeps 56 mV, because its drain A sits only 16 mV above its gate INR there. In the core the input device keeps 69 mV at ss_hot and 67 mV with best-case passives, the least of the core. The divider gives the cascode the larger share of the room there (93 mV at ss_hot), and the tail keeps 97 mV.
 
 ### 6.6 Loop stability
 
-The three loops were opened at a gate with Middlebrook's double injection, a voltage source in series with the gate and a current source on the driving net, in two `.ac` runs from 1 uHz to 1 GHz with the model's own node capacitances (`kotori_cells/design/bias_loops.py`, `benches/stage1/loop.sp`). Each loop is opened where all of its paths pass: the servo at the gates of `mn_servo_n` and `mn_ref_in` together, the load loop at the gates of both load sources, and the reference loop at the gate of the follower. The schematic models have no NWell to substrate, so the servo is also run with 74.1 fF on A, the zero-bias capacitance of the three cells' wells. Their area and perimeter come from the built cells, and the capacitance per area and per perimeter from the kit's NWell diode models (99.77 aF/um2 from `dsub_2kv_mod` in `sg13g2_esd.lib`, 471.3 aF/um from `ddnwpsub` in `diodes.lib`), because the Magic extraction file gives none. The least figures over the thirteen corners and crossings are given below.
+The three loops were opened at a gate with Middlebrook's double injection, a voltage source in series with the gate and a current source on the driving net, in two `.ac` runs from 1 uHz to 1 GHz with the model's own node capacitances (`kotori_cells/design/bias_loops.py`, `benches/stage1/loop.sp`). Each loop is opened where all of its paths pass: the servo at the gates of `mn_servo_n` and `mn_ref_in` together, the load loop at the gates of both load sources, and the reference loop at the gate of the follower. The schematic models have no NWell to substrate, so the servo is also run with 74.1 fF on A, the zero-bias capacitance of the three cells' wells. Their area and perimeter come from the drawn cells (the sensing-node cell from its GDS, the 0.18 um by 20 um replica cell drawn alone), and the capacitance per area and per perimeter from the kit's NWell diode models (99.77 aF/um2 from `dsub_2kv_mod` in `sg13g2_esd.lib`, 471.3 aF/um from `ddnwpsub` in `diodes.lib`), because the Magic extraction file gives none. The least figures over the thirteen corners and crossings are given below.
 
 | loop                  | least DC loop gain (dB) | least unity gain (MHz) | least phase margin (deg) | at           |
 | --------------------- | ----------------------- | ---------------------- | ------------------------ | ------------ |
-| servo                 | 23.95 (ss_hot)          | 11.4 (ff_hot_1v08)     | 103.5                    | ss_cold_1v32 |
-| servo, 74.1 fF at A   | 23.95 (ss_hot)          | 3.73 (ff_hot_1v08)     | 110.0                    | ss_cold_1v32 |
-| load common-mode loop | 45.64 (ff_hot_1v08)     | 2.42 (ss_hot)          | 73.4                     | fs           |
-| reference             | 35.08 (ff_hot_1v08)     | 1.05 (ff_hot_1v08)     | 72.4                     | ff_cold_wcs  |
+| servo                 | 26.21 (ss_hot)          | 10.2 (ff_hot_1v08)     | 97.7                     | ss_cold_1v32 |
+| servo, 74.1 fF at A   | 26.21 (ss_hot)          | 3.38 (ff_hot_1v08)     | 104.1                    | ss_cold_1v32 |
+| load common-mode loop | 45.82 (ff_hot_1v08)     | 2.53 (ss_hot)          | 73.8                     | fs           |
+| reference             | 36.42 (ff_hot_1v08)     | 1.12 (ff_hot_1v08)     | 71.8                     | ff_cold_wcs  |
 
-In the servo the replica cell's own gate capacitance, from INR to A, follows the pole at INR with a zero, so the loop gain flattens above that pole and the crossing is set by the servo amplifier's output pole at A, with a phase margin above 90 degrees. The reference loop has two poles near 1 MHz, at VBN and IBIAS. Without `mn_ref_cap` the same bench gave it 18.2 to 21.7 degrees on the tree before the capacitor was added. The MOS capacitor `mn_ref_cap` (four 10 um by 10 um units, about 3 pF) on IBIAS makes that node dominant. An ideal 2 pF there gave 54 to 58 degrees in an exploratory run, which is not part of the committed benches.
+In the servo the replica cell's own gate capacitance, from INR to A, follows the pole at INR with a zero, so the loop gain flattens above that pole and the crossing is set by the servo amplifier's output pole at A, with a phase margin above 90 degrees. The reference loop has two poles near 1 MHz, at VBN and IBIAS. Without `mn_ref_cap` the same bench gave it 18.2 to 21.7 degrees on the tree before the capacitor was added. The MOS capacitor `mn_ref_cap` (two units of two 10 um by 10 um fingers, 400 um2, about 3 pF) on IBIAS makes that node dominant. An ideal 2 pF there gave 54 to 58 degrees in an exploratory run, which is not part of the committed benches.
 
-The servo's DC loop gain is compared with the gm/gds of its amplifier from the op at tt in `tests/test_bias_loops.py` (25.86 dB against 27.72 dB, within a factor of 1.4).
+`tests/test_bias_loops.py` holds the servo's DC loop gain at tt (27.88 dB in this run) within a factor of 1.4 of the gm/gds of its amplifier from the op.
 
 ### 6.7 Power-up
 
 The stage was started from VDD = 0, with VDD and the IBIAS supply ramping to the corner's supply in 1 us, and every net was timed to within 1 mV of the settled op. The times are given below in ms.
 
-| corner  | run (ms) | max step (us) | INP, INN | A     | VBP   | VCN     | VBN     | S1P, S1N |
-| ------- | -------- | ------------- | -------- | ----- | ----- | ------- | ------- | -------- |
-| ss_cold | 100      | 10            | 16.2     | 0.872 | 0.962 | 0.0036  | 0.0032  | 0.0044   |
-| ff_hot  | 10       | 1             | 2.26     | 0.080 | 0.435 | 0.0013  | 0.0011  | 0.0023   |
+| corner  | run (ms) | max step (us) | INP, INN | A     | VBP   | VCN    | VBN    | S1P, S1N |
+| ------- | -------- | ------------- | -------- | ----- | ----- | ------ | ------ | -------- |
+| ss_cold | 100      | 10            | 16       | 0.571 | 1.47  | 0.0059 | 0.0056 | 0.0072   |
+| ff_hot  | 10       | 1             | 2.24     | 0.071 | 0.445 | 0.0013 | 0.0011 | 0.0023   |
 
-The sensing nodes are the slowest, 16.2 ms at ss_cold, because they charge through their cells from A. The bias levels settle within 1 ms. At the end of each run every net lies within 0.1 mV of the settled op.
+The sensing nodes are the slowest, 16 ms at ss_cold, because they charge through their cells from A. The bias levels settle within 1.5 ms (VBP at ss_cold). At the end of each run every net lies within 0.01 mV of the settled op.
 
 ### 6.8 Offset
 
-The stage-1 offset is v(S1P) less v(S1N) at tt, over fixed-seed samples of the kit's mismatch section (`benches/stage1/mismatch.sp`, `kotori_cells/design/mismatch.py`). Each sample is one ngspice run with `.options seed=N` for seeds 1 to N (finding V5), and `tests/test_mismatch.py` runs one seed twice and expects the same figure. The hand calculation sums the kit's Pelgrom terms of each device in power, with the kit's threshold, mobility, width and length sigmas. A threshold shift of a sensing-node cell, or of an input device, reaches the effective gate drive only by 0.60, because the input gate's own conductance (75.4 pS in the differential mode) loads the cell's 113 pS. The terms for the chosen 0.3 um by 20 um cell are given below.
+The stage-1 offset is v(S1P) less v(S1N) at tt, over fixed-seed samples of the kit's mismatch section (`benches/stage1/mismatch.sp`, `kotori_cells/design/mismatch.py`). Each sample is one ngspice run with `.options seed=N` for seeds 1 to N (finding V5), and `tests/test_mismatch.py` runs one seed twice and expects the same figure. The hand calculation sums the kit's Pelgrom terms of each device in power, with the kit's threshold, mobility, width and length sigmas. A threshold shift of a sensing-node cell, or of an input device, reaches the effective gate drive only by 0.60, because the input gate's own conductance (76.7 pS in the differential mode) loads the cell's 115.4 pS. The terms for the chosen 0.3 um by 20 um cell are given below.
 
-| term                        | sigma at S1P less S1N (mV) | share of the power |
-| --------------------------- | -------------------------- | ------------------ |
-| input pair                  | 8.81                       | 46.9 %             |
-| sensing-node cells          | 8.14                       | 40.0 %             |
-| sensing-node cell width     | 4.10                       | 10.1 %             |
-| load sources                | 1.57                       | 1.5 %              |
-| load diodes                 | 1.39                       | 1.2 %              |
-| cascodes                    | 0.71                       | 0.3 %              |
-| tuning pair, off            | 0.003                      | 0.0 %              |
-| total                       | 12.87                      |                    |
+| term                    | sigma at S1P less S1N (mV) | share of the power |
+| ----------------------- | -------------------------- | ------------------ |
+| input pair              | 8.80                       | 46.4 %             |
+| sensing-node cells      | 8.21                       | 40.3 %             |
+| sensing-node cell width | 4.16                       | 10.4 %             |
+| load sources            | 1.55                       | 1.4 %              |
+| load diodes             | 1.38                       | 1.1 %              |
+| cascodes                | 0.80                       | 0.4 %              |
+| tuning pair, off        | 0.002                      | 0.0 %              |
+| total                   | 12.93                      |                    |
 
-The hand figure is 38.6 mV at 3 sigma for the 0.3 um by 20 um cell and 69.8 mV for the former 0.15 um by 10 um cell, against the design target of 70 mV (finding T4). The larger cell was kept because the smaller one sits at the target itself, with no room for the redraw of a 40-sample figure that finding T4 describes. The samples are given below.
+The hand figure is 38.8 mV at 3 sigma for the 0.3 um by 20 um cell and 70.3 mV for the former 0.15 um by 10 um cell, against the design target of 70 mV (finding T4). The larger cell was kept because the smaller one misses the target, with no room for the redraw of a 40-sample figure that finding T4 describes. The samples are given below.
 
-| samples | seeds     | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | hand sigma (mV) |
-| ------- | --------- | --------- | ---------- | ------------------- | ------------------- | --------------- |
-| 40      | 1 to 40   | -1.80     | 10.79      | -34.2               | 30.6                | 12.87           |
-| 300     | 1 to 300  | -0.23     | 12.44      | -37.6               | 37.1                | 12.87           |
+| samples | seeds    | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | hand sigma (mV) |
+| ------- | -------- | --------- | ---------- | ------------------- | ------------------- | --------------- |
+| 40      | 1 to 40  | 0.72      | 9.69       | -28.3               | 29.8                | 12.93           |
+| 300     | 1 to 300 | -1.05     | 11.58      | -35.8               | 33.7                | 12.93           |
 
-The 300-sample sigma is 0.967 of the hand figure and the 40-sample sigma 0.839, within the sampling error of about 4 and 11 percent. The largest end is 37.6 mV over 300 samples and 34.2 mV over 40, within the 100 mV of the `stage1_offset` row and the 70 mV target.
+The 300-sample sigma is 0.896 of the hand figure and the 40-sample sigma 0.749. Both lie below the hand figure by more than their sampling error of about 4 and 11 percent, so the hand figure is on the safe side. The largest end is 35.8 mV over 300 samples and 29.8 mV over 40, within the 100 mV of the `stage1_offset` row and the 70 mV target.
 
 ### 6.9 Noise of the bias
 
-The `.noise` run of the design bench gives each device's share of the output noise at 1 MHz. The bias, its three loops and the level network together carry at most 1.1e-5 of the output noise power at any corner or crossing, because they act on both sides alike. The sensing-node cells carry 0.3 to 4.0 percent, highest at ff_hot.
+The `.noise` run of the design bench gives each device's share of the output noise at 1 MHz. The bias, its three loops and the level network together carry at most 1.2e-5 of the output noise power at any corner or crossing, because they act on both sides alike. The sensing-node cells carry 0.3 to 4.1 percent, highest at ff_hot.
 
 ### 6.10 Runs and limits
 
-Sections 6.2 to 6.5 and 6.9 were made by `.venv/bin/python scripts/study_stage1.py --parts stage --markdown`, section 6.6 and 6.7 by `--parts loops` and section 6.8 by `--parts offset`, on the tree of the commit that adds this section. The stack of section 2.6 comes from `--parts stack`. The runs used the schematic netlist. Wiring capacitance, the NWell capacitance at A outside the one servo row, and the well leakage are not in them, and the offset was sampled at tt only. The headroom of the extracted stage and the `[[goal]]` bounds of the op bench follow in step 3c of the release plan. The level divider uses rppd resistors, for which no primitive exists yet.
+Sections 6.2 to 6.5 and 6.9 were made by `.venv/bin/python scripts/study_stage1.py --parts stage --markdown --jobs 3`, and sections 6.6 to 6.8 by `--parts offset,loops --markdown --jobs 3`, on the tree of the commit that adds section 12. The stack of section 2.6 comes from `--parts stack`. The runs used the schematic netlist generated from the drawn cells, not an extracted one. Wiring capacitance, the NWell capacitance at A outside the one servo row, and the well leakage are not in them, and the offset was sampled at tt only. The headroom of the extracted stage and the `[[goal]]` bounds of the op bench belong to step 3c of the release plan and are not part of these runs.
 
 ## 7. Matched-device arrays
 
@@ -474,8 +496,9 @@ The parts of every array cell are listed below.
 | gates | neighbouring fingers of one gate net are joined by a poly bar above the row with one contact; a Metal1 pad runs up through a channel of Metal2 gate buses, with Via1 on its own bus |
 | trunks | Metal3 at the left and right sides, Via2 onto every bus of the net; the port labels are on Metal3 |
 | ring | `GuardRingP` for NMOS, on VSS, or `GuardRingN` for PMOS, on VDD, 0.34 um wide with a contact pitch of 0.5 um, 0.6 um outside the trunks; a PMOS array lies in one NWell with the ring's well, so the ring ties the bulk |
+| ring riser | Via1, Metal2, Via2 and a 0.3 by 0.6 um Metal3 pad on the middle of the ring's left side, labelled with the ring net, so that the top cell reaches the ring on Metal3 like every other port |
 
-Every bus channel and gate channel begins and ends with a source bus. Each net of one side then has the matching net of the other side on one hand and a source bus on the other, and no bus lies next to a bus of the row below. In the first drawing of `input_pair` the drain bus of A in the upper row lay next to the gate bus of B in the lower row, and the extracted coupling from DA to GB was 2.92 fF against 0.33 fF from DB to GA. With the source buses every pair of terms agrees within 3 percent (section 8.3).
+Every bus channel and gate channel begins and ends with a source bus. Each net of one side then has the matching net of the other side on one hand and a source bus on the other, and no bus lies next to a bus of the row below. In the first drawing of `input_pair` the drain bus of A in the upper row lay next to the gate bus of B in the lower row, and the extracted coupling from DA to GB was 2.92 fF against 0.33 fF from DB to GA. With the source buses every pair of terms agrees within 3 percent, or within 0.1 fF where the terms are under 2 fF (section 8.3).
 
 The schematic places each branch as the unit device with `m` equal to its unit count (finding O5). The unit device has `w` equal to the finger width times its fingers and `ng` equal to its fingers, because in the kit's models `w` is the total width that `ng` divides. Magic extracts every finger as a device of its own, and netgen merges parallel fingers before it compares the total width. The dummies are one device with drain and source on S, gate and bulk on the ring net, and `m` = 2 x rows x dummies. A change of a single schematic width by 2 percent was refused by the lvs check in a scratch run, so the check compares sizes.
 
@@ -491,9 +514,10 @@ Every parameter is checked when the primitive is made, and a refused value raise
 | finger (um) | 0.6 to 10 on the 20 nm grid, or 0.3 to 10 on the 10 nm grid with `input_pair=False` | 0.3 to 10, 10 nm grid | 0.3 to 10, 10 nm grid |
 | L (um) | 0.13 to 10, 10 nm grid | 0.13 to 10, 10 nm grid | `l_main`, `l_cascode` 0.13 to 10, 10 nm grid |
 | fingers | 4 to 64 a side, a multiple of 2 x rows | `unit_fingers` 2 to 8, even | 2 to 32 a half, even |
+| cascode | `cascode_l` 0.13 to 10, 10 nm grid, or none | | |
 | rows | 1 to 8 | 1 to 8, dividing the unit count | 1 |
 | dummies | 1 to 4 at each end | 1 to 4 at each end | 1 to 4 at each end |
-| other | | `ratios` of 1 to 64 for 1 to 8 outputs, `reference_units` 1 to 16, output `names` | |
+| other | | `ratios` of 1 to 64 for 0 to 8 outputs, `reference_units` 1 to 16, output `names`, `diode` | |
 
 Each primitive is drawn at the least and the largest of its ranges by `make signoff-samples` and judged by `signoff run signoff/primitives.toml --only drc`. The samples are given below.
 
@@ -510,6 +534,14 @@ Each primitive is drawn at the least and the largest of its ranges by `make sign
 | sample_cascode_n_least, sample_cascode_p_least | CascodeStack, finger 0.3, L 0.13 and 0.13, 2 fingers |
 | sample_cascode_n_largest, sample_cascode_p_largest | CascodeStack, finger 10, L 10 and 10, 2 fingers, 4 dummies |
 | sample_cascode_n_most | CascodeStack nmos, finger 0.3, L 0.13 and 10, 32 fingers |
+| sample_cascode_pair_least | DiffPair nmos, finger 0.6, L 0.13, cascode L 0.13, 4 fingers |
+| sample_cascode_pair_largest | DiffPair pmos, finger 10, L 10, cascode L 10, 4 fingers, 2 rows, 4 dummies |
+| sample_bank_n_single | Mirror nmos bank (`diode=False`), finger 0.3, L 0.13, no outputs |
+| sample_bank_p_largest | Mirror pmos bank, finger 10, L 10, 2 reference units, 2 rows, 4 dummies, no outputs |
+| sample_resistor_least | Resistor, w 0.5, segment 0.5, one run of one segment, 1 dummy |
+| sample_resistor_largest | Resistor, w 10, segment 100, two runs of one segment, 1 dummy |
+| sample_resistor_most | Resistor, w 0.5, segment 0.5, eight runs of 64 segments, 1 dummy |
+| sample_resistor_dummies | Resistor, w 0.5, segment 2, runs of 1, 2 and 1 segments, 4 dummies |
 
 ## 8. Differential pair
 
@@ -518,6 +550,8 @@ Each primitive is drawn at the least and the largest of its ranges by `make sign
 A `DiffPair` holds two devices, A and B, on one source S. A unit is two fingers about one drain column (S g D g S), and the units of a row follow the pattern ABBA. Odd rows exchange A and B. The centroids of A and B then coincide in both axes whenever each row holds an even number of units a side, or the row count is even, and other counts are refused. The buses and gate buses of odd rows are exchanged too, so each side sees the same wiring over the whole cell. The drains DA and DB, the gates GA and GB and S are ports, with the ring net (VSS or VDD).
 
 An input-pair finger is at least 0.6 um wide and on the 20 nm grid, so that half a finger is still a legal finger (finding L2) and the input_w_halved fault draws a real device. A pair that is not an input pair is made with `input_pair=False` and takes any finger from 0.3 um on the 10 nm grid.
+
+With `cascode_l` given, each unit is a main device under its cascode on one strip of diffusion (S m X c D c X m S, as in section 10), and the units follow the same ABBA pattern. The cascodes share the gate GC, which is a port, and the nodes XA and XB between main and cascode get buses of their own in the bus channel (S, XA, DA, DB, XB, S). The cascode has the main device's finger, because both lie on one strip.
 
 The finger pattern of `input_pair` is shown below, with A and B in two colours and the dummies in grey.
 
@@ -529,10 +563,10 @@ The cells below take their sizes from `kotori_cells/blocks/capsense_amp/sizing.p
 
 | cell | stage-1 devices | kind | finger (um) | L (um) | fingers a side | rows | dummies | ring |
 | ---- | --------------- | ---- | ----------- | ------ | -------------- | ---- | ------- | ---- |
-| input_pair | mn_in_p, mn_in_n | nmos | 1.84 | 0.5 | 20 | 2 | 1 | P+ on VSS |
+| input_pair | mn_in_p, mn_in_n under mn_cas_p, mn_cas_n | nmos | 1.84 | 0.5, cascode 0.5 | 20 | 2 | 1 | P+ on VSS |
 | load_diodes | mp_diode_p, mp_diode_n | pmos | 2.03 | 0.5 | 4 | 1 | 1 | N-well on VDD |
 
-`load_diodes` is the PMOS pair in which `GuardRingN` is first judged by lvs. Its finger of 2.03 um is off the 20 nm grid, so it is made with `input_pair=False`. The stage-1 load sources (18 fingers a side) have an odd unit count a side and no common centroid in this pattern, so they are left to step 3c, where the sizing must give them an even count.
+`load_diodes` is the PMOS pair in which `GuardRingN` is first judged by lvs. Its finger of 2.03 um is off the 20 nm grid, so it is made with `input_pair=False`. The stage-1 load sources are a bank of the `Mirror` primitive (section 9), 10 units a side.
 
 ### 8.3 Extracted wiring
 
@@ -540,26 +574,32 @@ The wiring capacitances of the extracted cells are given below in fF, from `buil
 
 | cell | term of A | fF | term of B | fF |
 | ---- | --------- | -- | --------- | -- |
-| input_pair | DA to GA | 1.71 | DB to GB | 1.71 |
-| input_pair | DA to GB | 0.16 | DB to GA | 0.17 |
-| input_pair | DA to S | 14.11 | DB to S | 14.17 |
-| input_pair | DA to VSS | 1.37 | DB to VSS | 1.41 |
-| input_pair | GA to S | 12.18 | GB to S | 11.96 |
-| input_pair | GA to VSS | 5.82 | GB to VSS | 5.77 |
+| input_pair | DA to GA | 0.74 | DB to GB | 0.64 |
+| input_pair | DA to GB | 0.06 | DB to GA | 0.07 |
+| input_pair | DA to S | 1.41 | DB to S | 1.51 |
+| input_pair | DA to VSS | 2.03 | DB to VSS | 2.06 |
+| input_pair | DA to GC | 1.34 | DB to GC | 1.34 |
+| input_pair | DA to XA | 21.73 | DB to XB | 21.71 |
+| input_pair | XA to S | 24.07 | XB to S | 24.69 |
+| input_pair | GA to S | 20.35 | GB to S | 19.94 |
+| input_pair | GA to GC | 19.06 | GB to GC | 19.08 |
+| input_pair | GA to VSS | 6.81 | GB to VSS | 6.72 |
 | load_diodes | DA to S | 3.57 | DB to S | 3.57 |
 | load_diodes | GA to S | 2.98 | GB to S | 2.97 |
 | load_diodes | GA to VDD | 1.36 | GB to VDD | 1.22 |
 
-The remaining difference of 0.14 fF from the gates of `load_diodes` to VDD comes from the one-row cell, in which the gate buses lie at different heights under the ring.
+Every pair of terms agrees within 3 percent, or within 0.1 fF where the terms are under 2 fF. The drains of the cascoded pair couple to each other by 16.6 fF, because their buses lie side by side in the channel, which loads the stage's differential output but both sides alike. The remaining difference of 0.14 fF from the gates of `load_diodes` to VDD comes from the one-row cell, in which the gate buses lie at different heights under the ring.
 
 ### 8.4 Centroids
 
-The centroid of each side, in um from the centre of all active fingers, is given below from `.venv/bin/python scripts/draw_floorplans.py --centroids`. `tests/test_arrays.py` checks the same on the drawn GDS, through an extraction by KLayout that is independent of the generator's own plan.
+The centroid of each branch, in um from the centre of all active fingers, is given below from `.venv/bin/python scripts/draw_floorplans.py --centroids`. `tests/test_arrays.py` checks the same on the drawn GDS, through an extraction by KLayout that is independent of the generator's own plan.
 
-| cell | side | fingers | centroid x (um) | centroid y (um) |
-| ---- | ---- | ------- | --------------- | --------------- |
+| cell | branch | fingers | centroid x (um) | centroid y (um) |
+| ---- | ------ | ------- | --------------- | --------------- |
 | input_pair | A | 20 | 0.000 | 0.000 |
+| input_pair | cascode A | 20 | 0.000 | 0.000 |
 | input_pair | B | 20 | 0.000 | 0.000 |
+| input_pair | cascode B | 20 | 0.000 | 0.000 |
 | load_diodes | A | 4 | 0.000 | 0.000 |
 | load_diodes | B | 4 | 0.000 | 0.000 |
 
@@ -568,6 +608,8 @@ The centroid of each side, in um from the centre of all active fingers, is given
 ### 9.1 Floorplan
 
 A `Mirror` holds a diode-connected reference REF and up to eight outputs on one source S, each a whole number of units. A unit is `unit_fingers` fingers on one drain net between two source columns. The units are placed on a grid of rows by `spread()`, in pairs that are point-symmetric about the centre of the grid. A branch with an odd count takes the centre slot where there is one, the reference first, and two branches with odd counts share a pair otherwise. The remaining pairs go out from the centre, each to the branch with the largest share still to place, so every branch reaches from the middle to the edge. A branch with an even count therefore has its centroid at the centre. Every branch is netlisted as the unit device with `m` equal to its unit count (finding O5).
+
+With `diode=False` the reference is not diode-connected, and the common gate is a port G of its own. The same array then holds a bank of devices on one gate, such as the two load sources on VBP, and with no outputs a single device, such as the follower or the tuning tail. A diode connection that the circuit needs is then made by the wiring of the top cell.
 
 The finger pattern of `tail_mirror` is shown below, each branch in its own colour.
 
@@ -629,13 +671,171 @@ The extracted wiring of the two halves agrees, as given below in fF from the run
 
 ## 11. Runs of the array cells
 
-`signoff run signoff/capsense_amp.toml` judged the four cells of sections 8 to 10 in drc, lvs and pex, with the ports listed below, on the tree of the commit that adds this section. All passed. The areas and the total wiring capacitance are the run's figures.
+`signoff run signoff/capsense_amp.toml` judged the cells of sections 8 to 10 and 12 in drc, lvs and pex, with the ports listed below, on the tree of the commit that adds section 13. All passed. The areas and the total wiring capacitance are the run's figures.
 
 | cell | ports | area (um2) | wiring (fF) |
 | ---- | ----- | ---------- | ----------- |
-| input_pair | DA DB GA GB S VSS | 404.99 | 98.54 |
-| load_diodes | DA DB GA GB S VDD | 143.62 | 27.87 |
-| tail_mirror | REF NR TAIL SERVO_TAIL CTAIL S VSS | 1469.29 | 222.25 |
+| input_pair | DA DB GA GB S GC VSS | 868.05 | 254.31 |
+| load_diodes | DA DB GA GB S VDD | 143.62 | 27.90 |
+| tail_mirror | REF NR TAIL SERVO_TAIL CTAIL S VSS | 1469.30 | 222.26 |
 | bias_sinks | DA DB G GC S VSS | 260.94 | 48.21 |
+| level_divider | T0 T1 T2 T3 VSS | 499.77 | 86.93 |
 
-In the same tree `signoff run signoff/primitives.toml --only drc` passed for all 26 samples, the 16 of section 7.2 among them.
+In the same tree `signoff run signoff/primitives.toml --only drc` passed for all 34 samples of section 7.2.
+
+## 12. Resistor
+
+The `Resistor` primitive (`kotori_cells/primitives/resistor.py`) draws rppd segments of one width and one length side by side, joined at alternating ends on Metal1 into a serpentine, with dummy segments at each end. Runs of whole segments lie between taps, so a ratio of taps is a ratio of whole numbers of matched segments. Each segment is the kit's rppd PCell. The segments lie at a pitch of w + 0.18 um, which the GatPoly space rule Gat.b sets; at that gap the pSD, EXTBlock and SalBlock of neighbouring segments merge, so their own space rules do not apply, and a gap of 0.17 um failed Gat.b in a scratch drc run. The cell lies inside a P+ ring tied to VSS, which also holds the dummies, and every port is brought up to its own Metal3 stripe.
+
+The schematic has one rppd for each run, its length the sum of its segments, and one rppd with every terminal on VSS for each dummy, as Magic extracts them. Magic extracts every segment as a device of its own, and sign-off merges series resistors and drops shorted dummies on both sides before netgen compares them.
+
+The parameters and their ranges are given below.
+
+| parameter | range |
+| --------- | ----- |
+| w | 0.5 to 10 um, 10 nm grid |
+| length of a segment | 0.5 to 100 um, 10 nm grid |
+| runs | 1 to 8 runs of 1 to 64 segments |
+| dummies | 1 to 4 at each end |
+
+The level divider of the stage-1 bias, `level_divider`, is `Resistor(w=0.5, length=15.6, runs=(12, 11, 11))`, 34 segments with one dummy at each end. Its runs were measured in ngspice on the extracted netlist at tt and 27 C with 10 uA through each, and are given below beside the hand figure from the kit's sheet resistance of 260 Ohm per square over w + 0.006 um and an end resistance of 35 Ohm um / w at each end of a segment, 8155.8 Ohm a segment.
+
+| run | segments | extracted (kOhm) | hand (kOhm) | difference |
+| --- | -------- | ---------------- | ----------- | ---------- |
+| top | 12 | 96.74 | 97.87 | -1.15 % |
+| middle | 11 | 88.68 | 89.71 | -1.15 % |
+| bottom | 11 | 88.68 | 89.71 | -1.15 % |
+
+The 1.15 percent is the model's width of w + 0.012 um, which passes the 0.006 um of the PCell and adds an offset of its own. The schematic's one device for each run counts two segment ends where the layout has two for every segment, so it reads 1.6 percent lower than the layout, which moves the tap ratio by 0.01 percent. The extracted runs were measured by a scratch script on the netlist of a scratch sign-off run of the cell, which is not part of the committed benches. `tests/test_resistor.py::test_divider_runs_against_hand_calculation` holds the schematic's runs to the hand figure with two ends a run within 2 percent in CI.
+
+## 13. Top cell
+
+### 13.1 Cells
+
+The top cell `capsense_amp` holds the first stage and its bias as 26 instances of 25 cells, each drawn by one primitive at the sizes of `kotori_cells/blocks/capsense_amp/sizing.py`. `stage1.parts()` lists every instance with its cell, its primitive and the stage net on each of its ports, and both views are made from that list. The top cell's schematic instances each cell's module, and its layout places each cell's drawing, so LVS compares two renderings of one list. The flat module `capsense_stage1` of the design benches (section 5) is written from the same list, device by device. The cells are listed below with their size and their row.
+
+| instance | cell | primitive | devices | size (um) | row |
+| -------- | ---- | --------- | ------- | --------- | --- |
+| reference_input | reference_input | Mirror, bank | mn_ref_in | 13.9 x 5.9 | lower |
+| tail_mirror | tail_mirror | Mirror | mn_ref_sink, mn_ref, mn_tail, mn_servo_tail, mn_cm_tail | 63.9 x 23.0 | lower |
+| follower | follower | Mirror, bank | mn_ref_follow | 22.7 x 4.4 | lower |
+| reference_cap | reference_cap | Mirror, bank | mn_ref_cap | 46.7 x 26.6 | upper |
+| bias_sinks | bias_sinks | CascodeStack | mn_pref, mn_pref_cas, mn_rep, mn_rep_cas | 28.2 x 9.2 | lower |
+| level_sources | level_sources | Mirror, bank | mp_tgt, mp_vcn, mp_pref | 49.5 x 6.6 | upper |
+| replica_diode | replica_diode | Mirror | mp_rep | 10.3 x 6.5 | upper |
+| divider_diode | divider_diode | Mirror | mp_div | 10.3 x 7.0 | upper |
+| level_divider | level_divider | Resistor | three runs of rppd | 26.6 x 18.8 | upper |
+| target_replica | target_replica | Mirror | mn_tgt | 8.1 x 4.8 | lower |
+| cascode_replica | cascode_replica | Mirror | mn_vcn | 8.1 x 4.8 | lower |
+| level_sinks | level_sinks | Mirror, bank | mn_tgt_sink, mn_vcn_sink | 20.0 x 5.8 | lower |
+| servo_pair | servo_pair | DiffPair | mn_servo_p, mn_servo_n | 30.0 x 7.3 | lower |
+| servo_load | servo_load | Mirror | mp_servo_d, mp_servo_o | 13.8 x 7.1 | upper |
+| pr_p, pr_n | pseudo_res | PseudoResistor | sensing-node cells | 23.0 x 3.3 | lower |
+| pr_rep | pseudo_res_replica | PseudoResistor | replica cell | 23.1 x 3.2 | lower |
+| input_pair | input_pair | DiffPair with cascodes | mn_in_p, mn_in_n, mn_cas_p, mn_cas_n | 45.4 x 19.1 | lower |
+| load_diodes | load_diodes | DiffPair | mp_diode_p, mp_diode_n | 15.5 x 9.3 | upper |
+| load_sources | load_sources | Mirror, bank | mp_source_p, mp_source_n | 34.7 x 37.5 | upper |
+| cm_sense_p, cm_sense_n | cm_sense_p, cm_sense_n | Mirror, bank | mn_cm_p, mn_cm_n | 46.7 x 4.6 | upper |
+| cm_reference | cm_reference | Mirror, bank | mn_cm_ref | 46.7 x 7.6 | upper |
+| cm_load | cm_load | Mirror | mp_cm_diode, mp_cm_out | 19.4 x 9.1 | upper |
+| tune_tail | tune_tail | Mirror, bank | mn_tune_tail | 19.4 x 6.5 | lower |
+| tune_pair | tune_pair | DiffPair | mn_tune_p, mn_tune_n | 15.0 x 7.8 | lower |
+
+Every cell has its own guard ring, a P+ ring on VSS around the NMOS cells, the sensing-node and replica cells and the divider, and an N-well ring on VDD around the PMOS cells, the load among them. The sensing-node cells sit beside the input pair, so that INP and INN stay short. The three devices of the load's common-mode loop that sense and compare the levels are banks of their own, because a pair of 10 um channels with dummies would be wider than the latch-up distance allows.
+
+### 13.2 Floorplan and routing
+
+The cells stand in two rows that face one routing channel, and `kotori_cells/blocks/capsense_amp/amplifier.py` places and wires them. Every port of a cell is a Metal3 pad labelled with its name: the trunks of an array, a riser of Via1, Metal2 and Via2 on the left side of each ring for the ring's net, risers on A and B of the pseudo-resistor cells, and the stripes of the resistor. A Metal3 stub runs straight from each pad to the channel, where every net of the top cell has one Metal4 track, and a Via3 joins the stub to its track. Stubs run only up and down and tracks only across, so two nets can touch only where a stub of the lower row and a stub of the upper row share a column over the same height. Each cell of the upper row is moved right in steps of 50 nm until none of its stubs comes within 0.25 um of such a stub of another net. The rings of neighbouring cells lie 2 um apart, which clears NWell of any potential.
+
+The channel holds 28 tracks, VSS and VDD 2 um wide at its lower and upper edge and the rest 0.3 um wide at a pitch of 0.55 um. Every track carries its net's label on Metal4, so that the ports and the internal nets that the benches probe (S1P, S1N, A, INR, VTGT, VBN, VBP, TAIL, CTAIL, TTAIL and the rest) can be probed on the extracted netlist and under a layout fault. A net that lies inside one cell, such as the cascode sources of the input pair, gets no track. OUTP and OUTN are labelled tracks that nothing drives until stage 2 is added. The top cell is 391.0 um by 82.2 um, 32 128 um2.
+
+### 13.3 Sign-off of the stage
+
+`signoff run signoff/capsense_amp.toml` on the tree of the commit that adds this section passed drc, lvs and pex for `capsense_amp` and the five cells of section 11, and judged the specification on the netlist extracted with R and C at every corner. It ended SIGNOFF OPEN, with the rows of the whole amplifier pending, in 4 min 38 s on this machine. The op bench runs at 1.2 V for the `supply_current` row and at each corner's own supply for the other rows, and the ac bench at each corner's own supply. Both are the command `scripts/bench_capsense.py`, which starts each run from a temperature sweep of the extracted circuit from 125 C in steps of about 5 C (section 6.1) and refuses a run whose op misses the swept levels of INP, INN, INR, A, VBP, VBN, S1P and S1N by more than 1 mV. A 5 C step reached the levels of a 1 C step within 0.13 mV at ss_cold on the extracted netlist, in a fifth of the time.
+
+The rows of the specification that the stage measures are given below, with the project's own rows. The project's bounds on the stage currents and the sensing nodes (findings B2, W4 and T1 of the design review of the first release plan) are rows of the configuration rather than goals, because the goals of `signoff` see only the figures of rows.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+| --- | ----- | -- | ------ | ------- | ------ | ------- | -- | -- |
+| stage1_gain (dB) | 16 to 24 | 20.52 | 19.99 | 20.61 | 19.95 | 20.78 | 20.48 | 20.59 |
+| supply_current at 1.2 V (uA) | 250 or less | 75.03 | 74.61 | 74.41 | 75.95 | 75.21 | 74.91 | 75.07 |
+| stage1_current (uA) | 60 or less | 53.50 | 52.80 | 53.34 | 53.73 | 53.83 | 53.30 | 53.62 |
+| bias_current (uA) | 30 or less | 21.53 | 21.22 | 20.48 | 22.86 | 22.07 | 21.61 | 21.45 |
+| sense_stage1 (V/V) | 0 or more | 10.60 | 9.97 | 10.71 | 9.92 | 10.93 | 10.56 | 10.68 |
+| sense_cm_error (mV) | -30 to 30 | 12.5 | 13.7 | 1.1 | 21.7 | 0.2 | 8.2 | 14.4 |
+| sense_drop (mV) | 5 to 330 | 138.1 | 18.0 | 262.4 | 12.6 | 174.2 | 94.0 | 179.0 |
+
+The stage draws 74.4 to 76.0 uA from VDD and the reference at 1.2 V. Its own current is read from copies of the tail, load-loop tail and tuning tail devices in the bench, held at the extracted circuit's gate and drain voltages, and the bias current is the rest. The copies read about 1.5 uA above the real tail devices, whose extracted sources sit 1.2 mV above VSS, so the bias current reads that much low. The stage-1 offset row gives -37.6 to 40.3 mV at 3 sigma over the 40 samples at tt (section 13.5).
+
+### 13.4 Headroom on the extracted layout
+
+The headroom |VDS| less VDSAT of every stacked device of the stage and its bias is given below in mV at ss_cold, ss_hot and ff_hot with the tuning pair off, on the extracted netlist with the gate current of the input devices flowing (finding B3), beside the schematic of the same sizing and the schematic of step 3a (section 6.5 before the changes of section 5.4). The extracted figure of a device is the least over its fingers, each found in the extracted netlist by its gate and its drain and source nets, and each device must be found with exactly its number of fingers.
+
+| device | ss_cold | ss_hot | ff_hot | ss_cold, schematic | ss_hot, schematic | ff_hot, schematic | ss_cold, step 3a | ss_hot, step 3a | ff_hot, step 3a |
+| ------ | ------- | ------ | ------ | ------------------ | ----------------- | ----------------- | ---------------- | --------------- | --------------- |
+| mn_tail | 115 | 92 | 194 | 120 | 97 | 199 | 127 | 102 | 215 |
+| mn_in_p | 101 | 68 | 162 | 102 | 69 | 162 | 110 | 80 | 168 |
+| mn_cas_p | 101 | 89 | 233 | 105 | 93 | 237 | 91 | 78 | 217 |
+| mp_source_p | 350 | 181 | 83 | 350 | 181 | 84 | 351 | 181 | 84 |
+| mn_cm_tail | 69 | 133 | 507 | 72 | 135 | 510 | 78 | 138 | 502 |
+| mn_cm_p | 331 | 231 | 184 | 330 | 230 | 183 | 325 | 227 | 191 |
+| mn_cm_ref | 259 | 120 | 80 | 259 | 121 | 80 | 255 | 119 | 89 |
+| mp_cm_out | 409 | 269 | 170 | 408 | 268 | 169 | 408 | 268 | 170 |
+| mn_ref | 128 | 107 | 188 | 129 | 108 | 189 | 138 | 121 | 210 |
+| mn_ref_in | 634 | 416 | 84 | 634 | 416 | 84 | 626 | 421 | 99 |
+| mn_ref_follow | 498 | 491 | 844 | 500 | 493 | 846 | 504 | 486 | 838 |
+| mn_pref | 155 | 120 | 209 | 155 | 121 | 210 | 177 | 142 | 233 |
+| mn_pref_cas | 224 | 217 | 476 | 227 | 219 | 478 | 197 | 187 | 440 |
+| mn_rep | 156 | 123 | 211 | 156 | 124 | 212 | 179 | 146 | 235 |
+| mn_rep_cas | 265 | 288 | 542 | 268 | 290 | 544 | 245 | 267 | 521 |
+| mn_tgt_sink | 120 | 83 | 173 | 120 | 84 | 174 | 132 | 95 | 186 |
+| mn_vcn_sink | 318 | 316 | 504 | 319 | 317 | 505 | 335 | 332 | 522 |
+| mp_tgt | 323 | 349 | 597 | 326 | 351 | 599 | 311 | 335 | 578 |
+| mp_vcn | 105 | 90 | 230 | 107 | 92 | 231 | 97 | 84 | 216 |
+| mn_servo_tail | 128 | 78 | 177 | 128 | 79 | 178 | 146 | 110 | 210 |
+| mn_servo_p | 264 | 286 | 532 | 266 | 288 | 534 | 256 | 267 | 509 |
+| mn_servo_n | 568 | 169 | 68 | 568 | 169 | 69 | 567 | 156 | 66 |
+| mp_servo_o | 74 | 335 | 578 | 76 | 336 | 579 | 68 | 331 | 562 |
+
+Every device keeps 50 mV or more. The least figures are the input device at ss_hot (68 mV), the servo's input device at ff_hot (68 mV) and the tail of the load loop at ss_cold (69 mV). Extraction costs at most 5 mV against the schematic of the same sizing, on the tail, whose extracted source lies a little above VSS. Against step 3a the input device lost 12 mV at ss_hot, because the sensing nodes now sit 13 mV above VTGT there (section 6.2). The tuning pair carries no current with VTUNE at 0 and is judged only at the largest trim (section 6.5), which the extracted benches reach in step 6 of the release plan.
+
+Made by `.venv/bin/python scripts/study_stage1.py --parts extracted --markdown --jobs 3` on the extracted netlist of the sign-off run above (`build/signoff/capsense_amp/netlists/capsense_amp.spice`). `tests/test_headroom.py` covers how the study finds each device's fingers and reads the least of them.
+
+### 13.5 Gain and offset beside the estimate
+
+The stage-1 gain and offset of the sign-off run are given below beside the estimate of section 5.3 and the hand calculation of section 6.8.
+
+| figure | estimate or hand | schematic (sections 6.4, 6.8) | extracted layout, sign-off |
+| ------ | ---------------- | ----------------------------- | -------------------------- |
+| gain at 1 MHz, tt (dB) | 21.58 | 20.64 | 20.52 |
+| gain at 1 MHz, every corner (dB) | | 20.05 to 20.92 | 19.95 to 20.78 |
+| offset sigma at tt (mV) | 12.93 | 9.69 over 40, 11.58 over 300 | 12.99 over 40 |
+| offset at 3 sigma at tt (mV) | 38.8 | -35.8 to 33.7 over 300 | -37.6 to 40.3 over 40 |
+
+The extracted stage loses 0.12 dB against the schematic at tt, from the wiring at S1P and S1N. The 40 samples of the extracted stage have a mean of 1.36 mV and a sigma of 12.99 mV, close to the hand figure. The kit draws each device's mismatch in netlist order, and the extracted netlist orders its devices by the layout, so the 40 draws differ from those of the schematic (finding T4), and the 40-sample sigma moved from 9.69 to 12.99 mV with no change of the circuit.
+
+### 13.6 Fault input_w_halved
+
+The planted fault `input_w_halved` (`tests/faults/input_w_halved.patch`) halves the width of one input device, mn_in_p under INP, in the schematic and in the layout. Its twenty main fingers are drawn at 0.92 um, half the finger and still a legal one, with a poly strip up to the row's gate bar, while its cascodes and the other side keep their width. Its `build` deletes every netlist and layout and remakes them with `make build`, which stops at the first error, so a refused value would show as a crash rather than as a clean copy judged again. The faulted layout matched its faulted schematic in a scratch lvs run, so the patch changes the drawn width and the netlisted width alike. Sign-off judges the row `stage1_offset` on the faulted copy. The clean and the faulted figures of the same run are given below.
+
+| copy | samples | mean (mV) | sigma (mV) | mean - 3 sigma (mV) | mean + 3 sigma (mV) | row |
+| ---- | ------- | --------- | ---------- | ------------------- | ------------------- | --- |
+| clean | 40 | 1.36 | 12.99 | -37.6 | 40.3 | met |
+| input_w_halved | 40 | -165.29 | 5.78 | -182.6 | -148.0 | failed, fault caught |
+
+The faulted stage sits 48 mV beyond the 100 mV limit at its nearest sample end, and the clean stage 60 mV inside it. Half the width at the same current moves the input device's VGS by about n kT/q ln 2, about 25 mV at tt, which the stage's gain of 10.6 carries to about 260 mV at the output in a linear stage. The run gives 165 mV with a sigma of 5.78 mV, less than that linear figure on both counts, which points to the load diodes leaving their small-signal point at such an offset. That was not studied further. The design was not changed to make the catch.
+
+### 13.7 Crossings
+
+The op and ac benches of sign-off were run once, outside CI, on the extracted netlist of section 13.3 at the six crossings that the corner ranges allow beyond the seven corners (section 6.2), with the tuning pair off. The figures are given below.
+
+| crossing | idd (uA) | stage1 (uA) | bias (uA) | offset (mV) | sensing-node common mode (V) | less VTGT (mV) | drop from A (mV) | stage-1 gain (dB) | sense (V/V) |
+| -------- | -------- | ----------- | --------- | ----------- | ---------------------------- | -------------- | ---------------- | ----------------- | ----------- |
+| ss_cold_1v32 | 74.99 | 53.86 | 21.13 | 0.43 | 0.732 | 8.9 | 262.5 | 20.71 | 10.84 |
+| ff_hot_1v08 | 75.30 | 53.29 | 22.01 | 0.41 | 0.481 | 14.7 | 12.9 | 19.83 | 9.79 |
+| ss_hot_bcs | 74.48 | 52.79 | 21.70 | 0.40 | 0.562 | 13.7 | 17.9 | 19.99 | 9.97 |
+| ss_cold_bcs | 74.25 | 53.33 | 20.92 | 0.44 | 0.635 | 1.2 | 262.3 | 20.61 | 10.71 |
+| ff_hot_wcs | 75.90 | 53.74 | 22.16 | 0.40 | 0.575 | 21.7 | 12.6 | 19.95 | 9.92 |
+| ff_cold_wcs | 75.24 | 53.83 | 21.41 | 0.42 | 0.633 | 0.2 | 174.2 | 20.78 | 10.93 |
+
+The stage works at every crossing and meets `stage1_gain` and the project's rows, so no crossing was added to the configuration. The lowest gain, 19.83 dB, is at the fast, hot, 1.08 V crossing. The crossings run at their own supply, so the current at 1.2 V of the `supply_current` row is not among them. Made by `.venv/bin/python scripts/study_stage1.py --parts crossings --netlist build/scratch/study/capsense_amp.pex.spice --markdown --jobs 3`, on a copy of the extracted netlist of section 13.3.
