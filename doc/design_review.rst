@@ -33,7 +33,7 @@ The main sign-off run judges the extracted layout of ``capsense_amp`` at all sev
      - The stage-1 gain was referred to the bridge voltage. The input attenuation then moved a stage of 20 dB to 14 to 17.6 dB, below the 16 dB of the ``stage1_gain`` row and away from its estimate.
      - medium
      - ``stage1_gain_db`` is v(S1P, S1N) over v(INP, INN) at 1 MHz, the bridge convention applies to whole-amplifier figures only, and the estimator predicts the quantity it is compared with.
-     - ``tests/test_stage1.py::test_gain_agrees_with_estimate``, the estimate against the stage-1 design bench at tt within 2 dB (21.48 dB estimated, 20.75 dB simulated, design notes section 5.3).
+     - ``tests/test_stage1.py::test_gain_agrees_with_estimate``, the estimate against the stage-1 design bench at tt within 2 dB (21.58 dB estimated, 20.64 dB simulated, design notes section 5.3).
      - shown
    * - O3
      - A square-wave demodulator returns a weighted sum of the gain at the odd harmonics, not the .ac gain. A single pole at 3 MHz passes ``flat_2m`` but misses a 1 dB gap, and meeting the gap that way needs stage poles that the current budget cannot pay for.
@@ -129,7 +129,7 @@ The main sign-off run judges the extracted layout of ``capsense_amp`` at all sev
      - The input device's gate current flows only through the sensing-node pseudo-resistor. One 0.15 um by 10 um cell let the sensing node sit 0.13 V below the bias side at tt and 0.23 to 0.34 V below at ss_cold, which cut the input device to a fifth of its current. A stack of 12 dropped 0.32 V at tt.
      - medium
      - The stack is recorded as the fourth attempt of the stretch row ``pseudo_resistance``. The bias side is driven so that the sensing nodes sit at their target at every corner, and the op bench prints the sensing-node common mode and the drop, each bounded by a row of the project's configuration.
-     - The rows ``sense_cm_error`` (sensing-node common mode within 30 mV of VTGT) and ``sense_drop`` (bias side A less that common mode, 5 to 330 mV) of the main sign-off run, at all seven corners on the extracted layout. On the schematic, ``scripts/study_stage1.py --parts stage`` puts the sensing nodes within 22 mV of VTGT and inside the window where the tail and the input devices keep 50 mV of headroom, 0.013 to 0.263 V below A, at the seven corners and the six crossings with 1.39 to 9.11 pA of gate current (design notes section 6.2). ``tests/test_stage1.py::test_gate_current_op_against_transient`` holds the gate current of the op to a transient within 10 percent. The stack of the fourth attempt is in design notes section 2.6.
+     - The rows ``sense_cm_error`` (sensing-node common mode within 30 mV of VTGT) and ``sense_drop`` (bias side A less that common mode, 5 to 330 mV) of the main sign-off run, at all seven corners on the extracted layout. On the schematic, ``scripts/study_stage1.py --parts stage`` puts the sensing nodes within 22 mV of VTGT and inside the window where the tail and the input devices keep 50 mV of headroom, 0.013 to 0.263 V below A, at the seven corners and the six crossings with 1.41 to 9.13 pA of gate current (design notes section 6.2). ``tests/test_stage1.py::test_gate_current_op_against_transient`` holds the gate current of the op to a transient within 10 percent. The stack of the fourth attempt is in design notes section 2.6.
      - shown
    * - T2
      - A shield ring on TopMetal1 or a Metal3 plate has no diffusion, so a check that traces from diffusion passes a shield drawn without its via stack or with only a label, and extraction leaves the plate held only by capacitance.
@@ -147,7 +147,7 @@ The main sign-off run judges the extracted layout of ``capsense_amp`` at all sev
      - The kit draws mismatch in netlist order, so with the same seeds a 40-sample stage-1 figure ranged from 21.9 to 29.9 mV as unrelated devices were placed ahead of it.
      - medium
      - The first stage and the offset loop are sized to about 70 percent of their limits and confirmed with 300 samples.
-     - For stage 1, the row ``stage1_offset`` of the main sign-off run (100 mV at 3 sigma over 40 fixed-seed samples at tt) on the extracted layout, with the 300-sample figure of ``signoff sim`` with ``--samples 300``, outside CI, recorded beside it in design notes section 12. The offset loop's 40 and 300 samples follow in step 5a.
+     - For stage 1, the row ``stage1_offset`` of the main sign-off run (100 mV at 3 sigma over 40 fixed-seed samples at tt) on the extracted layout, with the 300-sample figure of ``signoff sim`` with ``--samples 300``, outside CI, recorded beside it in design notes section 13.5. The offset loop's 40 and 300 samples follow in step 5a.
      - stage 1 shown, offset loop step 5a
    * - T5
      - With OUTP and OUTN undriven, a sign check at the output passes with nothing to check, and ``db()`` of a zero gain voids the ac run with its stage-1 figure.
@@ -183,14 +183,14 @@ The main sign-off run judges the extracted layout of ``capsense_amp`` at all sev
      - With mirrored load sources the load diode's current is a difference of two mirrored currents. It ran from 0 to 5.5 uA over the corners, and the stage-1 gain from 15.5 to 40 dB.
      - medium
      - A common-mode loop on the load sources' gates holds the outputs at the level of a replica diode at its design current.
-     - The row ``stage1_gain`` (16 to 24 dB) of the main sign-off run at all seven corners on the extracted layout. On the schematic, ``scripts/study_stage1.py --parts stage,loops`` gives 19.7 to 20.9 dB at every corner and crossing with the tuning pair off and on, with 2.14 to 2.16 uA in the load diode, and the load loop keeps 73 degrees or more of phase margin and settles from power-up (design notes sections 6.4, 6.6 and 6.7).
+     - The row ``stage1_gain`` (16 to 24 dB) of the main sign-off run at all seven corners on the extracted layout. On the schematic, ``scripts/study_stage1.py --parts stage,loops`` gives 19.8 to 20.9 dB at every corner and crossing with the tuning pair off and on, with 2.12 to 2.15 uA in the load diode, and the load loop keeps 73.8 degrees or more of phase margin and settles from power-up (design notes sections 6.4, 6.6 and 6.7).
      - shown
    * - V2
      - The tail's replica sat at another drain voltage, so the tail rose at ff_hot and, with the tuning pair on, the stage passed its 60 uA budget.
      - low
      - The tail is biased from a replica held at the tail's own drain voltage, or cascoded.
-     - ``scripts/study_stage1.py --parts stage,loops``: the tail carries 49.3 to 49.9 uA at every corner and crossing, and the stage with the tuning pair at its largest trim draws at most 53.6 uA (ff_hot), within 60 uA. The reference loop keeps 72 degrees or more of phase margin (design notes sections 6.4 and 6.6). The extracted stage follows.
-     - shown in schematic, step 3c for the extracted stage
+     - ``scripts/study_stage1.py --parts stage,loops``: the tail carries 49.6 to 50.1 uA at every corner and crossing, and the stage with the tuning pair at its largest trim draws at most 53.9 uA (ff_hot), within 60 uA. The reference loop keeps 71.8 degrees or more of phase margin (design notes sections 6.4 and 6.6). The extracted stage with the tuning pair off draws at most 53.8 uA in the row ``stage1_current`` of the main sign-off run. The extracted stage at the largest trim follows with the benches of step 6.
+     - shown in schematic, step 6 for the extracted stage with the tuning pair on
    * - V3
      - The calibration drive's amplitude was not defined, and the largest trim setting depends on it. At 10 mV the tuning tail needs about 17 uA, which the stage budget cannot carry.
      - medium
@@ -201,7 +201,7 @@ The main sign-off run judges the extracted layout of ``capsense_amp`` at all sev
      - A forward-conducting pseudo-resistor passes its threshold mismatch to the input gate, and the 40-sample stage-1 offset was 78 mV at 3 sigma against a 70 mV design target.
      - medium
      - A cell of the same W/L and a larger area (0.3 um by 20 um gave 45 mV), with its bench rerun.
-     - The row ``stage1_offset`` of the main sign-off run over 40 fixed-seed samples at tt on the extracted layout, with the 300-sample figure in design notes section 12. On the schematic, ``scripts/study_stage1.py --parts offset`` with the 0.3 um by 20 um cell gives 34.2 mV at 3 sigma over 40 samples and 37.6 mV over 300, beside 38.6 mV by hand (design notes section 6.8). The ``pseudo_resistor`` bench was rerun for the cell (design notes section 2.8).
+     - The row ``stage1_offset`` of the main sign-off run over 40 fixed-seed samples at tt on the extracted layout, with the 300-sample figure in design notes section 13.5. On the schematic, ``scripts/study_stage1.py --parts offset`` with the 0.3 um by 20 um cell gives 29.8 mV at 3 sigma over 40 samples and 35.8 mV over 300, beside 38.8 mV by hand (design notes section 6.8). The extracted layout gives -37.6 to 40.3 mV over 40 samples in the main run. The ``pseudo_resistor`` bench was rerun for the cell (design notes section 2.8).
      - shown
    * - V5
      - The same ``set rndseed`` value gave 13.3 mV and -28.5 mV on two runs, so the project's own mismatch runs would not repeat.

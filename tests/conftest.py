@@ -133,3 +133,13 @@ def texts(layout, cell, layer):
 
 def folder_names(folder):
     return sorted(path.name for path in Path(folder).iterdir())
+
+
+def refused(build, start, *fragments):
+    with pytest.raises(ValueError) as caught:
+        build()
+    message = str(caught.value)
+    assert message.startswith(start), message
+    for fragment in fragments:
+        assert fragment in message, message
+    return message

@@ -6,21 +6,11 @@ import math
 
 import pytest
 
-from conftest import ACTIV, hole_box, merged, polygons
+from conftest import ACTIV, hole_box, merged, polygons, refused
 from kotori_cells.primitives import CascodeStack, DiffPair, Mirror, array
 
 PRIMITIVES = [DiffPair, Mirror, CascodeStack]
 UM         = 1000
-
-
-def refused(build, start, *fragments):
-    with pytest.raises(ValueError) as caught:
-        build()
-    message = str(caught.value)
-    assert message.startswith(start), message
-    for fragment in fragments:
-        assert fragment in message, message
-    return message
 
 
 def assert_kept(built, options):

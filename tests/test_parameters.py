@@ -6,21 +6,12 @@ import math
 
 import pytest
 
+from conftest import refused
 from kotori_cells.primitives import GuardRingN, GuardRingP, PseudoResistor
 
 BOX  = (0, 0, 4, 2)
 WIDE = (0, 0, 10, 10)
 RINGS = [GuardRingP, GuardRingN]
-
-
-def refused(build, start, *fragments):
-    with pytest.raises(ValueError) as caught:
-        build()
-    message = str(caught.value)
-    assert message.startswith(start), message
-    for fragment in fragments:
-        assert fragment in message, message
-    return message
 
 
 # ------------------------------------------------------------------------------

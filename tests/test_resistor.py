@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from conftest import CONT, METAL1, merged, polygons, statements, texts
+from conftest import CONT, METAL1, merged, polygons, refused, statements, texts
 from extraction import GATPOLY, METAL2, METAL3, TEXTS, VIA1, VIA2
 from kotori_cells.primitives import Resistor
 
@@ -18,16 +18,6 @@ CELLS = {
     "ends":    lambda: Resistor(0.5, 2.0, (1, 3, 1), 4),
     "wide":    lambda: Resistor(2.0, 5.0, (2, 2), 2),
 }
-
-
-def refused(build, start, *fragments):
-    with pytest.raises(ValueError) as caught:
-        build()
-    message = str(caught.value)
-    assert message.startswith(start), message
-    for fragment in fragments:
-        assert fragment in message, message
-    return message
 
 
 @pytest.fixture(scope="module")

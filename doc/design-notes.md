@@ -108,7 +108,7 @@ from `sg13g2_lv_pmos_delvto_mm` = 0.0022 in `sg13g2_moslv_mismatch.lib`, which `
 
 The noise rises with the new size. At ff_hot its `.noise` contribution is 3.57 nV/rtHz, about 0.8 percent of the 40 nV/rtHz budget in power, against 2.98 nV/rtHz (0.6 percent) for 0.15 x 10 um. Its R0 there is 1.63 GOhm against 1.46 GOhm, so its Nyquist figure of 2.07 nV/rtHz is a little below the 2.18 nV/rtHz of 0.15 x 10 um, and the excess is induced gate noise, 43 percent of the `.noise` power. That figure has no second source (section 2.4).
 
-The high-pass corner of the chosen size is at most 159 Hz (ff_hot), far below 100 kHz. Its 13.79 fF at B at ff_hot costs about 2.2 percent of the signal beside the 600 fF of bridge and amplifier input, against 0.5 percent for 0.15 x 10 um, and the two cells take 150 um2. The slowest corner is ss_cold, where the high-pass corner at zero bias is 2 to 4 mHz for every size. In the stage the gate current biases the cell forward, and the sensing nodes settle from power-up in 16.2 ms there (section 6.7).
+The high-pass corner of the chosen size is at most 159 Hz (ff_hot), far below 100 kHz. Its 13.79 fF at B at ff_hot costs about 2.2 percent of the signal beside the 600 fF of bridge and amplifier input, against 0.5 percent for 0.15 x 10 um, and the two cells take 150 um2. The slowest corner is ss_cold, where the high-pass corner at zero bias is 2 to 4 mHz for every size. In the stage the gate current biases the cell forward, and the sensing nodes settle from power-up in 16 ms there (section 6.7).
 
 ### 2.6 Stretch row pseudo_resistance
 
@@ -129,7 +129,7 @@ With B 0.2 V below A, A acts as the source and the device conducts as a diode in
 
 With B 0.2 V above A, B acts as the source with zero gate drive, and the p+ drain at B is forward-biased by 0.2 V against the well at A. That junction alone conducts 21.7 pA with an incremental resistance of 2.93 GOhm at W = 0.15 um for every length. The kit's sg13_lv_pmos subcircuit sizes the drain diffusion as W times a fixed 0.34 um, so its area does not depend on L and grows with W. At W = 0.3 um the junction conducts 48.6 pA and gives 1.31 GOhm, and no gate length brings this polarity above the junction's figure at ff_hot. At ss_hot the +0.2 V figure stays near 3.3 GOhm at every length of the 0.15 um cell and falls to 1.47 GOhm for the 0.3 um cell, which points to the same junction.
 
-The fourth attempt puts N cells in series, each in its own well tied to its own source and with every A side toward the bias side. The stack is measured in `benches/pseudo_res/stack.sp` with the gate current of one stage-1 input device flowing through it. The device is the input device of section 5.2 (20 fingers of 1.84 um, L = 0.5 um, netlisted as its unit finger with m = 20), with its source on an ideal 25 uA sink and its drain 0.3 V above its source. An ideal servo (a voltage-controlled source of gain 1e6) drives A so that G sits at 0.60 V (`--level` of the study), inside the range of 0.495 to 0.738 V at which the stage's bias holds its sensing nodes over the corners and crossings (section 6.2). The deck prints the gate current, the drop from A to G and the stack's incremental resistance there from `.tf` with G held by the servo.
+The fourth attempt puts N cells in series, each in its own well tied to its own source and with every A side toward the bias side. The stack is measured in `benches/pseudo_res/stack.sp` with the gate current of one stage-1 input device flowing through it. The device is the input device of section 5.2 (20 fingers of 1.84 um, L = 0.5 um, netlisted as its unit finger with m = 20), with its source on an ideal 25 uA sink and its drain 0.3 V above its source. An ideal servo (a voltage-controlled source of gain 1e6) drives A so that G sits at 0.60 V (`--level` of the study), inside the range of 0.495 to 0.738 V at which the stage's bias held its sensing nodes over the corners and crossings when the stack was run. With the sizing of section 5.4 the range is 0.480 to 0.730 V (section 6.2). The deck prints the gate current, the drop from A to G and the stack's incremental resistance there from `.tf` with G held by the servo.
 
 The stack alone is measured as the stretch row defines it. Its cells are identical two-terminal elements in series, so each carries the same current at 0.2 V / N, and the stack's dV/dI at 0.2 V is N times that of one cell at 0.2 V / N. The deck therefore measures one cell with `.tf` as in `benches/pseudo_res/dc.sp`. The whole stack cannot be solved directly at ss_cold, where its current of about 1e-19 A lies below the round-off of the node sums. At tt, `tests/test_pseudo_stack.py` compares the figure for N = 4 with a stack of four cells solved whole (within 2 percent) and the gate current with an op of the device alone, its terminals held by sources at the bench's voltages (within 10 percent).
 
@@ -246,7 +246,7 @@ The excess of the drain noise over the channel's thermal noise 4kT gm is given b
 
 The first stage follows the block diagram of Fang and Xie (section 2, figure 1). An NMOS input pair with NMOS cascodes drives a load of a diode-connected PMOS beside a PMOS current source on each side. The diode carries a small share of the branch current, so the gain gm1/gm_diode is near 10 V/V while the branch current stays high for noise. The gate of INP drives S1N through its cascode, so S1P is the output that rises with INP. The tuning pair (gates CALP and CALN, tail gate VTUNE) is placed on the same outputs, CALP on the side of INP. The sensing nodes are biased through two `pseudo_res` cells from the net A, which a servo drives (section 6).
 
-The stage is drawn in the top cell `capsense_amp` (section 12) from the library's primitives. The input pair with its cascodes, the load diodes, the servo pair and the tuning pair are `DiffPair` cells, the load sources and the bias devices are `Mirror` cells and one `CascodeStack`, the level divider is a `Resistor` and the sensing nodes are `pseudo_res` cells. The flat schematic module `capsense_stage1` is generated from the same list of drawn cells (`parts()` in `kotori_cells/blocks/capsense_amp/stage1.py`). It contains every device of those cells, dummies included, under the names that the design benches probe (`mn_in_p`, `mn_tail` and so on). Every branch is netlisted as a unit of two fingers (ng = 2, w twice the finger) with `m` equal to its unit count (finding O5). The netlist is `build/netlists/capsense_stage1.spice`.
+The stage is drawn in the top cell `capsense_amp` (section 13) from the library's primitives. The input pair with its cascodes, the load diodes, the servo pair and the tuning pair are `DiffPair` cells, the load sources and the bias devices are `Mirror` cells and one `CascodeStack`, the level divider is a `Resistor` and the sensing nodes are `pseudo_res` cells. The flat schematic module `capsense_stage1` is generated from the same list of drawn cells (`parts()` in `kotori_cells/blocks/capsense_amp/stage1.py`). It contains every device of those cells, dummies included, under the names that the design benches probe (`mn_in_p`, `mn_tail` and so on). Every branch is netlisted as a unit of two fingers (ng = 2, w twice the finger) with `m` equal to its unit count (finding O5). The netlist is `build/netlists/capsense_stage1.spice`.
 
 ### 5.2 Sizing
 
@@ -292,7 +292,7 @@ The estimate's noise terms are given below. The input pair and the load source c
 
 The bench's output conductance is 11 percent above the estimate, which accounts for most of the 0.93 dB. The bench's noise is 3 percent above the estimate. The estimate leaves out the shot noise of the gate current in the pseudo-resistors, the body effect on the input device (its source sits at the tail's drain, above the substrate) and the input device's Miller capacitance.
 
-Made by `.venv/bin/python scripts/study_stage1.py --parts stage --markdown --jobs 3` on the tree of the commit that adds section 12. Every figure in sections 5.2 and 5.3 comes from that run.
+Made by `.venv/bin/python scripts/study_stage1.py --parts stage --markdown --jobs 3` on the tree of the commit that adds section 13. Every figure in sections 5.2 and 5.3 comes from that run.
 
 ### 5.4 Changes for the layout
 
@@ -478,7 +478,7 @@ The `.noise` run of the design bench gives each device's share of the output noi
 
 ### 6.10 Runs and limits
 
-Sections 6.2 to 6.5 and 6.9 were made by `.venv/bin/python scripts/study_stage1.py --parts stage --markdown --jobs 3`, and sections 6.6 to 6.8 by `--parts offset,loops --markdown --jobs 3`, on the tree of the commit that adds section 12. The stack of section 2.6 comes from `--parts stack`. The runs used the schematic netlist generated from the drawn cells, not an extracted one. Wiring capacitance, the NWell capacitance at A outside the one servo row, and the well leakage are not in them, and the offset was sampled at tt only. The headroom of the extracted stage and the `[[goal]]` bounds of the op bench belong to step 3c of the release plan and are not part of these runs.
+Sections 6.2 to 6.5 and 6.9 were made by `.venv/bin/python scripts/study_stage1.py --parts stage --markdown --jobs 3`, and sections 6.6 to 6.8 by `--parts offset,loops --markdown --jobs 3`, on the tree of the commit that adds section 13. The stack of section 2.6 comes from `--parts stack`. The runs used the schematic netlist generated from the drawn cells, not an extracted one. Wiring capacitance, the NWell capacitance at A outside the one servo row, and the well leakage are not in them, and the offset was sampled at tt only. The extracted stage, its headroom and the bounds of the op bench are in section 13.
 
 ## 7. Matched-device arrays
 
