@@ -809,10 +809,10 @@ The stage-1 gain and offset of the sign-off run are given below beside the estim
 | ------ | ---------------- | ----------------------------- | -------------------------- |
 | gain at 1 MHz, tt (dB) | 21.58 | 20.64 | 20.52 |
 | gain at 1 MHz, every corner (dB) | | 20.05 to 20.92 | 19.95 to 20.78 |
-| offset sigma at tt (mV) | 12.93 | 9.69 over 40, 11.58 over 300 | 12.99 over 40 |
-| offset at 3 sigma at tt (mV) | 38.8 | -35.8 to 33.7 over 300 | -37.6 to 40.3 over 40 |
+| offset sigma at tt (mV) | 12.93 | 9.69 over 40, 11.58 over 300 | 12.99 over 40, 12.19 over 300 |
+| offset at 3 sigma at tt (mV) | 38.8 | -35.8 to 33.7 over 300 | -37.6 to 40.3 over 40, -36.1 to 37.0 over 300 |
 
-The extracted stage loses 0.12 dB against the schematic at tt, from the wiring at S1P and S1N. The 40 samples of the extracted stage have a mean of 1.36 mV and a sigma of 12.99 mV, close to the hand figure. The kit draws each device's mismatch in netlist order, and the extracted netlist orders its devices by the layout, so the 40 draws differ from those of the schematic (finding T4), and the 40-sample sigma moved from 9.69 to 12.99 mV with no change of the circuit.
+The extracted stage loses 0.12 dB against the schematic at tt, from the wiring at S1P and S1N. The 40 samples of the extracted stage have a mean of 1.36 mV and a sigma of 12.99 mV, and 300 samples a mean of 0.46 mV and a sigma of 12.19 mV, both close to the hand figure. Their largest end, 40.3 mV over 40 and 37.0 mV over 300, lies well inside the 70 mV to which the stage is sized (finding T4) and the 100 mV of the row. The 300 samples were run with `signoff sim signoff/capsense_amp.toml op --samples 300 --corner tt -j 6 --out build/signoff-sim300` on the same tree, outside CI, in 16 min. The kit draws each device's mismatch in netlist order, and the extracted netlist orders its devices by the layout, so the 40 draws differ from those of the schematic (finding T4), and the 40-sample sigma moved from 9.69 to 12.99 mV with no change of the circuit.
 
 ### 13.6 Fault input_w_halved
 
