@@ -134,15 +134,17 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run_bench(bench, header_path, netlist, folder, temp=None):
-    try:
-        header = Path(header_path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the header {header_path}: {error.strerror}") from None
-    label = header.splitlines()[0].lstrip("* ").strip() if header.strip() else bench
-    if temp is not None and sim.header_temperature(header) != float(temp):
-        raise BenchError(f"{label}: the header's temperature is not SIGNOFF_TEMP = {temp}")
+def settled_run(bench, header, netlist, folder, label, extra=()):
+    """One bench from a temperature sweep, with `extra` control lines before .endc.
+
+    Returns the output, the figures and the largest miss of an op level from
+    the sweep, with its net.
+    """
     title, circuit, control = deck_parts(bench, header, netlist)
+    if extra:
+        lines = control.splitlines()
+        end = lines.index(".endc")
+        control = "\n".join(lines[:end] + list(extra) + lines[end:]) + "\n"
 
     sweep = Path(folder) / "sweep"
     sweep.mkdir(parents=True, exist_ok=True)
@@ -156,6 +158,18 @@ def run_bench(bench, header_path, netlist, folder, temp=None):
 
     figures = read_figures(output, failed, bench)
     worst_net, worst_mv = settle_miss(figures, nodes, label)
+    return output, figures, worst_net, worst_mv
+
+
+def run_bench(bench, header_path, netlist, folder, temp=None):
+    try:
+        header = Path(header_path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the header {header_path}: {error.strerror}") from None
+    label = header.splitlines()[0].lstrip("* ").strip() if header.strip() else bench
+    if temp is not None and sim.header_temperature(header) != float(temp):
+        raise BenchError(f"{label}: the header's temperature is not SIGNOFF_TEMP = {temp}")
+    _, figures, worst_net, worst_mv = settled_run(bench, header, netlist, folder, label)
     return report(figures, bench, worst_net, worst_mv)
 
 

@@ -406,16 +406,8 @@ def extracted_run(netlist, corner, matched):
     from kotori_cells.design import headroom
 
     with tempfile.TemporaryDirectory(prefix="kotori-extracted-") as folder:
-        header = sim.header(corner)
-        title, circuit, control = bench_capsense.deck_parts("op", header, netlist)
-        nodes = sim.settled_nodes_from_header(circuit, header, corner)
-        lines = control.splitlines()
-        end = lines.index(".endc")
-        control = "\n".join(lines[:end] + headroom.control_lines(matched) + lines[end:]) + "\n"
-        deck = f"{title}\n{header}{circuit}{sim.nodeset(nodes)}{control}"
-        output, failed = sim.run_measured(deck, bench_capsense.MAY_FAIL["op"], folder=folder)
-    figures = bench_capsense.read_figures(output, failed, "op")
-    worst_net, worst_mv = bench_capsense.settle_miss(figures, nodes, corner)
+        output, figures, _, worst_mv = bench_capsense.settled_run(
+            "op", sim.header(corner), netlist, folder, corner, extra=headroom.control_lines(matched))
     return {"figures": figures, "headroom": headroom.least(output, matched), "settle_mv": worst_mv}
 
 

@@ -299,6 +299,16 @@ def test_run_prints_figures_and_levels(fake_runs):
     assert calls["step"] == bench.SWEEP_STEP
 
 
+def test_extra_control_lines_run_before_the_end(fake_runs):
+    calls, folder = fake_runs
+    output, figures, _, worst_mv = bench.settled_run("op", HEADER, folder / "cells.spice", folder, "tt",
+                                                     extra=["print extra_line"])
+    lines = calls["deck"].splitlines()
+    assert lines.index("print extra_line") == lines.index(".endc") - 1
+    assert figures["idd_ua"] == pytest.approx(73.88515, rel=1e-6)
+    assert worst_mv <= bench.SETTLED_MV
+
+
 def test_run_with_a_missed_level_fails(fake_runs):
     calls, folder = fake_runs
     calls["output"] = case("op_good").replace("vbn_v = 2.70789487e-01", "vbn_v = 2.72e-01")
