@@ -7,11 +7,11 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/capsense_amp.toml
 CELLS       := capsense_amp pseudo_res input_pair load_diodes tail_mirror bias_sinks level_divider
-BLOCKS      := capsense_stage1
+BLOCKS      := capsense_stage1 capsense_stage2 capsense_path
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
-SOURCES  := $(shell find kotori_cells scripts -name '*.py') $(wildcard kotori_cells/design/tables/*.csv)
+SOURCES  := $(shell find kotori_cells scripts -name '*.py') $(wildcard kotori_cells/gmid_tables/*.csv)
 
 .PHONY: all venv build netlists layouts samples gmid-tables floorplans signoff signoff-samples test pytest pending clean
 
@@ -53,7 +53,7 @@ build/samples/.built: $(SOURCES) $(VENV)/.installed
 
 # gm/ID tables are committed; this target remakes them from the kit's models
 gmid-tables: $(VENV)/.installed
-	$(PYTHON) scripts/characterise_gmid.py --out kotori_cells/design/tables
+	$(PYTHON) scripts/characterise_gmid.py --out kotori_cells/gmid_tables
 
 # finger patterns in the design notes are committed; this target remakes them
 floorplans: $(VENV)/.installed

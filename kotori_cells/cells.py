@@ -5,6 +5,7 @@
 from .blocks.capsense_amp import sizing
 from .blocks.capsense_amp.amplifier import Amplifier
 from .blocks.capsense_amp.stage1 import Stage1
+from .blocks.capsense_amp.stage2 import Path, Stage2
 from .primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, PseudoResistor, Resistor
 
 
@@ -25,6 +26,8 @@ def schematics():
     """Blocks that have a schematic and no layout yet."""
     return {
         "capsense_stage1": Stage1(),
+        "capsense_stage2": Stage2(),
+        "capsense_path": Path(),
     }
 
 

@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from kotori_cells import pdk, sim  # noqa: E402
 from kotori_cells.blocks.capsense_amp import sizing  # noqa: E402
-from kotori_cells.design.gmid import (COLUMNS, DEVICES, DRAINS, GENERATED, LENGTHS,  # noqa: E402
-                                      NOISE_CORNERS, PSEUDO_COLUMNS, TABLE_FREQUENCY)
+from kotori_cells.design.gmid import NOISE_CORNERS, PSEUDO_COLUMNS, TABLE_FREQUENCY  # noqa: E402
 from kotori_cells.files import write_text  # noqa: E402
+from kotori_cells.gmid import COLUMNS, DEVICES, DRAINS, GENERATED, LENGTHS  # noqa: E402
 from kotori_cells.primitives import PseudoResistor  # noqa: E402
 
 WIDTH          = 5.0
@@ -26,7 +26,7 @@ FREQUENCY      = TABLE_FREQUENCY
 PSEUDO_CORNERS = NOISE_CORNERS
 PSEUDO         = sizing.SENSE_PSEUDO_RES
 MAX_JOBS       = 3
-OUT            = ROOT / "kotori_cells" / "design" / "tables"
+OUT            = ROOT / "kotori_cells" / "gmid_tables"
 
 # PMOS gate and drain are driven below ground. The drain current then flows
 # out of the drain into VD, so i(VD) is positive for the PMOS and negative

@@ -11,10 +11,10 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES
-from kotori_cells import sim
-from kotori_cells.design import gmid
-from kotori_cells.design.gmid import (Device, DeviceChoice, Point, PseudoCorner, PseudoNoise, Stage1Choice,
-                                      Stage1Sizes, Table, TableError)
+from kotori_cells import gmid, sim
+from kotori_cells.design.gmid import (NOISE_CORNERS, PseudoCorner, PseudoNoise, bridge_referred, cascode_share,
+                                      estimate_stage1, largest, report, stage_gain)
+from kotori_cells.gmid import Device, DeviceChoice, Point, Stage1Choice, Stage1Sizes, Table, TableError
 
 CASE_FOLDER = Path(tempfile.mkdtemp(prefix="kotori-gmid-cases-"))
 atexit.register(shutil.rmtree, CASE_FOLDER, ignore_errors=True)
@@ -60,7 +60,7 @@ def test_real_tables_load():
         table = Table.load(device)
         assert set(table.curves) == {(l, vds) for l in gmid.LENGTHS for vds in gmid.DRAINS}
     pseudo = PseudoNoise.load()
-    assert set(gmid.NOISE_CORNERS) <= set(pseudo.corners)
+    assert set(NOISE_CORNERS) <= set(pseudo.corners)
 
 
 def test_load_from_folder(tmp_path):
@@ -388,11 +388,11 @@ def round_sizes(input_sid_w=1e-26, cascode_sid_w=0.0):
 
 def test_gain_formula():
     # 2 pi 1 MHz 1 pF = 6.2832 uS, |10 + j 6.2832| uS = 11.810 uS
-    assert gmid.stage_gain(1e-3, 1e-5, 1e-12, 1e6) == pytest.approx(84.673, rel=1e-4, abs=0)
+    assert stage_gain(1e-3, 1e-5, 1e-12, 1e6) == pytest.approx(84.673, rel=1e-4, abs=0)
 
 
 def test_gain_of_round_sizes():
-    estimate = gmid.estimate_stage1(round_sizes(), PSEUDO)
+    estimate = estimate_stage1(round_sizes(), PSEUDO)
     # gm1 20 * 25 uA, g_out 40 + 1 + 4.6 + 25 * 25 / 450 uS, C_out 2.5 pF/um * 4 um
     g_out = 40e-6 + 1e-6 + 4.6e-6 + 25e-6 * 25e-6 / 450e-6
     expected = 500e-6 / math.sqrt(g_out ** 2 + (2 * math.pi * 1e6 * 10e-12) ** 2)
@@ -406,24 +406,24 @@ def test_gain_of_round_sizes():
 
 def test_input_divider():
     # 0.97 fF/um * 100 um + 3 fF of the tt row = 100 fF against 400 fF
-    estimate = gmid.estimate_stage1(round_sizes(), PSEUDO)
+    estimate = estimate_stage1(round_sizes(), PSEUDO)
     assert estimate.c_in == pytest.approx(100e-15, rel=1e-12, abs=0)
     assert estimate.attenuation == pytest.approx(0.8, rel=1e-12, abs=0)
 
 
 def test_bridge_referred():
     # sqrt(2 * 1e-24) / 500 uS / 0.8 = 3.5355 nV/rtHz
-    assert gmid.bridge_referred(1e-24, 500e-6, 0.8) == pytest.approx(3.5355e-9, rel=1e-4, abs=0)
+    assert bridge_referred(1e-24, 500e-6, 0.8) == pytest.approx(3.5355e-9, rel=1e-4, abs=0)
 
 
 def test_cascode_share():
     # gm equal to w Cx leaves half the power
-    assert gmid.cascode_share(2 * math.pi * 1e6 * 1e-13, 1e-13, 1e6) == pytest.approx(0.5, rel=1e-12, abs=0)
+    assert cascode_share(2 * math.pi * 1e6 * 1e-13, 1e-13, 1e6) == pytest.approx(0.5, rel=1e-12, abs=0)
 
 
 def test_cascode_term():
     # gm 18 * 25 uA against 1 fF/um * 10 um at 1 MHz
-    estimate = gmid.estimate_stage1(round_sizes(input_sid_w=0.0, cascode_sid_w=1e-25), PSEUDO)
+    estimate = estimate_stage1(round_sizes(input_sid_w=0.0, cascode_sid_w=1e-25), PSEUDO)
     admittance = 2 * math.pi * 1e6 * 10e-15
     share = admittance ** 2 / (450e-6 ** 2 + admittance ** 2)
     expected = math.sqrt(2 * 1e-25 * 10 * share) / 500e-6 / 0.8
@@ -433,7 +433,7 @@ def test_cascode_term():
 
 
 def test_noise_sum_of_two_sources():
-    estimate = gmid.estimate_stage1(round_sizes(), PSEUDO)
+    estimate = estimate_stage1(round_sizes(), PSEUDO)
     device_term = math.sqrt(2 * 1e-26 * 100) / 500e-6 / 0.8
     tt_term = math.sqrt(2 * 2e-29) / (2 * math.pi * 1e6 * 400e-15)
     ff_hot_term = math.sqrt(2 * 8e-29) / (2 * math.pi * 1e6 * 400e-15)
@@ -448,7 +448,7 @@ def test_noise_sum_of_two_sources():
 
 def test_total_of_unknown_corner_is_refused():
     with pytest.raises(ValueError, match="corner = 'ss_hot'"):
-        gmid.estimate_stage1(round_sizes(), PSEUDO).total("ss_hot")
+        estimate_stage1(round_sizes(), PSEUDO).total("ss_hot")
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -457,16 +457,16 @@ def test_total_of_unknown_corner_is_refused():
 ])
 def test_estimate_past_limit_is_refused(arguments, message):
     with pytest.raises(ValueError, match=message):
-        gmid.estimate_stage1(round_sizes(), PSEUDO, **arguments)
+        estimate_stage1(round_sizes(), PSEUDO, **arguments)
 
 
 def test_estimate_without_ff_hot_is_refused():
     with pytest.raises(ValueError, match="no ff_hot corner"):
-        gmid.estimate_stage1(round_sizes(), PseudoNoise({"tt": PSEUDO["tt"]}))
+        estimate_stage1(round_sizes(), PseudoNoise({"tt": PSEUDO["tt"]}))
 
 
 def test_report_lines():
-    text = "\n".join(gmid.report(gmid.estimate_stage1(round_sizes(), PSEUDO)))
+    text = "\n".join(report(estimate_stage1(round_sizes(), PSEUDO)))
     assert "input    nmos      5.00      20   100.00" in text
     assert "gain at 1 MHz" in text and "16.09 dB" in text
     assert "c_in                   100.00 fF" in text
@@ -507,14 +507,14 @@ def test_pseudo_worst_tie_goes_to_first_corner(order):
 ])
 def test_estimate_worst_corner(tt, ff_hot, worst):
     pseudo = PseudoNoise({"tt": PseudoCorner(tt, 3e-15, 1e12), "ff_hot": PseudoCorner(ff_hot, 3e-15, 1e9)})
-    estimate = gmid.estimate_stage1(round_sizes(), pseudo)
+    estimate = estimate_stage1(round_sizes(), pseudo)
     assert estimate.worst == (estimate.total(worst), worst)
 
 
 @pytest.mark.parametrize("figures", [{}, {"tt": math.nan}, {"tt": 1.0, "ff_hot": math.inf}])
 def test_largest_refuses_empty_or_not_finite(figures):
     with pytest.raises(ValueError):
-        gmid.largest(figures)
+        largest(figures)
 
 
 # ------------------------------------------------------------------------------
@@ -526,8 +526,8 @@ def test_example_choice_on_real_tables():
     assert sizes.diode.point.vgs == pytest.approx(sizes.diode.vds, abs=1e-8)
     assert sizes.source.vds == sizes.diode.point.vgs
     assert sizes.input.finger >= gmid.INPUT_FINGER_MIN
-    estimate = gmid.estimate_stage1(sizes, PseudoNoise.load())
-    assert estimate.worst[0] == max(estimate.total(corner) for corner in gmid.NOISE_CORNERS)
+    estimate = estimate_stage1(sizes, PseudoNoise.load())
+    assert estimate.worst[0] == max(estimate.total(corner) for corner in NOISE_CORNERS)
 
 
 # Output conductance from a finite difference in VDS and Cgg from the gate's

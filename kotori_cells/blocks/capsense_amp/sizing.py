@@ -91,14 +91,14 @@ STAGE1_CORE = {
 
 
 def stage1_choice():
-    from ...design import gmid
+    from ... import gmid
 
     parts = {name: gmid.DeviceChoice(*values) for name, values in STAGE1_CORE.items()}
     return gmid.Stage1Choice(STAGE1_BRANCH_CURRENT, STAGE1_DIODE_CURRENT, **parts)
 
 
 def stage1_sizes():
-    from ...design import gmid
+    from ... import gmid
 
     return gmid.size_stage1(stage1_choice())
 
@@ -144,3 +144,74 @@ def tail_mirror():
 
 def bias_sinks():
     return STAGE1_BIAS["bias_sinks"][1]
+
+
+# ------------------------------------------------------------------------------
+# Stage 2 (doc/design-notes.md, section 14)
+# ------------------------------------------------------------------------------
+
+# Every cell of stage 2 and its bias, as the keyword arguments of its
+# primitive. The constant-gm reference is a PMOS beta multiplier on rppd
+# (K = 8) over an NMOS self-cascode mirror: a wide top device over a long
+# weak bottom device on one gate holds both bottom drains at one level, so
+# the two branches match where plain long devices were off by 1 to 4 percent.
+# Its unit PMOS device (8 fingers of 5 um) feeds the input pair's tail
+# (24 units) and the replica tail (3 units).
+REFERENCE_UNIT = {"kind": "pmos", "finger": 5.0, "l": 2.0, "unit_fingers": 8}
+
+STAGE2 = {
+    "input_pair2":       ("DiffPair", {"kind": "pmos", "finger": 2.5, "l": 0.5, "fingers": 16, "rows": 2}),
+    "reference_sources": ("Mirror", dict(REFERENCE_UNIT, ratios=[24, 3], rows=4, names=["TAIL2", "RCS"])),
+    "reference_pair":    ("Mirror", dict(REFERENCE_UNIT, ratios=[], reference_units=8, rows=2, diode=False)),
+    "reference_top":     ("Mirror", {"kind": "nmos", "finger": 5.0, "l": 2.0, "unit_fingers": 4, "ratios": [],
+                                     "diode": False}),
+    "reference_bottom":  ("Mirror", {"kind": "nmos", "finger": 0.5, "l": 8.0, "unit_fingers": 2,
+                                     "ratios": [1, 1, 1], "diode": False, "names": ["X2", "X3", "SU"]}),
+    "startup_pullup":    ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [],
+                                     "diode": False}),
+    "startup_switch":    ("Mirror", {"kind": "nmos", "finger": 0.5, "l": 1.0, "unit_fingers": 2, "ratios": [],
+                                     "diode": False}),
+    "fold_sinks":        ("Mirror", {"kind": "nmos", "finger": 2.4, "l": 2.0, "unit_fingers": 4,
+                                     "reference_units": 10, "ratios": [1], "rows": 4, "diode": False}),
+    "feedback_pair":     ("DiffPair", {"kind": "nmos", "finger": 1.8, "l": 2.0, "fingers": 4,
+                                       "input_pair": False}),
+    "cascode2":          ("Mirror", {"kind": "nmos", "finger": 1.84, "l": 0.5, "unit_fingers": 2,
+                                     "reference_units": 8, "ratios": [], "diode": False}),
+    "load_sources2":     ("Mirror", {"kind": "pmos", "finger": 2.0, "l": 2.0, "unit_fingers": 2,
+                                     "reference_units": 4, "ratios": [1], "rows": 2, "diode": False}),
+    "cm2_pair":          ("DiffPair", {"kind": "nmos", "finger": 0.5, "l": 4.0, "fingers": 4,
+                                       "input_pair": False}),
+    "cm2_tail":          ("Mirror", {"kind": "nmos", "finger": 2.4, "l": 2.0, "unit_fingers": 2, "ratios": [],
+                                     "diode": False}),
+    "cm2_load":          ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [1]}),
+    "output_replica":    ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": []}),
+    "output_sink":       ("Mirror", {"kind": "nmos", "finger": 1.2, "l": 2.0, "unit_fingers": 2, "ratios": [],
+                                     "diode": False}),
+    "level_replica2":    ("Mirror", {"kind": "pmos", "finger": 2.5, "l": 0.5, "unit_fingers": 2, "ratios": []}),
+    "replica_pair2":     ("Mirror", {"kind": "pmos", "finger": 2.5, "l": 0.5, "unit_fingers": 2, "ratios": [1],
+                                     "diode": False}),
+    "servo2_pair":       ("DiffPair", {"kind": "pmos", "finger": 0.5, "l": 0.5, "fingers": 4,
+                                       "input_pair": False}),
+    "servo2_tail":       ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [],
+                                     "reference_units": 2, "diode": False}),
+    "servo2_load":       ("Mirror", {"kind": "nmos", "finger": 1.0, "l": 1.0, "unit_fingers": 2, "ratios": [1]}),
+}
+
+# rppd segments of the stage-1 divider's size: the load (two runs between
+# the outputs, tapped at the midpoint), the reference's resistor and the
+# room above the input level
+STAGE2_SEGMENT    = {"w": 0.5, "length": 15.6, "dummies": 1}
+LOAD_RUNS         = (7, 7)
+REFERENCE_RUNS    = (6,)
+ROOM_RUNS         = (19,)
+
+# The input cell carries the input device's gate current and the replica cell
+# that of the replica devices, a quarter of one input device, so the replica
+# cell has a quarter of the input cell's W/L at the same width.
+INPUT2_PSEUDO_RES   = {"w": 2.0, "l": 5.0}
+REPLICA2_PSEUDO_RES = {"w": 2.0, "l": 20.0}
+
+# cap_cmim sides in um: the coupling capacitors and the load loop's
+# compensation from its control node to the load's midpoint
+COUPLING_CAP = 20.0
+CM2_CAP      = 18.0

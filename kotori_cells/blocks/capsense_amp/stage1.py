@@ -113,6 +113,11 @@ def parts():
              {"DA": "S1N", "DB": "S1P", "GA": "CALP", "GB": "CALN", "S": "TTAIL"},
              {"a": "mn_tune_p", "b": "mn_tune_n"}),
     ]
+    return checked(found)
+
+
+def checked(found):
+    """The parts, each ring on its own net and every port on a stage net."""
     for part in found:
         ring = getattr(part.primitive, "ring_net", None)
         if ring is not None and part.nets.setdefault(ring, ring) != ring:
@@ -159,27 +164,44 @@ class Stage1(Primitive):
         self.pseudo, self.replica_pseudo = cells["pr_p"], cells["pr_rep"]
 
     def module(self, name=None):
-        import hdl21 as h
+        return flat_module(name or self.cell_name, self.ports, self.parts)
 
-        stage = h.Module(name=name or self.cell_name)
-        nets = {net: stage.add(h.Inout(name=net)) for net in self.ports}
-        for net in stage_nets(self.parts):
-            if net not in nets:
-                nets[net] = stage.add(h.Signal(name=net))
 
-        cells = {}
-        for part in self.parts:
-            primitive = part.primitive
-            if not isinstance(primitive, MatchedArray):
-                if part.cell not in cells:
-                    cells[part.cell] = primitive.module(part.cell)
-                connections = {port: nets[part.nets[port]] for port in primitive.ports}
-                stage.add(cells[part.cell](**connections), name=part.instance)
-                continue
-            bulk = nets[part.nets[primitive.ring_net]]
-            for device in primitive.devices():
-                label = part.devices.get(device.name, f"{part.instance}_{device.name}")
-                instance = transistor(primitive.kind, device)(
-                    d=nets[part.nets[device.d]], g=nets[part.nets[device.g]], s=nets[part.nets[device.s]], b=bulk)
-                stage.add(instance, name=label)
-        return stage
+def flat_module(name, ports, found, capacitors=()):
+    """One Hdl21 module of the devices of `found`, with the named ports, and cap_cmim elements of `capacitors`.
+
+    Each capacitor is (instance, plus net, minus net, w um, l um).
+    """
+    import hdl21 as h
+
+    stage = h.Module(name=name)
+    nets = {net: stage.add(h.Inout(name=net)) for net in ports}
+    for net in stage_nets(found) + [net for capacitor in capacitors for net in capacitor[1:3]]:
+        if net not in nets:
+            nets[net] = stage.add(h.Signal(name=net))
+
+    cells = {}
+    for part in found:
+        primitive = part.primitive
+        if not isinstance(primitive, MatchedArray):
+            if part.cell not in cells:
+                cells[part.cell] = primitive.module(part.cell)
+            connections = {port: nets[part.nets[port]] for port in primitive.ports}
+            stage.add(cells[part.cell](**connections), name=part.instance)
+            continue
+        bulk = nets[part.nets[primitive.ring_net]]
+        for device in primitive.devices():
+            label = part.devices.get(device.name, f"{part.instance}_{device.name}")
+            instance = transistor(primitive.kind, device)(
+                d=nets[part.nets[device.d]], g=nets[part.nets[device.g]], s=nets[part.nets[device.s]], b=bulk)
+            stage.add(instance, name=label)
+    for instance, plus, minus, w, l in capacitors:
+        stage.add(capacitor(w, l)(p=nets[plus], n=nets[minus]), name=instance)
+    return stage
+
+
+def capacitor(w, l):
+    from hdl21.prefix import µ
+    import ihp_hdl21
+
+    return ihp_hdl21.caps["cap_cmim"](ihp_hdl21.IhpCapParams(w=round(w, 3) * µ, l=round(l, 3) * µ, m=1))

@@ -1,0 +1,302 @@
+# ==============================================================================
+# test_study_stage2.py    whole-path study parsing, picks and bounds
+# ==============================================================================
+
+import math
+import re
+
+import pytest
+
+from conftest import load_script
+from kotori_cells import sim
+from kotori_cells.blocks.capsense_amp import stage1, stage2
+
+
+study = load_script("study_stage2")
+
+
+def passing_run(**changes):
+    run = {name: 1.0 for name in study.FIGURES}
+    run.update({f"headroom_{part}": 200.0 for part in study.STACKED})
+    run.update(gain_1m_db=41.0, flat_100k_db=0.0, flat_2m_db=0.0, noise_1m_nv=20.0, stage1_ua=55.0,
+               stage2_ua=80.0, idd_ua=150.0, stage2_db=26.0, branch_a_ua=2.0, branch_b_ua=2.0)
+    run.update(changes)
+    return run
+
+
+def figure_lines(**changes):
+    values = {name: 1.0 for name in study.FIGURES}
+    values.update(changes)
+    return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Bounds
+# ------------------------------------------------------------------------------
+
+def test_passing_run_has_no_failures():
+    assert study.failures({"tt": passing_run()}) == []
+
+
+@pytest.mark.parametrize("changes, named", [
+    ({"gain_1m_db": 37.01}, None),
+    ({"gain_1m_db": 36.99}, "gain 36.99 dB"),
+    ({"gain_1m_db": 45.99}, None),
+    ({"gain_1m_db": 46.01}, "gain 46.01 dB"),
+    ({"flat_100k_db": 2.99}, None),
+    ({"flat_100k_db": -2.99}, None),
+    ({"flat_100k_db": 3.01}, "flat_100k_db = 3.01"),
+    ({"flat_100k_db": -3.01}, "flat_100k_db = -3.01"),
+    ({"flat_2m_db": 2.99}, None),
+    ({"flat_2m_db": -2.99}, None),
+    ({"flat_2m_db": 3.01}, "flat_2m_db = 3.01"),
+    ({"flat_2m_db": -3.01}, "flat_2m_db = -3.01"),
+    ({"noise_1m_nv": 39.99}, None),
+    ({"noise_1m_nv": 40.01}, "noise 40.01 nV/rtHz"),
+    ({"stage1_ua": 59.99, "idd_ua": 154.99}, None),
+    ({"stage1_ua": 60.01, "idd_ua": 155.01}, "stage1_ua = 60.0 over 60 uA"),
+    ({"stage2_ua": 109.99, "idd_ua": 179.99}, None),
+    ({"stage2_ua": 110.01, "idd_ua": 180.01}, "stage2_ua = 110.0 over 110 uA"),
+    ({"idd_ua": 169.99}, None),
+    ({"idd_ua": 170.01}, "bias 35.0 uA over 35 uA"),
+    ({"headroom_mn_cas2_n": 50.01}, None),
+    ({"headroom_mn_cas2_n": 49.99}, "headroom 50 mV at mn_cas2_n"),
+])
+def test_bound(changes, named):
+    found = study.failures({"ss_hot": passing_run(**changes)})
+    if named is None:
+        assert found == []
+    else:
+        assert len(found) == 1 and found[0].startswith(f"ss_hot: {named}"), found
+
+
+# The total row is looser than the three budgets together, so a run past it
+# also misses the bias budget, and a run just inside it has already missed it.
+@pytest.mark.parametrize("total, named", [(249.99, False), (250.01, True)])
+def test_total_row(total, named):
+    found = study.failures({"ss_hot": passing_run(stage1_ua=60.0, stage2_ua=110.0, idd_ua=total)})
+    lines = [line for line in found if "idd_ua" in line]
+    assert lines == (["ss_hot: idd_ua = 250.0 over 250 uA"] if named else [])
+
+
+def test_every_corner_is_checked():
+    found = study.failures({"tt": passing_run(), "ff_cold": passing_run(noise_1m_nv=41.0)})
+    assert len(found) == 1 and found[0].startswith("ff_cold: noise")
+
+
+@pytest.mark.parametrize("gain, listed", [(23.49, True), (23.51, False), (26.0, False), (28.99, False),
+                                          (29.01, True)])
+def test_aim_misses(gain, listed):
+    found = study.aim_misses({"tt": passing_run(), "sf": passing_run(stage2_db=gain)})
+    assert found == ([f"sf: stage 2 {gain:.2f} dB"] if listed else [])
+
+
+# ------------------------------------------------------------------------------
+# Picks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second, least, parts", [
+    (40.0, 60.0, 40.0, ["mp_tail2"]),
+    (60.0, 40.0, 40.0, ["mn_ref_top_b"]),
+    (40.0, 40.0, 40.0, ["mp_tail2", "mn_ref_top_b"]),
+    (-5.0, 300.0, -5.0, ["mp_tail2"]),
+])
+def test_least_headroom(first, second, least, parts):
+    run = passing_run(headroom_mp_tail2=first, headroom_mn_ref_top_b=second)
+    assert study.least_headroom(run) == (least, parts)
+
+
+def test_least_headroom_lists_every_tie():
+    run = {f"headroom_{part}": 120.0 for part in study.STACKED}
+    assert study.least_headroom(run) == (120.0, list(study.STACKED))
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, True])
+def test_least_headroom_refuses_a_bad_value(value):
+    with pytest.raises(study.StudyError):
+        study.least_headroom(passing_run(headroom_mp_in2_p=value))
+
+
+def test_least_headroom_refuses_a_missing_device():
+    run = passing_run()
+    del run["headroom_mn_cm2_ref"]
+    with pytest.raises(KeyError):
+        study.least_headroom(run)
+
+
+@pytest.mark.parametrize("unit, k, ratio", [(2.0, 2.5, 1.25), (2.5, 2.0, 0.8), (2.0, 2.0, 1.0)])
+def test_branch_ratio(unit, k, ratio):
+    assert study.branch_ratio(passing_run(branch_a_ua=unit, branch_b_ua=k)) == pytest.approx(ratio, rel=1e-12)
+
+
+@pytest.mark.parametrize("changes", [{"branch_a_ua": 0.0}, {"branch_a_ua": -1.0}, {"branch_a_ua": float("nan")},
+                                     {"branch_b_ua": float("inf")}, {"branch_b_ua": None}])
+def test_branch_ratio_refuses_a_bad_branch(changes):
+    with pytest.raises(study.StudyError):
+        study.branch_ratio(passing_run(**changes))
+
+
+def test_branch_ratio_refuses_a_missing_branch():
+    run = passing_run()
+    del run["branch_b_ua"]
+    with pytest.raises(KeyError):
+        study.branch_ratio(run)
+
+
+@pytest.mark.parametrize("first, second", [(55.0, 80.0), (80.0, 55.0)])
+def test_bias_is_the_supply_less_the_stages(first, second):
+    assert study.bias_ua(passing_run(stage1_ua=first, stage2_ua=second, idd_ua=150.0)) == 15.0
+
+
+@pytest.mark.parametrize("name", ["idd_ua", "stage1_ua", "stage2_ua"])
+def test_bias_refuses_a_bad_or_missing_current(name):
+    with pytest.raises(study.StudyError):
+        study.bias_ua(passing_run(**{name: float("nan")}))
+    run = passing_run()
+    del run[name]
+    with pytest.raises(KeyError):
+        study.bias_ua(run)
+
+
+# ------------------------------------------------------------------------------
+# Noise efficiency
+# ------------------------------------------------------------------------------
+
+def test_noise_efficiency_by_hand():
+    boltzmann, charge, kelvin = 1.380649e-23, 1.602176634e-19, 27.0 + 273.15
+    thermal = boltzmann * kelvin / charge
+    expected = 20e-9 * math.sqrt(2 * 200e-6 / (math.pi * thermal * 4 * boltzmann * kelvin))
+    assert expected == pytest.approx(10.899, abs=1e-3)
+    assert study.noise_efficiency(20.0, 200.0, 27.0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_efficiency_grows_with_the_root_of_the_current():
+    ratio = study.noise_efficiency(20.0, 400.0, 27.0) / study.noise_efficiency(20.0, 200.0, 27.0)
+    assert ratio == pytest.approx(math.sqrt(2), rel=1e-12)
+
+
+@pytest.mark.parametrize("noise, current", [(0.0, 200.0), (-20.0, 200.0), (20.0, 0.0), (20.0, -200.0),
+                                            (float("nan"), 200.0), (20.0, None)])
+def test_noise_efficiency_refuses_bad_inputs(noise, current):
+    with pytest.raises(study.StudyError):
+        study.noise_efficiency(noise, current, 27.0)
+
+
+# ------------------------------------------------------------------------------
+# Bench output
+# ------------------------------------------------------------------------------
+
+def test_parse_bench_reads_every_figure():
+    found = study.parse_bench(figure_lines(gain_1m_db=41.25), "tt")
+    assert found["gain_1m_db"] == 41.25
+    assert set(found) == set(study.FIGURES) | {"fallback"}
+    assert found["fallback"] is False
+
+
+@pytest.mark.parametrize("notes, fallback", [
+    ("Note: Transient op started\n", True),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n", True),
+    ("Note: Simulation executed from .control section\n", False),
+])
+def test_parse_bench_marks_an_op_that_fell_back(notes, fallback):
+    assert study.parse_bench(notes + figure_lines(), "tt")["fallback"] is fallback
+
+
+@pytest.mark.parametrize("output", [
+    figure_lines().replace("noise_1m_nv = 1.0\n", ""),
+    figure_lines() + "gain_1m_db = 41.0\n",
+    figure_lines(gain_1m_db="nan"),
+    figure_lines(gain_1m_db="1.2.3"),
+    "",
+])
+def test_parse_bench_refuses_bad_output(output):
+    with pytest.raises(sim.SimulationError):
+        study.parse_bench(output, "tt")
+
+
+def settled(moved_mv=0.0):
+    nodes = {"inp": 0.6, "xdut.a": 0.8, "xdut.a2": 0.4, "xdut.inr2": 0.7, "xdut.s2p": 0.7}
+    run = passing_run(v_inp=0.6, v_a=0.8, v_a2=0.4, v_inr2=0.7, v_s2p=0.7 + moved_mv / 1e3)
+    return run, nodes
+
+
+@pytest.mark.parametrize("moved_mv", [0.0, 0.999, -0.999])
+def test_settled_voltages_within_a_millivolt(moved_mv):
+    study.check_settled(*settled(moved_mv), "tt")
+
+
+@pytest.mark.parametrize("moved_mv", [1.001, -1.001])
+def test_settled_voltages_past_a_millivolt(moved_mv):
+    with pytest.raises(study.StudyError, match="xdut.s2p"):
+        study.check_settled(*settled(moved_mv), "tt")
+
+
+def test_settled_voltages_must_be_present():
+    run, nodes = settled()
+    del nodes["xdut.a2"]
+    with pytest.raises(study.StudyError, match="no voltage for xdut.a2"):
+        study.check_settled(run, nodes, "tt")
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def test_bench_parts(tmp_path):
+    netlist = tmp_path / "capsense_path.spice"
+    title, circuit, control = study.bench_parts(netlist, vtune=0.25)
+    assert title == study.BENCH.read_text().splitlines()[0]
+    assert f".include {netlist.resolve()}\n" in circuit and study.INCLUDE not in circuit
+    assert ".param vtune=0.25\n" in circuit
+    assert control.startswith(".control\n") and ".control" not in circuit
+
+
+def test_bench_prints_every_figure_once():
+    printed = [name for line in study.BENCH.read_text().splitlines() if line.startswith("print ")
+               for name in line.split()[1:]]
+    assert sorted(printed) == sorted(study.FIGURES)
+
+
+def test_bench_probes_devices_of_the_path():
+    kinds = {name: part.primitive.kind for part in study.SignalPath().parts for name in part.devices.values()}
+    probed = re.findall(r"@n\.xdut\.x(\w+)\.nsg13_lv_(\w+)\[", study.BENCH.read_text())
+    assert probed and all(kinds.get(name) == kind for name, kind in probed), probed
+    assert set(study.STACKED) <= set(kinds)
+
+
+def test_bench_reads_nets_of_the_path():
+    nets = {net.lower() for net in stage1.stage_nets(study.SignalPath().parts)}
+    read = set(re.findall(r"v\(xdut\.(\w+)\)", study.BENCH.read_text()))
+    swept = {net.split(".", 1)[1] for net in study.SETTLED_NETS if net.startswith("xdut.")}
+    assert read and sorted((read | swept) - nets) == []
+
+
+def test_bench_includes_the_path_netlist():
+    assert study.INCLUDE.endswith(f"/{stage2.Path.cell_name}.spice")
+
+
+def damaged_bench(tmp_path, monkeypatch, change):
+    lines = study.BENCH.read_text().splitlines()
+    bench = tmp_path / "path.sp"
+    bench.write_text("\n".join(change(lines)) + "\n")
+    monkeypatch.setattr(study, "BENCH", bench)
+
+
+def doubled(line):
+    def change(lines):
+        index = lines.index(line)
+        return lines[:index + 1] + [line] + lines[index + 1:]
+    return change
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if line != study.INCLUDE],
+    doubled(study.INCLUDE),
+    lambda lines: [line for line in lines if line != study.PARAMS],
+    doubled(".control"),
+    lambda lines: [line for line in lines if line != ".control"],
+], ids=["no include", "two includes", "no parameters", "two controls", "no control"])
+def test_damaged_bench_is_refused(tmp_path, monkeypatch, change):
+    damaged_bench(tmp_path, monkeypatch, change)
+    with pytest.raises(study.StudyError, match="exactly once"):
+        study.bench_parts(tmp_path / "capsense_path.spice")

@@ -212,7 +212,7 @@ The smallest inner box is 0.6 um for the P ring, because the hole in its pSD mus
 
 ## 4. gm/ID tables
 
-The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos before it is simulated. `scripts/characterise_gmid.py` (`make gmid-tables`) writes them into `kotori_cells/design/tables/` from ngspice runs at tt and 27 C, one thread for each run, through the run-time `.spiceinit` of `pdk.py`. The device is 5 um wide with one finger, source and bulk at 0 V, for L of 0.13, 0.18, 0.26, 0.5, 1 and 2 um and |VDS| of 0.3 and 0.6 V, with |VGS| swept from 0.10 to 1.20 V in 20 mV steps. The columns are listed below.
+The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos before it is simulated. `scripts/characterise_gmid.py` (`make gmid-tables`) writes them into `kotori_cells/gmid_tables/` from ngspice runs at tt and 27 C, one thread for each run, through the run-time `.spiceinit` of `pdk.py`. The device is 5 um wide with one finger, source and bulk at 0 V, for L of 0.13, 0.18, 0.26, 0.5, 1 and 2 um and |VDS| of 0.3 and 0.6 V, with |VGS| swept from 0.10 to 1.20 V in 20 mV steps. The columns are listed below.
 
 | column  | figure                                                        | source                         |
 | ------- | ------------------------------------------------------------- | ------------------------------ |
@@ -225,7 +225,7 @@ The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos befo
 
 PSP's own `cgg` holds only the intrinsic part, so the overlap capacitances `cgsol` and `cgdol` are added, and `cgg_w` is the whole capacitance that drives the gate. Without them the input capacitance of the first stage came out 45 fF low. `tests/test_gmid.py` compares the column with the gate admittance from `.ac` at one point of each device, and `gds_id` with a finite difference of two operating points, each within 5 percent.
 
-The noise column is taken from `.noise`, because at 1 MHz flicker noise is still a large part of the drain noise (finding B4 of the design review of the first release plan). The script compares each `.noise` point with the model's own thermal density plus its flicker density at 1 Hz divided by 10^6, refuses the run beyond 10 percent, and prints the largest difference. `make gmid-tables` on the tree of the commit that adds the printed difference gave 0.43 percent over the 1344 points, at the 2 um PMOS with VDS 0.6 V and VGS 0.1 V. The pseudo-resistor table holds the short-circuit current noise into B at 1 MHz, R0 and the capacitance at B of the sensing-node cell at tt and ff_hot.
+The noise column is taken from `.noise`, because at 1 MHz flicker noise is still a large part of the drain noise (finding B4 of the design review of the first release plan). The script compares each `.noise` point with the model's own thermal density plus its flicker density at 1 Hz divided by 10^6, refuses the run beyond 10 percent, and prints the largest difference. `make gmid-tables` on the tree of the commit that adds the printed difference gave 0.43 percent over the 1344 points, at the 2 um PMOS with VDS 0.6 V and VGS 0.1 V. The pseudo-resistor table `pseudo_res.csv` in the same folder holds the short-circuit current noise into B at 1 MHz, R0 and the capacitance at B of the sensing-node cell at tt and ff_hot. Only the estimate in `kotori_cells/design/gmid.py` reads it.
 
 The excess of the drain noise over the channel's thermal noise 4kT gm is given below at VDS 0.3 V, as sid_w / (4kT gm_id id_w) at 27 C from `Table.at` on the committed tables. Short devices are dominated by flicker noise even at 1 MHz, and so are PMOS devices at any length.
 
@@ -238,7 +238,7 @@ The excess of the drain noise over the channel's thermal noise 4kT gm is given b
 | pmos   | 0.5    | 1.60     | 2.28     | 3.47     |
 | pmos   | 2      | 1.30     | 1.43     | 1.58     |
 
-`kotori_cells/design/gmid.py` reads the tables and interpolates at a chosen gm/ID or ID/W along the part of each curve where gm/ID falls with VGS, and linearly in VDS between the two curves. A length that is not tabulated, a VDS outside 0.3 to 0.6 V and a gm/ID or ID/W beyond the curve are refused, as is a table that is missing, garbled or not written by the script. `tests/test_gmid.py` compares one table point of each device with a finite difference of two ngspice operating points (gm/ID within 2 percent), and `tests/test_characterise_gmid.py` regenerates one point of each table and compares every column within 0.1 percent.
+`kotori_cells/gmid.py` reads the tables and interpolates at a chosen gm/ID or ID/W along the part of each curve where gm/ID falls with VGS, and linearly in VDS between the two curves. A length that is not tabulated, a VDS outside 0.3 to 0.6 V and a gm/ID or ID/W beyond the curve are refused, as is a table that is missing, garbled or not written by the script. `tests/test_gmid.py` compares one table point of each device with a finite difference of two ngspice operating points (gm/ID within 2 percent), and `tests/test_characterise_gmid.py` regenerates one point of each table and compares every column within 0.1 percent.
 
 ## 5. First stage
 
@@ -250,7 +250,7 @@ The stage is drawn in the top cell `capsense_amp` (section 13) from the library'
 
 ### 5.2 Sizing
 
-The core is chosen by gm/ID in `kotori_cells/blocks/capsense_amp/sizing.py` and sized by `gmid.size_stage1`, which hands the sizes to the stage generator. The choices are listed below with the sizes that result.
+The core is chosen by gm/ID in `kotori_cells/blocks/capsense_amp/sizing.py` and sized by `size_stage1` in `kotori_cells/gmid.py`, which hands the sizes to the stage generator. The lookup and the sizing sit beside `pdk.py` and `sim.py` rather than in `kotori_cells/design/`, so that the blocks import nothing from the design package, which itself imports the blocks. `tests/test_layers.py` fails on any such import below `blocks/` or `primitives/`. The choices are listed below with the sizes that result.
 
 | device  | kind | gm/ID (1/V) | L (um) | current (uA) | fingers | finger (um) | W (um) | VGS (V) | VDSAT (V) |
 | ------- | ---- | ----------- | ------ | ------------ | ------- | ----------- | ------ | ------- | --------- |
@@ -839,3 +839,48 @@ The op and ac benches of sign-off were run once, outside CI, on the extracted ne
 | ff_cold_wcs | 75.24 | 53.83 | 21.41 | 0.42 | 0.633 | 0.2 | 174.2 | 20.78 | 10.93 |
 
 The stage works at every crossing and meets `stage1_gain` and the project's rows, so no crossing was added to the configuration. The lowest gain, 19.83 dB, is at the fast, hot, 1.08 V crossing. The crossings run at their own supply, so the current at 1.2 V of the `supply_current` row is not among them. Made by `.venv/bin/python scripts/study_stage1.py --parts crossings --netlist build/scratch/study/capsense_amp.pex.spice --markdown --jobs 3`, on a copy of the extracted netlist of section 13.3.
+
+## 14. Second stage
+
+### 14.1 Circuit
+
+Stage 2 follows architecture section 5.1 and sits behind the stage-1 schematic of step 3a, which it uses unchanged. The module `capsense_stage2` (`kotori_cells/blocks/capsense_amp/stage2.py`) holds the stage, its loops and its reference, and `capsense_path` joins it to stage 1 as one schematic with the ports of architecture section 5.2. Every element is a kit device drawn by a primitive of the project, except the three cap_cmim capacitors, which stay single kit devices until the `CmimArray` of step 4b. The parts are listed below in signal order, with their sizes in `sizing.py`.
+
+| part | cells | function |
+| ---- | ----- | -------- |
+| AC coupling | `c_couple_p`, `c_couple_n` (cap_cmim, 20 um by 20 um) | S1P to S2P and S1N to S2N |
+| input bias | `pr2_p`, `pr2_n` (`PseudoResistor`, 2 um by 5 um) | source and well at the input, because a PMOS gate pushes its current out, gate and drain at A2 |
+| input servo | `replica_pair2` (two 2-finger replica input devices on RCS into the folding nodes), `pr2_rep` (2 um by 20 um), `servo2_pair`, `servo2_tail`, `servo2_load` | drives A2 until the replica gate INR2 sits at VT2 |
+| input level | `room_resistor` (19 rppd segments), `level_replica2`, `level_top2` | VT2 is VDD less a room drop less the VSG of an input replica, so the tail keeps the room at every supply |
+| input pair | `input_pair2` (PMOS, 16 fingers of 2.5 um by 0.5 um a side) | S2P drives the device on the OUTN side, so it raises OUTP |
+| tail and reference | `reference_sources` (tail 24 units, replica tail 3 units), `reference_pair` (K = 8), `reference_resistor` (6 rppd segments), `reference_top`, `reference_bottom` | PMOS beta multiplier on rppd, NMOS self-cascode mirror |
+| start-up | `startup_pullup` (on VBPB), `startup_switch`, one device of `reference_bottom` | pulls VBPR down into RA while the reference carries no current |
+| folding sinks | `fold_sinks` (10 units of four 2.4 um by 2 um fingers a side, on VBN) | 40 uA a side from IBIAS |
+| DC feedback pair | `feedback_pair` (4 fingers of 1.8 um by 2 um a side) | gates FBP and FBN, on VBN in `capsense_path` until the offset loop drives them |
+| cascodes | `cascode2_p`, `cascode2_n` (8 units of two 1.84 um by 0.5 um fingers, gates on VTGT) | the stage-1 input density on the target level VTGT, so the folding nodes sit near VTT |
+| linear load | `load_sources2` (PMOS, 8 fingers of 2 um by 2 um a side), `load_resistor` (two runs of 7 rppd segments, midpoint VMID) | gain from the load resistance, linear over the swing (finding W1) |
+| load loop | `cm2_pair`, `cm2_tail`, `cm2_load`, `c_cm2` (cap_cmim, 18 um by 18 um, VBP2 to VMID), `output_replica`, `output_sink` | drives VBP2 until VMID sits at VCM2, a load-source replica at a tenth of its current |
+
+The load resistance replaces the diode loads of the feasibility sketch (finding W1). The outputs are high impedance for the common mode, so the load loop is compensated by a capacitor from its control node VBP2 to the midpoint VMID, which carries no differential signal. The resistance of the outputs to VMID acts as its nulling resistor.
+
+The tail comes from a constant-gm reference on the load's resistor type (finding Z1). Each of its two branches stands on a self-cascode pair, a wide top device over a long, weak bottom device on one gate. The top devices hold the two bottom drains at one level, so the branches match where two plain long devices do not (finding Z2). The reference, the input level, the load loop's level and the servo together take the stage-2 part of the bias budget (finding W4). The replica tail's current goes into the folding nodes and leaves through the sinks, so it displaces cascode current and adds nothing to the supply current.
+
+The replica input devices carry the input device's current density and drain into the folding nodes, so their gate current follows that of the input devices at the same terminal voltages. In exploratory runs of a scratch copy that are not part of the committed benches, a replica at another density or with its drain on the servo's output missed the input nodes by tens of mV, because the PMOS gate current rises steeply with the inversion of the channel, and a replica cell of narrower width than the input cell conducted differently at the same W/L. The replica cell therefore has the input cell's width and four times its length, and the replica devices hold a quarter of one input device's fingers.
+
+### 14.2 Operating point
+
+The whole path has no operating point that ngspice finds by Newton's method. The op falls back to gmin stepping, then source stepping, and ends in a transient op of 10 us, which leaves the stage-2 input nodes where that short transient puts them. Those nodes carry pA through the input cells, so they settle over ms. `tests/test_path_op.py` holds this as a listed miss, `kotori:miss:path_op_newton`. The design bench `benches/stage2/path.sp`, run by `scripts/study_stage2.py`, starts as the stage-1 study does from a temperature sweep and refuses a run whose op moves INP, A, A2, INR2 or S2P by more than 1 mV from the sweep. `.venv/bin/python scripts/study_stage2.py --corners tt,ss_cold,ff_hot --jobs 3` stopped on that check at tt (INP 0.4887 V in the op against 0.4876 V in the sweep), so no figure of the whole path is given here.
+
+In exploratory runs of scratch copies of the stage, which are not part of the committed benches, the failure needed three things together: both input gates on their pseudo-resistor nodes, the common source of the pair left to the tail, and the real folding nodes with their cascodes. Replacing the input cells by linear resistors, holding the common source or the input drains at a fixed voltage, or taking one input gate off its node each gave a converged op. No ngspice option tried (iteration limits, tolerances, pivoting, `rshunt`, gear integration) changed the result. A longer transient op (20 ms in steps of 50 us) and a transient of the stage alone did not finish, the latter stopping with a time step too small at the supply of the servo's tail, which points to a device at the edge of one of its model regions rather than to a slow node. Until a settled and checked point exists, the rows of the whole path stay open, and the steps that build on this one (5a, 4c) have nothing to stand on.
+
+### 14.3 Open items of this step
+
+The items below are not done and stay in `signoff/pending` under `kotori:block:stage2`. Each needs the settled point of section 14.2 first.
+
+| item | state |
+| ---- | ----- |
+| whole-path table at the seven corners and six crossings (gain, flatness, budget, real parts, currents, noise and NEF, headroom, stage-2 levels) | bench and study written, tested on synthetic output, no settled run |
+| phase margin of the load loop and of the input servo, power-up settling of the stage-2 nodes | not written |
+| start-up of the reference from a VDD ramp at every corner and crossing | not written as a committed bench |
+| window of FBP and FBN levels, feedback gm against the load, raw stage-2 offset over 40 and 300 samples | not written |
+| stage-2 gain against a small-signal model of the folding node at tt (finding Y3) | not written |
