@@ -871,7 +871,7 @@ The replica input devices carry the input device's current density and drain int
 
 The whole path has no operating point that ngspice finds by Newton's method. The op falls back to gmin stepping, then source stepping, and ends in a transient op of 10 us, which leaves the stage-2 input nodes where that short transient puts them. Those nodes carry pA through the input cells, so they settle over ms. `tests/test_path_op.py` holds this as a listed miss, `kotori:miss:path_op_newton`. The design bench `benches/stage2/path.sp`, run by `scripts/study_stage2.py`, starts as the stage-1 study does from a temperature sweep and refuses a run whose op moves INP, A, A2, INR2 or S2P by more than 1 mV from the sweep. `.venv/bin/python scripts/study_stage2.py --corners tt,ss_cold,ff_hot --jobs 3` stopped on that check at tt (INP 0.4887 V in the op against 0.4876 V in the sweep), so no figure of the whole path is given here.
 
-In exploratory runs of scratch copies of the stage, which are not part of the committed benches, the failure needed three things together: both input gates on their pseudo-resistor nodes, the common source of the pair left to the tail, and the real folding nodes with their cascodes. Replacing the input cells by linear resistors, holding the common source or the input drains at a fixed voltage, or taking one input gate off its node each gave a converged op. On a netlist of `capsense_stage2` alone, with the stage-1 levels as fixed sources, linear resistors in place of the input cells were not enough. The op still fell back with the reference, the servo, the input level, the replica devices and the dummies replaced or removed, and converged only once the load loop's control node VBP2 was held as well. On the stage as drawn, making VBP2 a diode node, which leaves the outputs as the loop's only high-impedance node, narrower sense devices, no compensation capacitor, or each multiplied device written as one wide device did not help either. No ngspice option tried (iteration limits, tolerances, pivoting, `rshunt`, gear integration) changed the result. A longer transient op (20 ms in steps of 50 us) and a transient of the stage alone did not finish, the latter stopping with a time step too small at the supply of the servo's tail, which points to a device at the edge of one of its model regions rather than to a slow node. Until a settled and checked point exists, the rows of the whole path stay open, and the steps that build on this one (5a, 4c) have nothing to stand on.
+In exploratory runs of scratch copies of the stage, which are not part of the committed benches, the failure needed three things together: both input gates on their pseudo-resistor nodes, the common source of the pair left to the tail, and the real folding nodes with their cascodes. Replacing the input cells by linear resistors, holding the common source or the input drains at a fixed voltage, or taking one input gate off its node each gave an op that converged, though whether each lay at the intended point was not checked. On a netlist of `capsense_stage2` alone, with the stage-1 levels as fixed sources, linear resistors in place of the input cells were not enough. The op still fell back with the reference, the servo, the input level, the replica devices and the dummies replaced or removed, and converged only once the load loop's control node VBP2 was held as well. On the stage as drawn, making VBP2 a diode node, which leaves the outputs as the loop's only high-impedance node, narrower sense devices, no compensation capacitor, or each multiplied device written as one wide device did not help either. Neither did a scratch copy of the kit's sg13_lv parameters with the gate current (`swigate`) or the gate-induced drain leakage (`swgidl`) switched off, so the failure does not come from the pA currents at the input nodes alone. No ngspice option tried (iteration limits, tolerances, pivoting, `rshunt`, gear integration) changed the result. A longer transient op (20 ms in steps of 50 us) and a transient of a scratch copy of the stage alone did not finish, the latter stopping with a time step too small at the supply of the servo's tail, which points to a device at the edge of one of its model regions rather than to a slow node. Until a settled and checked point exists, the rows of the whole path stay open, and the steps that build on this one (5a, 4c) have nothing to stand on.
 
 ### 14.3 Open items of this step
 
