@@ -11,10 +11,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from kotori_cells import sim  # noqa: E402
 from kotori_cells.tables import markdown, plain  # noqa: E402
 from kotori_cells.blocks.capsense_amp.stage2 import Path as SignalPath  # noqa: E402
+from study_stage1 import StudyError, finite  # noqa: E402
 
 BENCH    = ROOT / "benches" / "stage2" / "path.sp"
 INCLUDE  = ".include ../../build/netlists/capsense_path.spice"
@@ -49,10 +51,6 @@ FIGURES = ("idd_ua", "stage1_ua", "stage2_ua", "tail2_ua", "cascode2_ua", "sink2
            "gds_in2_us", "gm_cas2_us", "gds_cas2_us", "gds_sink2_us", "gds_fb_us", "gds_source2_us", "gm_fb_us",
            "gm_ref_us", "gain_1m_db", "flat_100k_db", "flat_2m_db", "bridge_db", "stage1_db", "coupling_db",
            "stage2_db", "sense_stage1", "sense_out", "noise_1m_nv") + tuple(f"headroom_{part}" for part in STACKED)
-
-
-class StudyError(RuntimeError):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -109,12 +107,6 @@ def run_corners(corners, jobs=MAX_JOBS):
 # ------------------------------------------------------------------------------
 # Figures and picks
 # ------------------------------------------------------------------------------
-
-def finite(*values):
-    for value in values:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise StudyError(f"cannot compare {value!r}")
-
 
 def bias_ua(run):
     """VDD current and reference less the two stages."""
