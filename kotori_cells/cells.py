@@ -6,7 +6,7 @@ from .blocks.capsense_amp import sizing
 from .blocks.capsense_amp.amplifier import Amplifier
 from .blocks.capsense_amp.stage1 import Stage1
 from .blocks.capsense_amp.stage2 import Path, Stage2
-from .primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, PseudoResistor, Resistor
+from .primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, MosResistor, PseudoResistor, Resistor
 
 
 def library():
@@ -28,6 +28,7 @@ def schematics():
         "capsense_stage1": Stage1(),
         "capsense_stage2": Stage2(),
         "capsense_path": Path(),
+        "capsense_path_fbx": Path(feedback={"FBP": "FBX", "FBN": "FBX"}),
     }
 
 
@@ -74,4 +75,8 @@ def samples():
         "sample_resistor_largest": Resistor(w=10.0, length=100.0, runs=(1, 1), dummies=1),
         "sample_resistor_most": Resistor(w=0.5, length=0.5, runs=(64,) * 8, dummies=1),
         "sample_resistor_dummies": Resistor(w=0.5, length=2.0, runs=(1, 2, 1), dummies=4),
+        "sample_mos_resistor_least": MosResistor("nmos", finger=0.3, l=0.13, series=1, units=1),
+        "sample_mos_resistor_largest": MosResistor("nmos", finger=10.0, l=10.0, series=8, units=1, dummies=4),
+        "sample_mos_resistor_most": MosResistor("nmos", finger=0.3, l=0.13, series=8, units=8),
+        "sample_mos_resistor_p": MosResistor("pmos", finger=0.3, l=0.13, series=3, units=2, dummies=2),
     }

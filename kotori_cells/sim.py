@@ -42,6 +42,12 @@ CROSSINGS = {
 }
 
 
+# Solver options of the settling sweep and of every deck of the signal path.
+# abstol stays at its default, because 1e-15 A kept the op from converging at
+# 125 C, and itl1 lets the two ss corners converge by Newton from the sweep.
+OPTIONS = "gmin=1e-15 reltol=1e-5 itl1=1000"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -161,7 +167,7 @@ def settled_nodes_from_header(circuit, text, label, step=1.0, start=125, folder=
     else:
         analysis = f"dc temp {start} {temp:g} {sweep_step(start, temp, step):.9g}"
     deck = (f"* settled nodes at {label}\n{head}{circuit}\n"
-            ".options gmin=1e-15 abstol=1e-15 reltol=1e-5\n"
+            f".options {OPTIONS}\n"
             f".control\nset num_threads=1\n{analysis}\n"
             "set wr_vecnames\nset wr_singlescale\noption numdgt=12\nwrdata nodes.txt all\n.endc\n.end\n")
     own = folder is None

@@ -15,13 +15,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from kotori_cells import sim  # noqa: E402
 from kotori_cells.tables import markdown, plain  # noqa: E402
+from kotori_cells.blocks.capsense_amp import stage2  # noqa: E402
 from kotori_cells.blocks.capsense_amp.stage2 import Path as SignalPath  # noqa: E402
 from study_stage1 import StudyError, finite  # noqa: E402
 
 BENCH    = ROOT / "benches" / "stage2" / "path.sp"
 INCLUDE  = ".include ../../build/netlists/capsense_path.spice"
 PARAMS   = ".param vtune=0"
-MAX_JOBS = 3
+MAX_JOBS = 8
 
 # rows and budgets
 GAIN_ROW_DB      = (37.0, 46.0)
@@ -33,24 +34,37 @@ STAGE2_BUDGET_UA = 110.0
 BIAS_BUDGET_UA   = 35.0
 TOTAL_ROW_UA     = 250.0
 HEADROOM_MV      = 50.0
+PATH_AIM_DB      = (40.0, 43.0)
+RESISTOR_MOHM    = (10.0, 50.0)
+HIGHPASS_HZ      = 20e3
+INPUT_LEVEL_MV   = 5.0
 SETTLED_MV       = 1.0
-SETTLED_NETS     = {"inp": "v_inp", "xdut.a": "v_a", "xdut.a2": "v_a2", "xdut.inr2": "v_inr2", "xdut.s2p": "v_s2p"}
+SETTLED_NETS     = {"inp": "v_inp", "xdut.a": "v_a", "xdut.s2p": "v_s2p", "xdut.s2n": "v_s2n", "outp": "v_outp",
+                    "outn": "v_outn", "xdut.vt2": "v_vt2"}
 TEMPERATURE_STEP = 5.0
 
 # noise-efficiency factor
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 
+# second checks at tt: the input resistor against its hand formula, the
+# high-pass corner against 1/(2 pi R C) and the stage-2 gain against the
+# small-signal model of the folding node
+RESISTOR_HAND = 0.35
+HIGHPASS_HAND = 0.20
+STAGE2_MODEL_DB = 1.0
+
 STACKED = ("mp_tail2", "mp_in2_p", "mn_sink2_p", "mn_fb_p", "mn_cas2_p", "mp_source2_p", "mp_in2_n", "mn_sink2_n",
            "mn_fb_n", "mn_cas2_n", "mp_source2_n", "mn_cm2_tail", "mn_cm2_sense", "mn_cm2_ref", "mp_cm2_out",
-           "mp_rep_tail2", "mp_rep2_p", "mp_servo2_tail", "mp_servo2_in", "mp_servo2_ref", "mn_servo2_o",
-           "mn_out_sink", "mp_level2", "mn_level2_top", "mp_ref_k", "mn_ref_top_a", "mn_ref_top_b")
-FIGURES = ("idd_ua", "stage1_ua", "stage2_ua", "tail2_ua", "cascode2_ua", "sink2_ua", "feedback_ua",
-           "branch_a_ua", "branch_b_ua", "startup_ua", "v_inp", "v_a", "v_s1p", "v_s2p", "v_s2n", "v_inr2",
-           "v_vt2", "v_a2", "v_drop2", "v_cs", "v_fp", "v_outp", "v_outn", "v_vcm2", "v_vbn", "gm_in2_us",
-           "gds_in2_us", "gm_cas2_us", "gds_cas2_us", "gds_sink2_us", "gds_fb_us", "gds_source2_us", "gm_fb_us",
-           "gm_ref_us", "gain_1m_db", "flat_100k_db", "flat_2m_db", "bridge_db", "stage1_db", "coupling_db",
-           "stage2_db", "sense_stage1", "sense_out", "noise_1m_nv") + tuple(f"headroom_{part}" for part in STACKED)
+           "mp_cm2_rout", "mn_cm2_mout", "mp_rin2_copy", "mp_rin2_return", "mn_rin2_sink", "mn_out_sink",
+           "mp_level2_source", "mp_ref_k", "mn_ref_top_a")
+FIGURES = ("idd_ua", "stage1_ua", "stage2_ua", "tail2_ua", "replica2_ua", "return2_ua", "cascode2_ua", "sink2_ua",
+           "feedback_ua", "branch_a_ua", "branch_b_ua", "startup_ua", "v_inp", "v_a", "v_s1p", "v_s2p", "v_s2n",
+           "v_vt2", "v_vgr", "v_cs", "v_fp", "v_outp", "v_outn", "v_vcm2", "v_vbn", "r_in2_mohm", "s2p_vt2_mv",
+           "s2n_vt2_mv", "c_couple_ff", "c_gate2_ff", "gm_in2_us", "gds_in2_us", "gm_cas2_us", "gds_cas2_us",
+           "gds_sink2_us", "gds_fb_us", "gds_source2_us", "gm_fb_us", "gm_ref_us", "gain_1m_db", "flat_100k_db",
+           "flat_2m_db", "bridge_db", "stage1_db", "coupling_db", "stage2_db", "stage2_100k_db", "sense_stage1",
+           "sense_out", "gmb_cas2_us", "r_load_kohm", "highpass_hz", "noise_1m_nv") + tuple(f"headroom_{part}" for part in STACKED)
 
 
 # ------------------------------------------------------------------------------
@@ -71,22 +85,25 @@ def bench_parts(netlist, vtune=0.0):
 
 
 def parse_bench(output, corner):
-    """Every figure of one run, each printed once, and whether the op fell back from Newton's method."""
-    found = sim.counted(output, {name: 1 for name in FIGURES}, corner, fallback_allowed=True)
-    run = {name: values[0] for name, values in found.items()}
-    run["fallback"] = bool(sim.FALLBACK.search(output))
-    return run
+    """Every figure of one run, each printed once; an op that fell back from Newton's method is refused."""
+    found = sim.counted(output, {name: 1 for name in FIGURES}, corner)
+    return {name: values[0] for name, values in found.items()}
 
 
 def check_settled(run, nodes, corner):
-    """The bench's op must reproduce the voltages of the temperature sweep."""
+    """Largest distance in mV from an op level to the temperature sweep, and its net; past SETTLED_MV it fails."""
+    worst_net, worst_mv = None, -1.0
     for net, figure in SETTLED_NETS.items():
         if net not in nodes:
             raise StudyError(f"{corner}: the temperature sweep gave no voltage for {net}")
         finite(run[figure], nodes[net])
-        if abs(run[figure] - nodes[net]) * 1e3 > SETTLED_MV:
+        miss = abs(run[figure] - nodes[net]) * 1e3
+        if miss > SETTLED_MV:
             raise StudyError(f"{corner}: the op put {net} at {run[figure]:.4f} V, "
                              f"the temperature sweep at {nodes[net]:.4f} V")
+        if miss > worst_mv:
+            worst_net, worst_mv = net, miss
+    return worst_net, worst_mv
 
 
 def run_corner(netlist, corner):
@@ -94,7 +111,7 @@ def run_corner(netlist, corner):
     nodes = sim.settled_nodes(circuit, corner, step=TEMPERATURE_STEP)
     output = sim.run(f"{title}\n{sim.header(corner)}{circuit}{sim.nodeset(nodes)}{control}")
     run = parse_bench(output, corner)
-    check_settled(run, nodes, corner)
+    run["gap_net"], run["gap_mv"] = check_settled(run, nodes, corner)
     return run
 
 
@@ -140,10 +157,27 @@ def noise_efficiency(noise_nv, current_ua, temperature_c):
     return noise_nv * 1e-9 * math.sqrt(2 * current_ua * 1e-6 / (math.pi * thermal * 4 * BOLTZMANN * kelvin))
 
 
+def input_resistor(run):
+    """Input resistor in MOhm and the worse of S2P and S2N from VT2 in mV, signed."""
+    finite(run["r_in2_mohm"], run["s2p_vt2_mv"], run["s2n_vt2_mv"])
+    level = max((run["s2p_vt2_mv"], run["s2n_vt2_mv"]), key=abs)
+    return run["r_in2_mohm"], level
+
+
 def failures(runs):
     """Every row, budget and headroom bound missed, one line each."""
     found = []
     for corner, run in runs.items():
+        resistance, level = input_resistor(run)
+        if not RESISTOR_MOHM[0] <= resistance <= RESISTOR_MOHM[1]:
+            found.append(f"{corner}: input resistor {resistance:.1f} MOhm outside {RESISTOR_MOHM[0]:g} to "
+                         f"{RESISTOR_MOHM[1]:g} MOhm")
+        if abs(level) > INPUT_LEVEL_MV:
+            found.append(f"{corner}: input {level:+.2f} mV from VT2, beyond {INPUT_LEVEL_MV:g} mV")
+        finite(run["highpass_hz"])
+        if run["highpass_hz"] > HIGHPASS_HZ:
+            found.append(f"{corner}: high-pass corner {run['highpass_hz'] / 1e3:.2f} kHz over "
+                         f"{HIGHPASS_HZ / 1e3:g} kHz")
         gain = run["gain_1m_db"]
         if not GAIN_ROW_DB[0] <= gain <= GAIN_ROW_DB[1]:
             found.append(f"{corner}: gain {gain:.2f} dB outside {GAIN_ROW_DB[0]:g} to {GAIN_ROW_DB[1]:g} dB")
@@ -165,14 +199,114 @@ def failures(runs):
 
 
 def aim_misses(runs):
-    """Corners where stage 2 from its own input leaves the aim of the gain budget."""
-    return [f"{corner}: stage 2 {run['stage2_db']:.2f} dB" for corner, run in runs.items()
-            if not STAGE2_AIM_DB[0] <= run["stage2_db"] <= STAGE2_AIM_DB[1]]
+    """Corners where stage 2 from its own input or the whole path leaves the aim of the gain budget."""
+    found = []
+    for corner, run in runs.items():
+        if not STAGE2_AIM_DB[0] <= run["stage2_db"] <= STAGE2_AIM_DB[1]:
+            found.append(f"{corner}: stage 2 {run['stage2_db']:.2f} dB")
+        if not PATH_AIM_DB[0] <= run["gain_1m_db"] <= PATH_AIM_DB[1]:
+            found.append(f"{corner}: whole path {run['gain_1m_db']:.2f} dB")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Second checks
+# ------------------------------------------------------------------------------
+
+def resistor_ratio(found=None):
+    """Replica W/L over the W/L of one input chain, from the drawn cells; both must share their unit."""
+    cells = {part.instance: part.primitive for part in (found or stage2.parts())}
+    chain, replica = cells["input_resistor2"], cells["resistor_replica2"]
+    if (chain.kind, chain.finger, chain.l) != (replica.kind, replica.finger, replica.l):
+        raise StudyError("the input resistor and its replica must be drawn from one unit device")
+    replica_ratio = replica.finger * replica.unit_fingers * replica.reference_units / replica.l
+    chain_ratio = 2 * chain.unit_count * chain.finger / (chain.series * chain.l)
+    return replica_ratio / chain_ratio
+
+
+def resistor_hand_mohm(ratio, current_ua, temperature_c):
+    """Vt times the ratio over the replica current: a weak-inversion chain at VDS near zero."""
+    finite(ratio, current_ua, temperature_c)
+    if ratio <= 0 or current_ua <= 0:
+        raise StudyError(f"the hand resistance needs a positive ratio and current, got {ratio!r} and "
+                         f"{current_ua!r}")
+    thermal = BOLTZMANN * (temperature_c + 273.15) / CHARGE
+    return thermal * ratio / (current_ua * 1e-6) / 1e6
+
+
+def highpass_hand_hz(run):
+    """1/(2 pi R C), with C the coupling capacitor and the input device's gate."""
+    finite(run["r_in2_mohm"], run["c_couple_ff"], run["c_gate2_ff"])
+    resistance = run["r_in2_mohm"] * 1e6
+    capacitance = (run["c_couple_ff"] + run["c_gate2_ff"]) * 1e-15
+    if resistance <= 0 or capacitance <= 0:
+        raise StudyError(f"the hand corner needs a positive R and C, got {resistance!r} and {capacitance!r}")
+    return 1 / (2 * math.pi * resistance * capacitance)
+
+
+def stage2_model_db(run):
+    """Stage-2 gain from the op: input gm into the folding node, shared with the cascode, into the load.
+
+    The folding node's own conductance is the sink, the feedback device and
+    the input device. Each output sees half the load, the load source and the
+    cascode's output conductance, degenerated by the folding node.
+    """
+    names = ("gm_in2_us", "gds_in2_us", "gm_cas2_us", "gmb_cas2_us", "gds_cas2_us", "gds_sink2_us", "gds_fb_us",
+             "gds_source2_us", "r_load_kohm")
+    finite(*(run[name] for name in names))
+    if run["r_load_kohm"] <= 0 or run["gm_in2_us"] <= 0 or run["gm_cas2_us"] <= 0:
+        raise StudyError("the stage-2 model needs a positive load, input gm and cascode gm")
+    fold = (run["gds_sink2_us"] + run["gds_fb_us"] + run["gds_in2_us"]) * 1e-6
+    cascode = (run["gm_cas2_us"] + run["gmb_cas2_us"] + run["gds_cas2_us"]) * 1e-6
+    cascode_out = run["gds_cas2_us"] * 1e-6 * fold / (cascode + fold)
+    output = 1 / (1 / (run["r_load_kohm"] * 1e3) + run["gds_source2_us"] * 1e-6 + cascode_out)
+    entering = cascode / (1 + run["gds_cas2_us"] * 1e-6 * output)
+    gain = run["gm_in2_us"] * 1e-6 * entering / (entering + fold) * output
+    return 20 * math.log10(gain)
+
+
+def second_checks(run, temperature_c, ratio):
+    """The three second checks of one run: (name, bench, hand or model, error, bound, met)."""
+    hand_r = resistor_hand_mohm(ratio, run["replica2_ua"], temperature_c)
+    hand_f = highpass_hand_hz(run)
+    model = stage2_model_db(run)
+    resistor_error = run["r_in2_mohm"] / hand_r - 1
+    highpass_error = run["highpass_hz"] / hand_f - 1
+    gain_error = run["stage2_100k_db"] - model
+    return [
+        ("input resistor (MOhm)", run["r_in2_mohm"], hand_r, resistor_error, RESISTOR_HAND,
+         abs(resistor_error) <= RESISTOR_HAND),
+        ("high-pass corner (kHz)", run["highpass_hz"] / 1e3, hand_f / 1e3, highpass_error, HIGHPASS_HAND,
+         abs(highpass_error) <= HIGHPASS_HAND),
+        ("stage-2 gain at 100 kHz (dB)", run["stage2_100k_db"], model, gain_error, STAGE2_MODEL_DB,
+         abs(gain_error) <= STAGE2_MODEL_DB),
+    ]
+
+
+def second_check_misses(runs, ratio):
+    """Second checks at tt that miss their bound; a study without tt has none to make."""
+    if "tt" not in runs:
+        return []
+    return [f"tt: {name} {bench:.4g} against {hand:.4g}, {error:+.3g} beyond {bound:g}"
+            for name, bench, hand, error, bound, met in second_checks(runs["tt"], sim.temperature("tt"), ratio)
+            if not met]
 
 
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
+
+def second_table(runs, ratio):
+    rows = []
+    for corner, run in runs.items():
+        for name, bench, hand, error, bound, met in second_checks(run, sim.temperature(corner), ratio):
+            error_text = f"{error:+.2f} dB" if "dB" in name else f"{error * 100:+.1f} %"
+            rows.append([corner, name, f"{bench:.4g}", f"{hand:.4g}", error_text,
+                         ("met" if met else "missed") if corner == "tt" else ""])
+    return {"title": "Second checks, held at tt: input resistor against Vt x ratio / I, high-pass corner against "
+                     "1/(2 pi R C), stage-2 gain against the folding-node model",
+            "head": ["corner", "figure", "bench", "hand or model", "difference", "at tt"], "rows": rows}
+
 
 def path_table(runs):
     rows = []
@@ -183,23 +317,28 @@ def path_table(runs):
                      f"{run['stage2_db']:.2f}", f"{run['sense_stage1']:.3g}", f"{run['sense_out']:.3g}",
                      f"{run['noise_1m_nv']:.2f}", f"{run['stage1_ua']:.1f}", f"{run['stage2_ua']:.1f}",
                      f"{bias_ua(run):.1f}", f"{run['idd_ua']:.1f}", f"{least:.0f} ({', '.join(parts)})",
-                     "fallback" if run["fallback"] else "Newton"])
+                     f"Newton, {run['gap_mv']:.3f} mV ({run['gap_net']})"])
     return {"title": "Whole path at each corner and crossing, tuning pair off, feedback gates on VBN",
             "head": ["corner", "gain dB", "100k dB", "2M dB", "bridge dB", "stage 1 dB", "coupling dB",
                      "stage 2 dB", "real S1", "real out", "noise nV/rtHz", "stage 1 uA", "stage 2 uA", "bias uA",
-                     "idd uA", "least headroom mV", "op"],
+                     "idd uA", "least headroom mV", "op, largest gap to the sweep"],
             "rows": rows}
 
 
 def level_table(runs):
-    rows = [[corner, f"{run['v_vt2']:.3f}", f"{run['v_inr2']:.3f}", f"{run['v_s2p']:.3f}", f"{run['v_s2n']:.3f}",
-             f"{run['v_a2']:.3f}", f"{run['v_drop2']:.3f}", f"{run['v_cs']:.3f}", f"{run['v_fp']:.3f}",
-             f"{run['v_outp']:.3f}", f"{run['v_vcm2']:.3f}", f"{run['tail2_ua']:.1f}", f"{run['cascode2_ua']:.1f}",
-             f"{run['branch_a_ua']:.3f}", f"{run['branch_b_ua']:.3f}", f"{branch_ratio(run):.4f}"]
-            for corner, run in runs.items()]
-    return {"title": "Stage-2 levels in V, the reference's branches and the stage's currents in uA",
-            "head": ["corner", "VT2", "INR2", "S2P", "S2N", "A2", "S2P less A2", "CS", "FP", "OUTP", "VCM2",
-                     "tail", "cascode", "branch unit", "branch K", "K over unit"],
+    rows = []
+    for corner, run in runs.items():
+        resistance, level = input_resistor(run)
+        rows.append([corner, f"{run['v_vt2']:.3f}", f"{run['v_vgr']:.3f}", f"{run['s2p_vt2_mv']:+.3f}",
+                     f"{run['s2n_vt2_mv']:+.3f}", f"{resistance:.1f}", f"{run['highpass_hz'] / 1e3:.2f}",
+                     f"{run['replica2_ua']:.3f}", f"{run['return2_ua']:.3f}", f"{run['v_cs']:.3f}",
+                     f"{run['v_fp']:.3f}", f"{run['v_outp']:.3f}", f"{run['v_vcm2']:.3f}", f"{run['tail2_ua']:.1f}",
+                     f"{run['cascode2_ua']:.1f}", f"{run['branch_a_ua']:.3f}", f"{run['branch_b_ua']:.3f}",
+                     f"{branch_ratio(run):.4f}"])
+    return {"title": "Stage-2 levels in V, input bias, the reference's branches and the stage's currents in uA",
+            "head": ["corner", "VT2", "VGR", "S2P less VT2 mV", "S2N less VT2 mV", "input resistor MOhm",
+                     "high-pass kHz", "replica uA", "return uA", "CS", "FP", "OUTP", "VCM2", "tail", "cascode",
+                     "branch unit", "branch K", "K over unit"],
             "rows": rows}
 
 
@@ -218,24 +357,35 @@ def headroom_table(runs):
 # Main
 # ------------------------------------------------------------------------------
 
+def noise_line(runs):
+    if "tt" not in runs:
+        return ""
+    run = runs["tt"]
+    factor = noise_efficiency(run["noise_1m_nv"], run["idd_ua"], sim.temperature("tt"))
+    return (f"NEF at tt: {factor:.2f} from {run['noise_1m_nv']:.2f} nV/rtHz at 1 MHz and "
+            f"{run['idd_ua']:.1f} uA from VDD and the reference")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--markdown", action="store_true")
-    parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
+    parser.add_argument("--jobs", type=int, default=3, choices=range(1, MAX_JOBS + 1))
     parser.add_argument("--corners", default=",".join(list(sim.CORNERS) + list(sim.CROSSINGS)))
     args = parser.parse_args()
     corners = args.corners.split(",")
     render = markdown if args.markdown else plain
     try:
+        ratio = resistor_ratio()
         runs = run_corners(corners, args.jobs)
-        tables = [path_table(runs), level_table(runs), headroom_table(runs)]
+        tables = [path_table(runs), level_table(runs), headroom_table(runs), second_table(runs, ratio)]
         print("\n\n".join(render(table) for table in tables))
-        failed = failures(runs)
+        print("\n" + noise_line(runs))
+        failed = failures(runs) + second_check_misses(runs, ratio)
         missed = aim_misses(runs)
     except (ValueError, RuntimeError) as error:
         sys.exit(f"study_stage2: {error}")
     if missed:
-        print("\nstage 2 outside the aim of the gain budget:\n" + "\n".join(missed))
+        print("\noutside the aim of the gain budget:\n" + "\n".join(missed))
     if failed:
         sys.exit("study_stage2: the path misses a bound\n" + "\n".join(failed))
 

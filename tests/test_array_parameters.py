@@ -7,10 +7,12 @@ import math
 import pytest
 
 from conftest import ACTIV, hole_box, merged, polygons, refused
-from kotori_cells.primitives import CascodeStack, DiffPair, Mirror, array
+from kotori_cells.primitives import CascodeStack, DiffPair, Mirror, MosResistor, array
 
-PRIMITIVES = [DiffPair, Mirror, CascodeStack]
+PRIMITIVES = [DiffPair, Mirror, CascodeStack, MosResistor]
 UM         = 1000
+# parameters kept under another attribute name
+KEPT_AS    = {"units": "unit_count"}
 
 
 def assert_kept(built, options):
@@ -19,10 +21,11 @@ def assert_kept(built, options):
             continue
         if isinstance(value, list):
             value = tuple(value)
+        kept = getattr(built, KEPT_AS.get(name, name))
         if isinstance(value, float):
-            assert getattr(built, name) == pytest.approx(value)
+            assert kept == pytest.approx(value)
         else:
-            assert getattr(built, name) == value
+            assert kept == value
 
 
 # ------------------------------------------------------------------------------
@@ -104,6 +107,9 @@ def test_counts_accept_numpy_integers():
     assert all(type(value) is int for value in (pair.fingers, pair.rows, pair.dummies))
     mirror = Mirror(ratios=[numpy.int64(4)], reference_units=numpy.int16(2))
     assert mirror.counts() == {"REF": 2, "OUT1": 8}
+    resistor = MosResistor(series=numpy.int64(3), units=numpy.int32(2))
+    assert (resistor.series, resistor.unit_count) == (3, 2)
+    assert all(type(value) is int for value in (resistor.series, resistor.unit_count))
 
 
 @pytest.mark.parametrize("fingers, rows", [(12, 4), (8, 3), (64, 3), (20, 8)])
@@ -251,6 +257,66 @@ def test_cascode_accepts_inside_limit(options):
 
 
 # ------------------------------------------------------------------------------
+# MosResistor
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("options, start, fragment", [
+    ({"finger": 0.29},   "finger = 0.29 ",  "allowed range 0.3 to 10 um"),
+    ({"finger": 10.01},  "finger = 10.01 ", "allowed range 0.3 to 10 um"),
+    ({"finger": 0.305},  "finger = 0.305 ", "10 nm grid"),
+    ({"l": 0.12},        "l = 0.12 ",       "allowed range 0.13 to 10 um"),
+    ({"l": 10.01},       "l = 10.01 ",      "allowed range 0.13 to 10 um"),
+    ({"l": 2.005},       "l = 2.005 ",      "10 nm grid"),
+    ({"series": 0},      "series = 0 ",     "allowed range 1 to 8"),
+    ({"series": 9},      "series = 9 ",     "allowed range 1 to 8"),
+    ({"units": 0},       "units = 0 ",      "allowed range 1 to 8"),
+    ({"units": 9},       "units = 9 ",      "allowed range 1 to 8"),
+    ({"dummies": 0},     "dummies = 0 ",    "allowed range 1 to 4"),
+    ({"dummies": 5},     "dummies = 5 ",    "allowed range 1 to 4"),
+])
+def test_mos_resistor_refuses_past_limit(options, start, fragment):
+    refused(lambda: MosResistor(**options), start, fragment)
+
+
+@pytest.mark.parametrize("options", [
+    {"finger": 0.3}, {"finger": 0.31}, {"finger": 9.99}, {"finger": 10.0},
+    {"l": 0.13}, {"l": 0.14}, {"l": 9.99}, {"l": 10.0},
+    {"series": 1}, {"series": 2}, {"series": 7}, {"series": 8},
+    {"units": 1}, {"units": 2}, {"units": 7}, {"units": 8},
+    {"dummies": 1}, {"dummies": 4},
+])
+def test_mos_resistor_accepts_inside_limit(options):
+    assert_kept(MosResistor(**options), options)
+
+
+def test_mos_resistor_devices():
+    built = MosResistor("nmos", 0.4, 3.0, 3, 2)
+    assert built.devices() == [
+        array.Device("a1",    "XA1", "G",   "S",   0.4, 3.0, 1, 4),
+        array.Device("a2",    "XA2", "G",   "XA1", 0.4, 3.0, 1, 4),
+        array.Device("a3",    "DA",  "G",   "XA2", 0.4, 3.0, 1, 4),
+        array.Device("b1",    "XB1", "G",   "S",   0.4, 3.0, 1, 4),
+        array.Device("b2",    "XB2", "G",   "XB1", 0.4, 3.0, 1, 4),
+        array.Device("b3",    "DB",  "G",   "XB2", 0.4, 3.0, 1, 4),
+        array.Device("dummy", "S",   "VSS", "S",   0.4, 3.0, 1, 2),
+    ]
+    assert built.ports == ("DA", "DB", "G", "S", "VSS")
+
+
+@pytest.mark.parametrize("series, columns", [
+    (1, ("DA", "S")),
+    (3, ("XA1", "XA2", "DA", "XA2", "XA1", "S")),
+])
+def test_mos_resistor_unit_columns(series, columns):
+    fingers, nets = MosResistor(series=series, units=2, dummies=1).rows_of_fingers()[0]
+    # two halves of two units of 2 x series fingers, a dummy at each end
+    assert len(fingers) == 2 * 2 * 2 * series + 2
+    assert all(finger.gate == "G" for finger in fingers[1:-1])
+    assert tuple(nets[2:2 + len(columns)]) == columns
+    assert tuple(nets[2 + len(columns):2 + 2 * len(columns)]) == columns
+
+
+# ------------------------------------------------------------------------------
 # Latch-up size
 # ------------------------------------------------------------------------------
 
@@ -340,6 +406,33 @@ def test_cascode_largest_fits_latchup():
     assert y1 - y0 < 40.0 < x1 - x0
 
 
+def test_mos_resistor_largest_fits_latchup():
+    # the deepest bus channel under 10 um fingers still leaves the row below 40 um high
+    built = MosResistor("nmos", 10.0, 10.0, 8, 8, 4)
+    x0, y0, x1, y1 = built.plan().inner
+    assert y1 - y0 < 40.0 < x1 - x0
+    assert built.latchup_distance() < 20.0
+
+
+# No size within its ranges brings a resistor row within reach of the 20 um
+# limit, so its check is run against a lowered one.
+def test_mos_resistor_latchup_boundary(monkeypatch):
+    limit = 5.0
+    monkeypatch.setattr(array, "LATCHUP", limit)
+
+    def build(finger):
+        return MosResistor("nmos", finger, 1.0, 2, 1)
+
+    accepted, past, message = latchup_boundary(build, 3.0, 0.01)
+    assert message.startswith("the array would be "), message
+    assert f"LU.a and LU.b allow {limit:g} um" in message, message
+    assert "so finger, l, series or units must give" in message, message
+    assert farthest_diffusion(*build(accepted).layout()) <= limit
+
+    monkeypatch.setattr(array.MatchedArray, "check_size", lambda self: None)
+    assert farthest_diffusion(*build(past).layout()) > limit
+
+
 # ------------------------------------------------------------------------------
 # Garbled inputs
 # ------------------------------------------------------------------------------
@@ -352,6 +445,7 @@ COUNTS   = [4.0, "4", math.nan, math.inf, True, None, [4]]
     (DiffPair, "finger"), (DiffPair, "l"),
     (Mirror, "finger"), (Mirror, "l"),
     (CascodeStack, "finger"), (CascodeStack, "l_main"), (CascodeStack, "l_cascode"),
+    (MosResistor, "finger"), (MosResistor, "l"),
 ])
 @pytest.mark.parametrize("value", LENGTHS, ids=lambda value: repr(value)[:10])
 def test_refuses_garbled_length(primitive, name, value):
@@ -363,6 +457,7 @@ def test_refuses_garbled_length(primitive, name, value):
     (Mirror, "unit_fingers", 2, 8), (Mirror, "rows", 1, 8), (Mirror, "dummies", 1, 4),
     (Mirror, "reference_units", 1, 16),
     (CascodeStack, "fingers", 2, 32), (CascodeStack, "dummies", 1, 4),
+    (MosResistor, "series", 1, 8), (MosResistor, "units", 1, 8), (MosResistor, "dummies", 1, 4),
 ])
 @pytest.mark.parametrize("value", COUNTS, ids=lambda value: repr(value)[:10])
 def test_refuses_garbled_count(primitive, name, low, high, value):
@@ -373,7 +468,9 @@ def test_refuses_garbled_count(primitive, name, low, high, value):
     (lambda: DiffPair(finger=math.nan),       "finger = ",    "0.6 to 10 um"),
     (lambda: Mirror(l="1.0"),                 "l = ",         "0.13 to 10 um"),
     (lambda: CascodeStack(l_cascode=None),    "l_cascode = ", "0.13 to 10 um"),
-], ids=["pair_finger", "mirror_l", "cascode_l_cascode"])
+    (lambda: MosResistor(finger="0.5"),       "finger = ",    "0.3 to 10 um"),
+    (lambda: MosResistor(l=None),             "l = ",         "0.13 to 10 um"),
+], ids=["pair_finger", "mirror_l", "cascode_l_cascode", "resistor_finger", "resistor_l"])
 def test_garbled_length_gives_range(build, start, fragment):
     refused(build, start, fragment)
 

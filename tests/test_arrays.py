@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ACTIV, CONT, METAL1, NWELL, PSD, merged, polygons, statements, texts
 from extraction import METAL3, TEXTS, extract
-from kotori_cells.primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror
+from kotori_cells.primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, MosResistor
 from kotori_cells.primitives.mirror import spread
 
 GRID = 0.005
@@ -47,11 +47,17 @@ CELLS = {
     "cascode_n":       lambda: CascodeStack(),
     "cascode_p":       lambda: CascodeStack("pmos", 0.8, 0.6, 0.3, 6, 2),
     "cascode_bias":    lambda: CascodeStack("nmos", 2.4, 2.0, 1.0, 4, 1),
+    "resistor_n":      lambda: MosResistor(),
+    "resistor_single": lambda: MosResistor("nmos", 0.3, 0.13, 1, 1, 1),
+    "resistor_pair":   lambda: MosResistor("nmos", 1.0, 0.5, 2, 3, 1),
+    "resistor_p":      lambda: MosResistor("pmos", 0.8, 1.0, 3, 2, 2),
 }
-PAIRS    = [key for key in CELLS if key.startswith("pair")]
-MIRRORS  = [key for key in CELLS if key.startswith("mirror")]
-CASCODES = [key for key in CELLS if key.startswith("cascode")]
-SAMPLE   = ["pair_stage1", "pair_p", "mirror_1_4_n", "mirror_named", "cascode_n", "cascode_p"]
+PAIRS     = [key for key in CELLS if key.startswith("pair")]
+MIRRORS   = [key for key in CELLS if key.startswith("mirror")]
+CASCODES  = [key for key in CELLS if key.startswith("cascode")]
+RESISTORS = [key for key in CELLS if key.startswith("resistor")]
+SAMPLE    = ["pair_stage1", "pair_p", "mirror_1_4_n", "mirror_named", "cascode_n", "cascode_p",
+             "resistor_n", "resistor_p"]
 
 
 class Drawn(NamedTuple):
@@ -115,19 +121,36 @@ def schematic_devices(primitive):
 
 
 def internal_nets(primitive, devices):
-    """Extracted name of each schematic net that carries no label, found through its devices."""
-    candidates = {}
-    for device in schematic_devices(primitive):
-        for inner, outer in ((device.drain, device.source), (device.source, device.drain)):
-            if inner in primitive.ports or outer not in primitive.ports:
-                continue
-            reached = {net for found in devices if found.gate == device.gate and outer in found.diffusion
-                       for net in found.diffusion if net != outer}
-            candidates[inner] = candidates.get(inner, reached) & reached
+    """Extracted name of each schematic net that carries no label, found through its devices.
+
+    Nets next to a port are matched first, then nets next to those, so a
+    chain of internal nets is matched from its ends inward.
+    """
+    schematic = schematic_devices(primitive)
     names = {}
+    while True:
+        candidates = {}
+        for device in schematic:
+            for inner, outer in ((device.drain, device.source), (device.source, device.drain)):
+                if inner in primitive.ports or inner in names:
+                    continue
+                if outer in primitive.ports:
+                    known = outer
+                elif outer in names:
+                    known = names[outer]
+                else:
+                    continue
+                reached = {net for found in devices if found.gate == device.gate and known in found.diffusion
+                           for net in found.diffusion
+                           if net != known and net not in primitive.ports and net not in names.values()}
+                candidates[inner] = candidates.get(inner, reached) & reached
+        matched = {net: reached for net, reached in candidates.items() if len(reached) == 1}
+        if not matched:
+            break
+        names.update((net, reached.pop()) for net, reached in matched.items())
+
     for net, reached in candidates.items():
         assert len(reached) == 1, f"{net} matches {sorted(reached)}"
-        names[net] = reached.pop()
     assert len(set(names.values())) == len(names), names
     return names
 
@@ -185,7 +208,7 @@ def test_extraction_refuses_truncated_file(tmp_path):
 
 @pytest.mark.parametrize("key", ["mirror_1_n", "mirror_4_n", "mirror_1_4_n", "mirror_1_p", "mirror_4_p",
                                  "mirror_1_4_p", "mirror_tail", "pair_stage1", "pair_p", "pair_three_rows",
-                                 "cascode_n", "cascode_p", "cascode_bias"])
+                                 "cascode_n", "cascode_p", "cascode_bias", *RESISTORS])
 def test_branch_width_matches_netlist(drawn, key):
     primitive, _, _, devices = drawn(key)
     names = internal_nets(primitive, devices)
@@ -205,10 +228,17 @@ def test_branch_width_matches_netlist(drawn, key):
     assert counted == len(devices)
 
 
-def test_cascode_internal_nets_unlabelled(drawn):
-    primitive, _, _, devices = drawn("cascode_n")
+@pytest.mark.parametrize("key, nets", [
+    ("cascode_n",       ["XA", "XB"]),
+    ("resistor_n",      ["XA1", "XA2", "XA3", "XB1", "XB2", "XB3"]),
+    ("resistor_single", []),
+    ("resistor_pair",   ["XA1", "XB1"]),
+    ("resistor_p",      ["XA1", "XA2", "XB1", "XB2"]),
+])
+def test_internal_nets_unlabelled(drawn, key, nets):
+    primitive, _, _, devices = drawn(key)
     names = internal_nets(primitive, devices)
-    assert sorted(names) == ["XA", "XB"]
+    assert sorted(names) == nets
     assert all(name.startswith("$") for name in names.values())
 
 
@@ -228,7 +258,7 @@ def test_pair_common_centroid(drawn, key):
     assert ay == pytest.approx(by, abs=GRID)
 
 
-@pytest.mark.parametrize("key", PAIRS + ["mirror_rows", "cascode_p"])
+@pytest.mark.parametrize("key", PAIRS + ["mirror_rows", "cascode_p"] + RESISTORS)
 def test_rows_end_in_dummies(drawn, key):
     primitive, _, _, devices = drawn(key)
     rows = rows_of(devices)
@@ -242,20 +272,22 @@ def test_rows_end_in_dummies(drawn, key):
         assert all(device.diffusion == ("S", "S") for device in row[:count] + row[-count:])
 
 
-@pytest.mark.parametrize("key", CASCODES)
-def test_cascode_halves_mirrored(drawn, key):
+@pytest.mark.parametrize("key", CASCODES + RESISTORS)
+def test_halves_mirrored(drawn, key):
     primitive, _, _, devices = drawn(key)
     names = internal_nets(primitive, devices)
     centre, _ = array_centre(devices)
 
-    def half(nets):
+    def half(label):
+        nets = {f"D{label}"} | {found for net, found in names.items() if net.startswith(f"X{label}")}
         return sorted((round(device.x, 3), round(device.y, 3), device.gate, round(device.w, 3), round(device.l, 3))
                       for device in devices if set(device.diffusion) & nets)
 
-    side_a = half({names["XA"], "DA"})
-    side_b = half({names["XB"], "DB"})
+    side_a = half("A")
+    side_b = half("B")
     mirrored = sorted((round(2 * centre - x, 3), y, gate, w, l) for x, y, gate, w, l in side_a)
-    assert len(side_a) == 2 * primitive.fingers
+    active = sum(device.ng * device.m for device in primitive.devices() if device.name != "dummy")
+    assert len(side_a) == active // 2
     assert mirrored == side_b
     assert max(x for x, *_ in side_a) < centre < min(x for x, *_ in side_b)
 

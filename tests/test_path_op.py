@@ -15,10 +15,23 @@ from kotori_cells import sim  # noqa: E402
 from kotori_cells.blocks.capsense_amp.stage2 import Path  # noqa: E402
 
 
-@pytest.mark.xfail(strict=True, reason="the op of the whole path falls back from Newton's method to a transient "
-                                       "op, which leaves the stage-2 inputs unsettled (kotori:miss:path_op_newton)")
-def test_whole_path_op_converges_by_newton(tmp_path):
-    netlist = Path().write_netlist(tmp_path / "capsense_path.spice")
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    return Path().write_netlist(tmp_path_factory.mktemp("path") / "capsense_path.spice")
+
+
+# The bench refuses a fallback and an op more than 1 mV from the sweep, so a
+# run that returns has converged by Newton from the sweep's voltages.
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_settled_op_converges_by_newton(netlist, corner):
+    run = study.run_corner(netlist, corner)
+    assert run["gap_mv"] <= study.SETTLED_MV
+    assert set(study.SETTLED_NETS) >= {"inp", "xdut.a", "xdut.s2p", "xdut.s2n", "outp", "outn", "xdut.vt2"}
+
+
+@pytest.mark.xfail(strict=True, reason="a plain op of the whole path from nothing needs dynamic gmin stepping "
+                                       "at tt (kotori:miss:path_op_newton)")
+def test_whole_path_op_converges_by_newton(netlist):
     title, circuit, _ = study.bench_parts(netlist)
     deck = f"{title}\n{sim.header('tt')}{circuit}.control\nset num_threads=1\nop\nprint v(xdut.s2p)\n.endc\n.end\n"
     output = sim.run(deck)

@@ -2,15 +2,13 @@
 # test_stage2.py    stage-2 schematic, its cells and the whole path
 # ==============================================================================
 
-from fractions import Fraction
-
 import hdl21 as h
 import pytest
 
 from conftest import refused
 from kotori_cells.blocks.capsense_amp import sizing, stage1, stage2
 from kotori_cells.blocks.capsense_amp.stage2 import PATH_PORTS, PORTS, Path, Stage2
-from kotori_cells.primitives import PseudoResistor
+from kotori_cells.primitives import MosResistor, PseudoResistor
 from kotori_cells.primitives.array import MatchedArray
 
 
@@ -64,40 +62,51 @@ def test_rings_are_on_their_own_nets():
             assert part.nets[ring] == ring, part.instance
 
 
-def test_pseudo_resistors_have_their_source_side_at_the_node():
+def test_input_resistors_run_from_vt2_to_each_input():
+    part = by_instance(stage2.parts())["input_resistor2"]
+    assert isinstance(part.primitive, MosResistor)
+    assert (part.nets["DA"], part.nets["DB"], part.nets["S"], part.nets["G"]) == ("S2P", "S2N", "VT2", "VGR")
+    inner = [net for port, net in part.nets.items() if port.startswith("X")]
+    assert len(inner) == len(set(inner)) == 2 * (sizing.INPUT2_RESISTOR["series"] - 1)
+
+
+def test_input_resistor_and_replica_share_one_unit():
     parts = by_instance(stage2.parts())
-    for instance, node in (("pr2_p", "S2P"), ("pr2_n", "S2N"), ("pr2_rep", "INR2")):
-        assert isinstance(parts[instance].primitive, PseudoResistor)
-        assert (parts[instance].nets["A"], parts[instance].nets["B"]) == (node, "A2")
+    chain, replica = parts["input_resistor2"].primitive, parts["resistor_replica2"].primitive
+    assert (chain.kind, chain.finger, chain.l) == (replica.kind, replica.finger, replica.l)
+    assert replica.diode and not replica.ratios
+    assert parts["resistor_replica2"].nets["REF"] == "VGR" and parts["resistor_replica2"].nets["S"] == "VT2"
+    units = [device for device in chain.devices() if device.name != "dummy"]
+    assert {(device.w, device.l, device.ng) for device in units} == {(chain.finger, chain.l, 1)}
 
 
-def test_replica_cell_is_a_quarter_of_the_input_cell():
-    replica, cell = sizing.REPLICA2_PSEUDO_RES, sizing.INPUT2_PSEUDO_RES
-    assert replica["w"] == cell["w"]
-    assert replica["w"] / replica["l"] == pytest.approx(cell["w"] / cell["l"] / 4, rel=1e-12)
+def test_input_resistor_ratio_is_series_times_replica_over_two():
+    # a chain of n units has 1/n of a unit's W/L, two chains share each unit
+    # of the primitive, and the replica is its fingers in parallel
+    replica_fingers = 8 * 3
+    series = sizing.INPUT2_RESISTOR["series"]
+    assert study_ratio() == pytest.approx(replica_fingers * series / 2, rel=1e-12)
+
+
+def study_ratio():
+    from conftest import load_script
+    return load_script("study_stage2").resistor_ratio()
+
+
+def test_bias_copies_feed_the_replica_and_return_through_vt2():
     parts = by_instance(stage2.parts())
-    assert (parts["pr2_rep"].primitive.w, parts["pr2_rep"].primitive.l) == (replica["w"], replica["l"])
-    assert (parts["pr2_p"].primitive.w, parts["pr2_p"].primitive.l) == (cell["w"], cell["l"])
+    copies, back = parts["resistor_copies2"], parts["resistor_return2"]
+    assert (copies.nets["G"], copies.nets["REF"], copies.nets["RETURN"]) == ("VBPR", "VGR", "VRT")
+    assert (back.nets["REF"], back.nets["SINK"], back.nets["S"]) == ("VRT", "VT2", "VSS")
+    # the input level's branch joins the returned copy, so the sink takes both out of VT2
+    assert parts["reference_sources"].nets["LEVEL"] == "VRT"
+    assert parts["level_replica2"].nets["REF"] == "VT2"
 
 
-def test_replica_devices_hold_a_quarter_of_one_input_device():
-    parts = by_instance(stage2.parts())
-    pair, replica = parts["input_pair2"].primitive, parts["replica_pair2"].primitive
-    inputs = {device.name: device for device in pair.devices()}
-    replicas = [device for device in replica.devices() if device.name != "dummy"]
-    assert len(replicas) == 2
-    assert all(device.ng == replica.unit_fingers for device in replicas)
-    assert 4 * sum(fingers(device) for device in replicas) == fingers(inputs["a"]) == fingers(inputs["b"])
-    assert (replica.finger, replica.l) == (pair.finger, pair.l)
-
-
-def test_replica_tail_scales_with_the_replica_fingers():
-    parts = by_instance(stage2.parts())
-    counts = parts["reference_sources"].primitive.counts()
-    pair = [device for device in parts["input_pair2"].primitive.devices() if device.name != "dummy"]
-    replica = [device for device in parts["replica_pair2"].primitive.devices() if device.name != "dummy"]
-    tail = Fraction(counts["RCS"], counts["TAIL2"])
-    assert tail == Fraction(sum(map(fingers, replica)), sum(map(fingers, pair)))
+def test_no_pseudo_resistor_or_servo_in_stage2():
+    nets = stage1.stage_nets(stage2.parts())
+    assert not any(isinstance(part.primitive, PseudoResistor) for part in stage2.parts())
+    assert not {"A2", "INR2", "QM", "QCS", "RCS"} & set(nets)
 
 
 # ------------------------------------------------------------------------------
@@ -191,8 +200,8 @@ def test_path_brings_out_its_feedback_gates():
 
 
 def test_path_refuses_a_cell_of_both_stages(monkeypatch):
-    clash = stage1.Part("pr2_p", "pseudo_res", PseudoResistor(**sizing.INPUT2_PSEUDO_RES),
-                        {"A": "S2P", "B": "A2", "VSS": "VSS"})
+    clash = stage1.Part("pr2_p", "pseudo_res", PseudoResistor(**sizing.SENSE_PSEUDO_RES),
+                        {"A": "S2P", "B": "VT2", "VSS": "VSS"})
     monkeypatch.setattr(stage2, "parts", lambda: [clash])
     refused(Path, "cells pseudo_res are named in both stages")
 

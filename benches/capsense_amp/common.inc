@@ -36,4 +36,6 @@ CON   outn 0 0.5p
 ROP   outp 0 1T
 RON   outn 0 1T
 
-.options gmin=1e-15 abstol=1e-15 reltol=1e-5
+* abstol stays at its default, because 1e-15 A kept the op of the whole
+* path from converging at 125 C; itl1 lets the slow corners converge by Newton
+.options gmin=1e-15 reltol=1e-5 itl1=1000

@@ -156,17 +156,25 @@ def bias_sinks():
 # weak bottom device on one gate holds both bottom drains at one level, so
 # the two branches match where plain long devices were off by 1 to 4 percent.
 # Its unit PMOS device (8 fingers of 5 um) feeds the input pair's tail
-# (24 units) and the replica tail (3 units).
+# (26 units) and the input level's branch (one unit).
 REFERENCE_UNIT = {"kind": "pmos", "finger": 5.0, "l": 2.0, "unit_fingers": 8}
+
+# Input resistors: each a chain of unit fingers in series from VT2 to its
+# input, in weak inversion at VDS near zero, gated from a diode-connected
+# replica of parallel units of the same finger with its source on VT2. The
+# resistance is Vt times the replica's W/L over the chain's, divided by the
+# replica current: 24 fingers over two parallel chains of six gives 72.
+RESISTOR_UNIT   = {"kind": "nmos", "finger": 0.5, "l": 2.0}
+INPUT2_RESISTOR = dict(RESISTOR_UNIT, series=6, units=1)
 
 STAGE2 = {
     "input_pair2":       ("DiffPair", {"kind": "pmos", "finger": 2.5, "l": 0.5, "fingers": 16, "rows": 2}),
-    "reference_sources": ("Mirror", dict(REFERENCE_UNIT, ratios=[24, 3], rows=4, names=["TAIL2", "RCS"])),
+    "reference_sources": ("Mirror", dict(REFERENCE_UNIT, ratios=[26, 1], rows=4, names=["TAIL2", "LEVEL"])),
     "reference_pair":    ("Mirror", dict(REFERENCE_UNIT, ratios=[], reference_units=8, rows=2, diode=False)),
     "reference_top":     ("Mirror", {"kind": "nmos", "finger": 5.0, "l": 2.0, "unit_fingers": 4, "ratios": [],
                                      "diode": False}),
     "reference_bottom":  ("Mirror", {"kind": "nmos", "finger": 0.5, "l": 8.0, "unit_fingers": 2,
-                                     "ratios": [1, 1, 1], "diode": False, "names": ["X2", "X3", "SU"]}),
+                                     "ratios": [1, 1], "diode": False, "names": ["X2", "SU"]}),
     "startup_pullup":    ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [],
                                      "diode": False}),
     "startup_switch":    ("Mirror", {"kind": "nmos", "finger": 0.5, "l": 1.0, "unit_fingers": 2, "ratios": [],
@@ -177,39 +185,32 @@ STAGE2 = {
                                        "input_pair": False}),
     "cascode2":          ("Mirror", {"kind": "nmos", "finger": 1.84, "l": 0.5, "unit_fingers": 2,
                                      "reference_units": 8, "ratios": [], "diode": False}),
-    "load_sources2":     ("Mirror", {"kind": "pmos", "finger": 2.0, "l": 2.0, "unit_fingers": 2,
+    "load_sources2":     ("Mirror", {"kind": "pmos", "finger": 4.0, "l": 2.0, "unit_fingers": 2,
                                      "reference_units": 4, "ratios": [1], "rows": 2, "diode": False}),
     "cm2_pair":          ("DiffPair", {"kind": "nmos", "finger": 0.5, "l": 4.0, "fingers": 4,
                                        "input_pair": False}),
     "cm2_tail":          ("Mirror", {"kind": "nmos", "finger": 2.4, "l": 2.0, "unit_fingers": 2, "ratios": [],
                                      "diode": False}),
-    "cm2_load":          ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [1]}),
-    "output_replica":    ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": []}),
+    "cm2_load":          ("Mirror", {"kind": "pmos", "finger": 4.0, "l": 1.0, "unit_fingers": 2, "ratios": [1]}),
+    "cm2_mirror":        ("Mirror", {"kind": "nmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [1]}),
+    "output_replica":    ("Mirror", {"kind": "pmos", "finger": 2.0, "l": 2.0, "unit_fingers": 2, "ratios": []}),
     "output_sink":       ("Mirror", {"kind": "nmos", "finger": 1.2, "l": 2.0, "unit_fingers": 2, "ratios": [],
                                      "diode": False}),
     "level_replica2":    ("Mirror", {"kind": "pmos", "finger": 2.5, "l": 0.5, "unit_fingers": 2, "ratios": []}),
-    "replica_pair2":     ("Mirror", {"kind": "pmos", "finger": 2.5, "l": 0.5, "unit_fingers": 2, "ratios": [1],
-                                     "diode": False}),
-    "servo2_pair":       ("DiffPair", {"kind": "pmos", "finger": 0.5, "l": 0.5, "fingers": 4,
-                                       "input_pair": False}),
-    "servo2_tail":       ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [],
-                                     "reference_units": 2, "diode": False}),
-    "servo2_load":       ("Mirror", {"kind": "nmos", "finger": 1.0, "l": 1.0, "unit_fingers": 2, "ratios": [1]}),
+    "resistor_replica2": ("Mirror", dict(RESISTOR_UNIT, unit_fingers=8, ratios=[], reference_units=3)),
+    "resistor_copies2":  ("Mirror", {"kind": "pmos", "finger": 1.0, "l": 2.0, "unit_fingers": 2, "ratios": [1],
+                                     "diode": False, "names": ["RETURN"]}),
+    "resistor_return2":  ("Mirror", {"kind": "nmos", "finger": 2.4, "l": 2.0, "unit_fingers": 2, "ratios": [1],
+                                     "names": ["SINK"]}),
 }
 
 # rppd segments of the stage-1 divider's size: the load (two runs between
 # the outputs, tapped at the midpoint), the reference's resistor and the
 # room above the input level
 STAGE2_SEGMENT    = {"w": 0.5, "length": 15.6, "dummies": 1}
-LOAD_RUNS         = (7, 7)
+LOAD_RUNS         = (10, 10)
 REFERENCE_RUNS    = (6,)
 ROOM_RUNS         = (19,)
-
-# The input cell carries the input device's gate current and the replica cell
-# that of the replica devices, a quarter of one input device, so the replica
-# cell has a quarter of the input cell's W/L at the same width.
-INPUT2_PSEUDO_RES   = {"w": 2.0, "l": 5.0}
-REPLICA2_PSEUDO_RES = {"w": 2.0, "l": 20.0}
 
 # cap_cmim sides in um: the coupling capacitors and the load loop's
 # compensation from its control node to the load's midpoint

@@ -2,7 +2,7 @@
 # stage2.py    AC coupling and second stage of the amplifier
 # ==============================================================================
 
-from ...primitives import DiffPair, Mirror, PseudoResistor, Resistor
+from ...primitives import DiffPair, Mirror, MosResistor, Resistor
 from ...primitives.base import Primitive
 from . import sizing, stage1
 from .stage1 import Part
@@ -27,13 +27,26 @@ def segments(runs):
     return Resistor(runs=runs, **sizing.STAGE2_SEGMENT)
 
 
+def input_resistor():
+    try:
+        return MosResistor(**sizing.INPUT2_RESISTOR)
+    except ValueError as error:
+        raise ValueError(f"input_resistor2: {error}") from None
+
+
+def chain_nets():
+    """Stage nets of the inner nodes of both input resistors."""
+    count = sizing.INPUT2_RESISTOR["series"]
+    return {f"X{half}{k}": f"RIN{side}{k}" for half, side in (("A", "P"), ("B", "N")) for k in range(1, count)}
+
+
 def parts():
     """Every cell of stage 2 with its nets, and the flat name of each device."""
     found = [
         # constant-gm reference: beta multiplier on rppd with its start-up
         Part("reference_sources", "reference_sources", cell("reference_sources"),
-             {"REF": "VBPR", "TAIL2": "CS", "RCS": "RCS", "S": "VDD"},
-             {"ref": "mp_ref_unit", "out1": "mp_tail2", "out2": "mp_rep_tail2"}),
+             {"REF": "VBPR", "TAIL2": "CS", "LEVEL": "VRT", "S": "VDD"},
+             {"ref": "mp_ref_unit", "out1": "mp_tail2", "out2": "mp_level2_source"}),
         Part("reference_pair", "reference_pair", cell("reference_pair"),
              {"REF": "RA", "G": "VBPR", "S": "RR"}, {"ref": "mp_ref_k"}),
         Part("reference_resistor", "reference_resistor", segments(sizing.REFERENCE_RUNS),
@@ -43,20 +56,28 @@ def parts():
         Part("reference_top_b", "reference_top", cell("reference_top"),
              {"REF": "RA", "G": "RA", "S": "RX2"}, {"ref": "mn_ref_top_b"}),
         Part("reference_bottom", "reference_bottom", cell("reference_bottom"),
-             {"REF": "RX1", "X2": "RX2", "X3": "RX3", "SU": "RSU", "G": "RA", "S": "VSS"},
-             {"ref": "mn_ref_bottom_a", "out1": "mn_ref_bottom_b", "out2": "mn_level2_bottom",
-              "out3": "mn_startup_sense"}),
+             {"REF": "RX1", "X2": "RX2", "SU": "RSU", "G": "RA", "S": "VSS"},
+             {"ref": "mn_ref_bottom_a", "out1": "mn_ref_bottom_b", "out2": "mn_startup_sense"}),
         Part("startup_pullup", "startup_pullup", cell("startup_pullup"),
              {"REF": "RSU", "G": "VBPB", "S": "VDD"}, {"ref": "mp_startup_pullup"}),
         Part("startup_switch", "startup_switch", cell("startup_switch"),
              {"REF": "VBPR", "G": "RSU", "S": "RA"}, {"ref": "mn_startup_switch"}),
 
-        # AC-coupled inputs, each biased from A2 through a cell whose source
-        # and well sit at the input, because the PMOS gate pushes current out
-        Part("pr2_p", "pseudo_res_input2", PseudoResistor(**sizing.INPUT2_PSEUDO_RES),
-             {"A": "S2P", "B": "A2", "VSS": "VSS"}),
-        Part("pr2_n", "pseudo_res_input2", PseudoResistor(**sizing.INPUT2_PSEUDO_RES),
-             {"A": "S2N", "B": "A2", "VSS": "VSS"}),
+        # AC-coupled inputs, each held at VT2 by a chain of NMOS units in weak
+        # inversion, whose gate a diode of the same units at a copy of the
+        # reference current sets; a second copy takes that current out of VT2
+        # again, together with the input level's branch current
+        Part("input_resistor2", "input_resistor2", input_resistor(),
+             {"DA": "S2P", "DB": "S2N", "G": "VGR", "S": "VT2", **chain_nets()},
+             {f"{half}{k}": f"mn_rin2_{side}{k}" for half, side in (("a", "p"), ("b", "n"))
+              for k in range(1, sizing.INPUT2_RESISTOR["series"] + 1)}),
+        Part("resistor_replica2", "resistor_replica2", cell("resistor_replica2"),
+             {"REF": "VGR", "S": "VT2"}, {"ref": "mn_rin2_replica"}),
+        Part("resistor_copies2", "resistor_copies2", cell("resistor_copies2"),
+             {"REF": "VGR", "RETURN": "VRT", "G": "VBPR", "S": "VDD"},
+             {"ref": "mp_rin2_copy", "out1": "mp_rin2_return"}),
+        Part("resistor_return2", "resistor_return2", cell("resistor_return2"),
+             {"REF": "VRT", "SINK": "VT2", "S": "VSS"}, {"ref": "mn_rin2_diode", "out1": "mn_rin2_sink"}),
 
         # input pair; S2P drives the device on the OUTN side, so it raises OUTP
         Part("input_pair2", "input_pair2", cell("input_pair2"),
@@ -80,13 +101,20 @@ def parts():
              {"ref": "mp_source2_p", "out1": "mp_source2_n"}),
         Part("load_resistor", "load_resistor", segments(sizing.LOAD_RUNS),
              {"T0": "OUTP", "T1": "VMID", "T2": "OUTN", "VSS": "VSS"}),
+        # The pair's drains sit on PMOS diodes and both currents are mirrored to
+        # VBP2, because a drain on VBP2 itself ran out of room at ff_hot while
+        # the tail needs the outputs high at ss_cold.
         Part("cm2_pair", "cm2_pair", cell("cm2_pair"),
-             {"DA": "CL2", "DB": "VBP2", "GA": "VMID", "GB": "VCM2", "S": "CT2"},
+             {"DA": "CL2", "DB": "CR2", "GA": "VMID", "GB": "VCM2", "S": "CT2"},
              {"a": "mn_cm2_sense", "b": "mn_cm2_ref"}),
         Part("cm2_tail", "cm2_tail", cell("cm2_tail"),
              {"REF": "CT2", "G": "VBN", "S": "VSS"}, {"ref": "mn_cm2_tail"}),
         Part("cm2_load", "cm2_load", cell("cm2_load"),
              {"REF": "CL2", "OUT1": "VBP2", "S": "VDD"}, {"ref": "mp_cm2_diode", "out1": "mp_cm2_out"}),
+        Part("cm2_load_ref", "cm2_load", cell("cm2_load"),
+             {"REF": "CR2", "OUT1": "CN2", "S": "VDD"}, {"ref": "mp_cm2_rdiode", "out1": "mp_cm2_rout"}),
+        Part("cm2_mirror", "cm2_mirror", cell("cm2_mirror"),
+             {"REF": "CN2", "OUT1": "VBP2", "S": "VSS"}, {"ref": "mn_cm2_mdiode", "out1": "mn_cm2_mout"}),
 
         # output level: a load-source replica at a tenth of its current
         Part("output_replica", "output_replica", cell("output_replica"),
@@ -94,27 +122,12 @@ def parts():
         Part("output_sink", "output_sink", cell("output_sink"),
              {"REF": "VCM2", "G": "VBN", "S": "VSS"}, {"ref": "mn_out_sink"}),
 
-        # input level: VDD less the tail's room less an input replica's VSG
+        # input level: VDD less the tail's room less an input replica's VSG,
+        # its current drawn from VT2 by the return mirror
         Part("room_resistor", "room_resistor", segments(sizing.ROOM_RUNS),
              {"T0": "VDD", "T1": "RS2", "VSS": "VSS"}),
         Part("level_replica2", "level_replica2", cell("level_replica2"),
              {"REF": "VT2", "S": "RS2"}, {"ref": "mp_level2"}),
-        Part("level_top2", "reference_top", cell("reference_top"),
-             {"REF": "VT2", "G": "RA", "S": "RX3"}, {"ref": "mn_level2_top"}),
-
-        # input servo: replica input devices into the folding nodes, their
-        # gate INR2 behind the replica cell, held at VT2 by driving A2
-        Part("replica_pair2", "replica_pair2", cell("replica_pair2"),
-             {"REF": "FP", "OUT1": "FN", "G": "INR2", "S": "RCS"}, {"ref": "mp_rep2_p", "out1": "mp_rep2_n"}),
-        Part("pr2_rep", "pseudo_res_replica2", PseudoResistor(**sizing.REPLICA2_PSEUDO_RES),
-             {"A": "INR2", "B": "A2", "VSS": "VSS"}),
-        Part("servo2_pair", "servo2_pair", cell("servo2_pair"),
-             {"DA": "QM", "DB": "A2", "GA": "VT2", "GB": "INR2", "S": "QCS"},
-             {"a": "mp_servo2_ref", "b": "mp_servo2_in"}),
-        Part("servo2_tail", "servo2_tail", cell("servo2_tail"),
-             {"REF": "QCS", "G": "VBPB", "S": "VDD"}, {"ref": "mp_servo2_tail"}),
-        Part("servo2_load", "servo2_load", cell("servo2_load"),
-             {"REF": "QM", "OUT1": "A2", "S": "VSS"}, {"ref": "mn_servo2_d", "out1": "mn_servo2_o"}),
     ]
     return stage1.checked(found)
 
