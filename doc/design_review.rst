@@ -5,11 +5,11 @@ kotori-cells design review table
 1. Findings
 ===========
 
-The design review of the first release plan holds forty-five findings: ordinary operation (O), limits, errors and mode changes (L) and budgets (B) in its section 2, two cases of a second reading (S) in its section 4, a review of the plan's second revision (T) in its section 5, feasibility sketches of stage 2 and the offset loop (U) and of stage 1 (V) in its sections 6 and 7, a review of the stage-2 revision (W) in its section 8, and feasibility sketches of the offset loop (X), of stage 2 behind the real stage 1 (Y) and of the linear load (Z) in its sections 9, 10 and 11. The table below gives one row for each finding, with the failing case, its severity, the fix or the reason for none, and the test or run that shows the fix.
+The design review of the first release plan holds fifty-two findings: ordinary operation (O), limits, errors and mode changes (L) and budgets (B) in its section 2, two cases of a second reading (S) in its section 4, a review of the plan's second revision (T) in its section 5, feasibility sketches of stage 2 and the offset loop (U) and of stage 1 (V) in its sections 6 and 7, a review of the stage-2 revision (W) in its section 8, feasibility sketches of the offset loop (X), of stage 2 behind the real stage 1 (Y) and of the linear load (Z) in its sections 9, 10 and 11, and the operating point of the whole path (P) in its sections 12 and 13. The table below gives one row for each finding, with the failing case, its severity, the fix or the reason for none, and the test or run that shows the fix.
 
 Severity is high where the fault would let a wrong chip pass sign-off, medium where it would cost a row or a release, and low otherwise.
 
-A finding is marked shown only where the named test or run is part of ``make test``. A status that begins with a part shown, such as "stage 1 shown", means that this part is shown by a test or run of ``make test``, and the status names the step that will show the rest. The one exception is "stage 1 shown in the study" (B3), whose stage-1 headroom is taken by ``scripts/study_stage1.py --parts extracted`` on the extracted layout, which CI does not make. A finding marked shown in schematic is shown by the named run of ``scripts/study_stage1.py`` on the schematic, which CI does not make, and names the step that will show it on the extracted layout. Any other status names the step of the release plan (kotori-cells architecture, section 11) that will show it. Step 3a is the sensing-node bias of stage 1, step 3b the matched-device primitives, step 3c stage 1 laid out inside ``capsense_amp``, steps 4a and 4c stage 2 in schematic and laid out, and step 5a the offset loop in schematic.
+A finding is marked shown only where the named test or run is part of ``make test``. A status that begins with a part shown, such as "stage 1 shown", means that this part is shown by a test or run of ``make test``, and the status names the step that will show the rest. The one exception is "stage 1 shown in the study" (B3), whose stage-1 headroom is taken by ``scripts/study_stage1.py --parts extracted`` on the extracted layout, which CI does not make. A finding marked shown in schematic is shown by the named run of ``scripts/study_stage1.py`` or ``scripts/study_stage2.py`` on the schematic, which CI does not make in full, and names the step that will show it on the extracted layout. Any other status names the step of the release plan (kotori-cells architecture, section 11) that will show it. Step 3a is the sensing-node bias of stage 1, step 3b the matched-device primitives, step 3c stage 1 laid out inside ``capsense_amp``, steps 4a and 4c stage 2 in schematic and laid out, and step 5a the offset loop in schematic.
 
 The main sign-off run judges the extracted layout of ``capsense_amp`` at all seven corners. Where the review asks for a ``[[goal]]`` bound on a bench figure, the project's configuration writes a row of its own (for example ``sense_drop``), because sign-off's goals see only the figures of rows.
 
@@ -159,14 +159,14 @@ The main sign-off run judges the extracted layout of ``capsense_amp`` at all sev
      - The gain budget left out the bridge's attenuation by the input capacitance (3.5 to 4.3 dB) and the coupling loss (2.3 to 2.7 dB). A folded cascode with diode loads gave a total of 33 to 34 dB against the 37 dB floor.
      - medium
      - A gain budget along the whole path, stage 2 at 25 to 28 dB from its own input, and a load whose gain-setting conductance is separate from its branch current, with the output level held by its own loop.
-     - The gain budget table in the design notes, measured part by part at every corner.
-     - step 4
+     - ``scripts/study_stage2.py`` gives the gain budget by part (bridge, stage 1, coupling, stage 2) at every corner and crossing: 40.73 to 42.53 dB for the whole path, with stage 2 at 25.67 to 26.04 dB from its own input (design notes section 14.4).
+     - shown in schematic, step 4c for the extracted layout
    * - U2
      - A PMOS stage-2 input pushes its gate current out of the node. With the cell's source at the bias side the node rose by 0.33 to 0.39 V and starved the pair at ss_cold.
      - medium
      - The cell's orientation follows the current's direction, and the bias side is driven by a replica servo at every biased input.
-     - The stage-2 input level at every corner and crossing with the gate current flowing.
-     - step 4
+     - At stage 1 the rows ``sense_cm_error`` and ``sense_drop`` of the main sign-off run hold the sensing nodes with the input gate current flowing. At stage 2 the finding no longer applies, because finding P1 replaced the input cells and their servo with current-biased NMOS resistors, as ``tests/test_stage2.py::test_no_pseudo_resistor_or_servo_in_stage2`` checks.
+     - shown
    * - U3
      - The outputs sat at 0.65 to 1.11 V and the filter nodes near 0.5 V, so the offset OTA's input devices were in triode at tt (-124 mV) and ff_hot (-389 mV) and the loop was open there.
      - medium
@@ -231,8 +231,8 @@ The main sign-off run judges the extracted layout of ``capsense_amp`` at all sev
      - The stage-2 and bias lines of the current budget did not close. A diode-load stage 2 at the gain aim needed about 108 uA, and the bias network, already at 23.0 of its 30 uA for stage 1, needs at least four more 2 uA branches for stage 2.
      - medium
      - The budget is set from the parts of each stage (bias 35 uA, stage 1 60 uA, stage 2 110 uA, offset OTA 20 uA, 25 uA held back), and the bounds of the stage currents follow that table.
-     - The op bench with the current of each stage and its bound.
-     - steps 4a and 4c
+     - ``scripts/study_stage2.py`` prints the stage-1, stage-2 and bias currents against 60, 110 and 35 uA and the total against 250 uA at every corner and crossing (design notes section 14.4), and ``tests/test_path_op.py::test_settled_path_meets_its_bounds`` holds them at tt and ss_cold. The op bench of the extracted path follows in step 4c.
+     - shown in schematic, step 4c for the op bench
    * - W5
      - A 5 mV bridge offset at 37 to 46 dB would swing each output by 177 to 500 mV, more than the cascodes leave at ss_cold. The untrimmed reading at the output then clips and understates the attenuation.
      - low
@@ -267,29 +267,71 @@ The main sign-off run judges the extracted layout of ``capsense_amp`` at all sev
      - The PMOS stage-2 input's gate current flows out through the flipped cell, which drops 43 mV at ff_hot and 274 mV at ss_cold. With the inputs at 0.35 V the bias side A2 must then run from 0.306 V down to 0.076 V. Inputs at 0.30 V needed A2 below ground at ss_cold, and inputs at 0.40 V left the tail 40 mV.
      - medium
      - The inputs sit near 0.35 V and the servo's output reaches 50 mV at ss_cold, or a cell that drops less at the cold corners is used with its high-pass corner checked.
-     - The stage-2 input levels and A2 at every corner and crossing.
-     - step 4a
+     - At stage 2 the bias side A2 and its servo no longer exist (finding P1). ``scripts/study_stage2.py`` gives S2P and S2N within 0.94 mV of VT2 and the tail at 68 mV or more of headroom at every corner and crossing (design notes sections 14.5 and 14.6).
+     - shown in schematic, step 4c for the extracted layout
    * - Y2
      - At ss_cold a plain op of stage 1, alone or with stage 2, ended with v(inp) at 0.563 to 0.565 V and A at 1.000 V, while a transient from there settles to 0.646 V (0.738 V at 1.32 V), the point that the project's settling method finds. Stage 2 then did not converge at the 1.32 V crossing, and an infinite-gain behavioural servo at A2 stopped the op at ss_cold. Under mismatch at tt a plain op missed the settled point in 10 of the 40 samples by up to 20 mV and gave -40.8 mV at 3 sigma against the settled -34.2 mV.
      - medium
      - Every bench of the stage and of the whole path, the sign-off benches included, starts from a settled point (the temperature sweep of step 3a or a transient) and checks it, and no servo in an op has unbounded gain.
-     - The op and ac benches of the main sign-off run, through ``scripts/bench_capsense.py``, start every run from a temperature sweep and refuse an op that misses the swept levels by more than 1 mV, as ``tests/test_bench_capsense.py::test_level_just_past_fails`` and ``::test_run_with_a_missed_level_fails`` check. The benches of stage 2 follow in steps 4a and 4c.
-     - stage 1 shown, steps 4a and 4c
+     - The op and ac benches of the main sign-off run, through ``scripts/bench_capsense.py``, start every run from a temperature sweep and refuse an op that misses the swept levels by more than 1 mV, as ``tests/test_bench_capsense.py::test_level_just_past_fails`` and ``::test_run_with_a_missed_level_fails`` check. The whole path's design bench does the same at every corner and crossing, and ``tests/test_path_op.py::test_settled_op_converges_by_newton`` holds it at tt and ss_cold. The sign-off benches of the extracted path follow in step 4c.
+     - stage 1 shown, stage 2 shown in schematic, step 4c for the extracted path
    * - Y3
      - The stage-2 gain was 1.7 to 2.2 dB under the ratio of the input gm to the load gm at every corner, because the cascodes and sinks load the folding node.
      - low
      - The second check of the gain uses the small-signal model of the folding node rather than the bare ratio, or the stage is sized by simulation.
-     - The second check of the stage-2 gain from the op at tt.
-     - step 4a
+     - ``tests/test_path_op.py::test_second_checks_at_tt`` holds the stage-2 gain at 100 kHz within 1 dB of the folding-node model from the op at tt (26.07 dB against 25.46 dB, design notes section 14.7), and ``tests/test_study_stage2.py::test_stage2_model_by_hand`` holds the model to a hand calculation.
+     - shown
    * - Z1
      - With the tail at a fixed 40 uA the stage-2 gain ran from 23.63 dB (ff_hot) to 27.96 dB (ss_cold), and fell to 23.31 dB at the fast, hot, 1.08 V crossing, under the 23.5 dB that the gain budget leaves.
      - medium
      - The input pair's tail comes from a constant-gm reference on the same resistor type as the load, with a real start-up circuit. With it the sketch spread 2.3 dB.
-     - The stage-2 gain at every corner and crossing with the reference, and the reference's start-up from a VDD ramp.
-     - step 4a
+     - ``scripts/study_stage2.py`` gives the stage-2 gain with the reference at 25.67 to 26.04 dB at every corner and crossing (design notes section 14.4), and ``--parts loops`` the reference's start-up from a VDD ramp at each of them (section 14.8).
+     - shown in schematic, step 4c for the extracted layout
    * - Z2
      - The two 0.5 um branches of the beta multiplier carried 2.7 and 2.1 uA at tt, so its gm does not follow 1/R exactly and the gain is not a pure ratio of resistors.
      - low
      - A longer-channel or cascoded reference whose branches match, with the branch currents reported at every corner.
-     - The branch currents of the reference at every corner.
-     - step 4a
+     - ``scripts/study_stage2.py`` prints the current of both branches of the reference at every corner and crossing, K side over unit side 0.973 to 0.998 (design notes section 14.5).
+     - shown in schematic, step 4c for the extracted layout
+   * - P1
+     - With S2P and S2N held only by pseudo-resistors that carry pA of gate current, Newton, gmin stepping and source stepping all failed even at 125 C. The temperature sweep landed on false points (INP 0.489 V at tt against 0.609 V for stage 1 alone), the op missed the sweep by up to 147 mV at S2P, and the replica servo missed the input level by 83 mV at tt.
+     - high
+     - The stage-2 inputs are held at VT2 by current-biased NMOS resistors of 10 to 50 MOhm, and the servo, the replica input devices and the replica cell are removed (kotori-cells architecture, section 5.1).
+     - ``scripts/study_stage2.py`` converges by Newton from the sweep at every corner and crossing, within 0.007 mV of it, with the input resistors at 17.1 to 41.7 MOhm and the high-pass corner at 4.5 to 12.4 kHz (design notes sections 14.3 to 14.5). ``tests/test_path_op.py::test_settled_op_converges_by_newton`` holds the settled op at tt and ss_cold in CI. A plain op from nothing still needs dynamic gmin stepping at tt and stays a listed miss.
+     - shown in schematic, step 4c for the extracted layout
+   * - P2
+     - With the well-conditioned bias the op at ff_hot converged by Newton under ``gmin=1e-15 reltol=1e-5`` and fell back to a transient op once ``abstol=1e-15`` was added. With the sketch's bias that option made 9 of 10 corners fall back.
+     - medium
+     - The benches and the sweep keep abstol at its default and add ``itl1=1000``. An op that ends in a transient op is a failed run.
+     - ``tests/test_study_stage2.py::test_bench_options_leave_abstol_at_its_default``, ``::test_sweep_uses_the_path_options`` and ``::test_parse_bench_refuses_an_op_that_fell_back``, and the settled op of ``tests/test_path_op.py::test_settled_op_converges_by_newton``. The stage-1 sign-off benches use the same options, and the main sign-off run gives the stage-1 rows and the ``input_w_halved`` catch as before (design notes section 14.3).
+     - shown
+   * - P3
+     - In the first stage-2 servo at 125 C the NMOS mirror ran at 0.16 V of VGS with 0.16 V and 0.55 V on its drains and left the servo's input 19 mV off its target. Stage 1's servo has the same form and sits up to 21.7 mV from its target at ff_hot.
+     - low
+     - A servo whose error sets a margin gets equal drain voltages on its mirror, and the residual is reported beside its bound. Stage 2 no longer has a servo (finding P1).
+     - The row ``sense_cm_error`` (30 mV) of the main sign-off run for stage 1, and ``tests/test_stage2.py::test_no_pseudo_resistor_or_servo_in_stage2`` for stage 2.
+     - shown
+   * - P4
+     - The linear-load sketch converged only with an ideal 1 MH hold path on each stage-2 input, and the plan carried its figures without that warning, so step 4a built the ill-conditioned bias of finding P1.
+     - medium
+     - An ideal element that a sketch needs to converge is named as a risk in the plan beside the figures that depend on it, and the design removes the need before the step is filed.
+     - ``tests/test_stage2.py::test_path_has_no_ideal_element`` holds the whole path to kit devices and the project's cells, and ``tests/test_path_op.py::test_settled_op_converges_by_newton`` settles it with no hold path.
+     - shown
+   * - P5
+     - Under pseudo_res_short the INP input device is off and stage 1's nodes are held by leakage. A bench that exits with an error on a poor op voids the row at every corner, so the fault would count as not caught with the gain collapsed.
+     - high
+     - A command bench exits with an error only when ngspice fails or a figure cannot be printed, prints how its op converged and its gap to the sweep as figures held by the project's rows, and each fault's row runs on the faulted copy at every corner with ``signoff sim`` before the fault is listed.
+     - The path benches of the main sign-off run and the ``pseudo_res_short`` fault.
+     - step 4c
+   * - P6
+     - A ``[[goal]]`` reads only the figures that sign-off reports, so goals on a bench's own figures stop the run with "this run measured no figure".
+     - medium
+     - The project's bounds are ``[[spec]]`` rows of its own configuration, each saying that it is not a row of the specification, and ``[[goal]]`` is kept for formulas of reported figures.
+     - The rows ``stage1_current``, ``bias_current``, ``sense_stage1``, ``sense_cm_error`` and ``sense_drop`` of the main sign-off run.
+     - shown
+   * - P7
+     - Once every bench and fault exists, one whole run holds about 160 settled runs on the extracted netlist, about 30 s each on two cores within 40 minutes, while nothing had been timed on the extracted path.
+     - medium
+     - One settled run of each bench is timed on the extracted netlist at tt and ss_cold and the whole run projected. Mismatch samples settle from the nominal point with a short sweep, ``reltol=1e-5`` is set only in DC and sweep decks, and the largest trim setting comes from a committed table.
+     - The timing of one settled run of each bench on the extracted netlist and the projection of the whole run.
+     - step 4c

@@ -16,7 +16,7 @@ COLUMNS  = ["finding", "failing case", "severity", "fix or reason for none", "te
 FINDINGS = ([f"O{n}" for n in range(1, 6)] + [f"L{n}" for n in range(1, 6)] + [f"B{n}" for n in range(1, 6)]
             + ["S1", "S2"] + [f"T{n}" for n in range(1, 6)] + [f"U{n}" for n in range(1, 5)]
             + [f"V{n}" for n in range(1, 6)] + [f"W{n}" for n in range(1, 6)] + [f"X{n}" for n in range(1, 5)]
-            + [f"Y{n}" for n in range(1, 4)] + ["Z1", "Z2"])
+            + [f"Y{n}" for n in range(1, 4)] + ["Z1", "Z2"] + [f"P{n}" for n in range(1, 8)])
 SEVERITY = "Severity is high where the fault would let a wrong chip pass sign-off"
 
 
@@ -73,17 +73,18 @@ def check_references(finding, covered, root):
 
 def test_review_has_every_finding_once():
     assert [row[0] for row in review_rows(REVIEW.read_text())] == FINDINGS
-    assert len(set(FINDINGS)) == 45
+    assert len(set(FINDINGS)) == 52
 
 
 def test_shown_findings():
     shown = [row[0] for row in review_rows(REVIEW.read_text()) if row[5] == "shown"]
-    assert shown == ["O2", "O4", "O5", "L1", "L5", "B4", "T1", "T5", "V1", "V4", "V5"]
+    assert shown == ["O2", "O4", "O5", "L1", "L5", "B4", "T1", "T5", "U2", "V1", "V4", "V5", "Y3", "P2", "P3", "P4",
+                     "P6"]
 
 
 def test_findings_shown_in_schematic():
     found = [row[0] for row in review_rows(REVIEW.read_text()) if row[5].startswith("shown in schematic")]
-    assert found == ["V2"]
+    assert found == ["U1", "V2", "W4", "Y1", "Z1", "Z2", "P1"]
 
 
 def test_findings_shown_in_part():

@@ -22,11 +22,24 @@ def netlist(tmp_path_factory):
 
 # The bench refuses a fallback and an op more than 1 mV from the sweep, so a
 # run that returns has converged by Newton from the sweep's voltages.
+@pytest.fixture(scope="module")
+def runs(netlist):
+    return {corner: study.run_corner(netlist, corner) for corner in ("tt", "ss_cold")}
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss_cold"])
-def test_settled_op_converges_by_newton(netlist, corner):
-    run = study.run_corner(netlist, corner)
-    assert run["gap_mv"] <= study.SETTLED_MV
+def test_settled_op_converges_by_newton(runs, corner):
+    assert runs[corner]["gap_mv"] <= study.SETTLED_MV
     assert set(study.SETTLED_NETS) >= {"inp", "xdut.a", "xdut.s2p", "xdut.s2n", "outp", "outn", "xdut.vt2"}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_settled_path_meets_its_bounds(runs, corner):
+    assert study.failures({corner: runs[corner]}) == []
+
+
+def test_second_checks_at_tt(runs):
+    assert study.second_check_misses(runs, study.resistor_ratio()) == []
 
 
 @pytest.mark.xfail(strict=True, reason="a plain op of the whole path from nothing needs dynamic gmin stepping "

@@ -199,6 +199,16 @@ def test_path_brings_out_its_feedback_gates():
     assert (gates["GA"], gates["GB"]) == ("FBP", "FBN")
 
 
+def test_path_has_no_ideal_element(path_netlist):
+    # every element is a kit device or a cell of the project's primitives
+    kit = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+    cells = {part.cell for part in Path().parts if not isinstance(part.primitive, MatchedArray)}
+    found = instances(path_netlist, "capsense_path")
+    assert found and {model for _, model in found.values()} <= kit | cells
+    body = path_netlist.split(".SUBCKT capsense_path\n", 1)[1].split(".ENDS", 1)[0]
+    assert not [line for line in body.splitlines() if line[:1].lower() in "rcleigvb" and line.strip()]
+
+
 def test_path_refuses_a_cell_of_both_stages(monkeypatch):
     clash = stage1.Part("pr2_p", "pseudo_res", PseudoResistor(**sizing.SENSE_PSEUDO_RES),
                         {"A": "S2P", "B": "VT2", "VSS": "VSS"})

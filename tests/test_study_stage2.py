@@ -426,6 +426,25 @@ def test_bench_reads_nets_of_the_path():
     assert read and sorted((read | swept) - nets) == []
 
 
+def test_bench_options_leave_abstol_at_its_default():
+    options = [line for line in study.BENCH.read_text().splitlines() if line.startswith(".options")]
+    assert options == [f".options {sim.OPTIONS}"]
+    assert "abstol" not in sim.OPTIONS and "itl1=1000" in sim.OPTIONS.split()
+
+
+def test_sweep_uses_the_path_options(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(deck, folder=None):
+        decks.append(deck)
+        (folder / "nodes.txt").write_text("temp-sweep v(a)\n27 0.5\n")
+        return ""
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    sim.settled_nodes_from_header("", sim.header("tt"), "tt", folder=tmp_path)
+    assert f".options {sim.OPTIONS}\n" in decks[0] and "abstol" not in decks[0]
+
+
 def test_bench_includes_the_path_netlist():
     assert study.INCLUDE.endswith(f"/{stage2.Path.cell_name}.spice")
 

@@ -15,6 +15,7 @@ The primitives below are built. Every parameter is checked before anything is dr
 | `Mirror` | kind, finger (0.3 to 10 um), l, unit fingers (2 to 8), ratios (1 to 64, up to 8 outputs, or none), rows, dummies, reference units, output names, diode | units of every branch spread point-symmetrically about the array's centre, diode-connected REF, or with `diode=False` a bank on a gate port G, dummies, ring | one device for each branch, the unit device with `m` equal to its unit count |
 | `CascodeStack` | kind, finger (0.3 to 10 um), l_main, l_cascode, fingers a half (2 to 32), dummies | main and cascode in series on one diffusion strip (S m X c D c X m S), half B the mirror image of half A, ring | main and cascode in series for each half |
 | `Resistor` | w (0.5 to 10 um), segment length (0.5 to 100 um), runs (1 to 8 runs of 1 to 64 segments), dummies (1 to 4) | rppd segments of the kit's PCell side by side in a serpentine, dummy segments at both ends, taps and VSS on Metal3 stripes, P+ ring | one `rppd` for each run, its length the sum of its segments, dummies with every terminal on VSS |
+| `MosResistor` | kind, finger (0.3 to 10 um on 10 nm), l (0.13 to 10 um), series (1 to 8), units (1 to 8), dummies (1 to 4) | halves A and B on one strip, each unit two chains of `series` fingers mirrored about the drain (S f X1 ... f D f ... X1 f S), inner nodes on buses, dummies at both ends, ring | each series position of each half as one device of one finger with `m` twice the unit count, all on gate G |
 
 The cells listed below are judged by sign-off.
 
@@ -28,11 +29,11 @@ The cells listed below are judged by sign-off.
 | `level_divider` | T0, T1, T2, T3, VSS | stage-1 level divider: rppd 0.5 um wide, segments of 15.6 um in runs of 12, 11 and 11 |
 | `capsense_amp` | VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, OUTP, OUTN | stage 1 and its bias, 26 instances of 25 cells; OUTP and OUTN are labelled and undriven until stage 2 |
 
-The top cell `capsense_amp` holds the first stage and its bias, drawn from the primitives above and placed and routed by `kotori_cells/blocks/capsense_amp/amplifier.py` in two rows of cells about one routing channel. Every port of a cell is a Metal3 pad, every net of the top cell a labelled Metal4 track. Its schematic and its layout are both made from one list of cells (`stage1.parts()`), and the flat module `capsense_stage1` of the design benches is written from the same list. The AC coupling and stage 2 exist as a schematic only: `capsense_stage2` (`kotori_cells/blocks/capsense_amp/stage2.py`) and the whole path `capsense_path`, both stages with the ports of the top cell. The offset loop is not built yet.
+The top cell `capsense_amp` holds the first stage and its bias, drawn from the primitives above and placed and routed by `kotori_cells/blocks/capsense_amp/amplifier.py` in two rows of cells about one routing channel. Every port of a cell is a Metal3 pad, every net of the top cell a labelled Metal4 track. Its schematic and its layout are both made from one list of cells (`stage1.parts()`), and the flat module `capsense_stage1` of the design benches is written from the same list. The AC coupling and stage 2 exist as a schematic only: `capsense_stage2` (`kotori_cells/blocks/capsense_amp/stage2.py`) and the whole path `capsense_path`, both stages with the ports of the top cell. Its inputs are held at their level by `MosResistor` chains in weak inversion. The offset loop is not built yet.
 
 ## 2. Design tables and estimate
 
-The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, committed in `kotori_cells/gmid_tables/` and remade by `make gmid-tables` (`scripts/characterise_gmid.py`). `kotori_cells/gmid.py` reads them and sizes the stage-1 core from the choices in `kotori_cells/blocks/capsense_amp/sizing.py`. `kotori_cells/design/gmid.py` estimates the stage-1 gain and the noise at 1 MHz referred to the bridge voltage from those sizes and the pseudo-resistor table in the same folder. `scripts/study_stage1.py` runs the stage's design bench (`benches/stage1/design.sp`) at the seven corners and the six crossings that the corner ranges allow, with the tuning pair off and at its largest trim, and prints the estimate beside it, the stage-1 offset over fixed-seed mismatch samples (`kotori_cells/design/mismatch.py`), the stability and power-up settling of the bias loops (`kotori_cells/design/bias_loops.py`) and the stacked pseudo-resistor (`kotori_cells/design/pseudo_stack.py`). `tests/test_stage1.py` holds the estimate and the bench together at tt in CI. With `--parts extracted` the script gives the headroom of every stacked device on the extracted netlist of a sign-off run, and with `--parts crossings` it runs the sign-off benches on that netlist at the six crossings. `scripts/study_stage2.py` runs the whole-path design bench (`benches/stage2/path.sp`) in the same way, but the whole path has no settled operating point yet (design notes, section 14.2), so it stops on its settle check.
+The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, committed in `kotori_cells/gmid_tables/` and remade by `make gmid-tables` (`scripts/characterise_gmid.py`). `kotori_cells/gmid.py` reads them and sizes the stage-1 core from the choices in `kotori_cells/blocks/capsense_amp/sizing.py`. `kotori_cells/design/gmid.py` estimates the stage-1 gain and the noise at 1 MHz referred to the bridge voltage from those sizes and the pseudo-resistor table in the same folder. `scripts/study_stage1.py` runs the stage's design bench (`benches/stage1/design.sp`) at the seven corners and the six crossings that the corner ranges allow, with the tuning pair off and at its largest trim, and prints the estimate beside it, the stage-1 offset over fixed-seed mismatch samples (`kotori_cells/design/mismatch.py`), the stability and power-up settling of the bias loops (`kotori_cells/design/bias_loops.py`) and the stacked pseudo-resistor (`kotori_cells/design/pseudo_stack.py`). `tests/test_stage1.py` holds the estimate and the bench together at tt in CI. With `--parts extracted` the script gives the headroom of every stacked device on the extracted netlist of a sign-off run, and with `--parts crossings` it runs the sign-off benches on that netlist at the six crossings. `scripts/study_stage2.py` runs the whole-path design bench (`benches/stage2/path.sp`) in the same way at every corner and crossing, from an op that converges by Newton from the temperature sweep, and gives the gain budget, the input bias, the headroom and three second checks (design notes, section 14). `tests/test_path_op.py` holds that settled op and the study's bounds at tt and ss_cold in CI.
 
 The sign-off benches of the amplifier are `benches/capsense_amp/op.sp` and `ac.sp`, with the testbench conditions in `common.inc`. `scripts/bench_capsense.py` runs each of them for `signoff` on the extracted netlist, after a temperature sweep that settles the sensing nodes, and refuses a run whose op misses the swept levels.
 
@@ -53,4 +54,4 @@ The machine's `signoff` command is the project's sign-off. A block or cell is si
 
 ## 5. Documents
 
-The design notes (`doc/design-notes.md`) give the sizing and the runs behind it, with the finger patterns of the array cells in `doc/img/`, which `make floorplans` (`scripts/draw_floorplans.py`) remakes. The review table (`doc/design_review.rst`) gives each finding of the design review with its failing case, severity, fix and the test or run that shows the fix, and `tests/test_doc.py` holds it to one row for each of the forty-five findings and to test names that exist.
+The design notes (`doc/design-notes.md`) give the sizing and the runs behind it, with the finger patterns of the array cells in `doc/img/`, which `make floorplans` (`scripts/draw_floorplans.py`) remakes. The review table (`doc/design_review.rst`) gives each finding of the design review with its failing case, severity, fix and the test or run that shows the fix, and `tests/test_doc.py` holds it to one row for each of the fifty-two findings and to test names that exist.

@@ -844,43 +844,42 @@ The stage works at every crossing and meets `stage1_gain` and the project's rows
 
 ### 14.1 Circuit
 
-Stage 2 follows architecture section 5.1 and sits behind the stage-1 schematic of step 3a, which it uses unchanged. The module `capsense_stage2` (`kotori_cells/blocks/capsense_amp/stage2.py`) holds the stage, its loops and its reference, and `capsense_path` joins it to stage 1 as one schematic with the ports of architecture section 5.2. Every element is a kit device drawn by a primitive of the project, except the three cap_cmim capacitors, which stay single kit devices until the `CmimArray` of step 4b. The parts are listed below in signal order, with their sizes in `sizing.py`.
+Stage 2 follows architecture section 5.1 and sits behind the stage-1 schematic of step 3a, which it uses unchanged. The module `capsense_stage2` (`kotori_cells/blocks/capsense_amp/stage2.py`) holds the stage, its loops and its reference, and `capsense_path` joins it to stage 1 as one schematic with the ports of architecture section 5.2. Every element is a kit device drawn by a primitive of the project, except the three cap_cmim capacitors, which stay single kit devices until the `CmimArray` of step 4b. `tests/test_stage2.py::test_path_has_no_ideal_element` holds the path netlist to kit devices and the project's cells. The parts are listed below in signal order, with their sizes in `sizing.py`.
 
 | part | cells | function |
 | ---- | ----- | -------- |
 | AC coupling | `c_couple_p`, `c_couple_n` (cap_cmim, 20 um by 20 um) | S1P to S2P and S1N to S2N |
-| input bias | `pr2_p`, `pr2_n` (`PseudoResistor`, 2 um by 5 um) | source and well at the input, because a PMOS gate pushes its current out, gate and drain at A2 |
-| input servo | `replica_pair2` (two 2-finger replica input devices on RCS into the folding nodes), `pr2_rep` (2 um by 20 um), `servo2_pair`, `servo2_tail`, `servo2_load` | drives A2 until the replica gate INR2 sits at VT2 |
-| input level | `room_resistor` (19 rppd segments), `level_replica2`, `level_top2` | VT2 is VDD less a room drop less the VSG of an input replica, so the tail keeps the room at every supply |
+| input resistors | `input_resistor2` (`MosResistor`, two chains of six 0.5 um by 2 um sg13_lv_nmos units in series a side) | each input to VT2, in weak inversion at VDS near zero |
+| resistor bias | `resistor_replica2` (diode of 24 units of the same finger), `resistor_copies2` (two PMOS copies on VBPR), `resistor_return2` (NMOS mirror) | the replica sets VGR at a copy of the reference current with its source on VT2, and the return mirror takes that current out of VT2 again |
+| input level | `room_resistor` (19 rppd segments), `level_replica2`, one unit of `reference_sources` into the return mirror | VT2 is VDD less a room drop less the VSG of an input replica at the input device's density |
 | input pair | `input_pair2` (PMOS, 16 fingers of 2.5 um by 0.5 um a side) | S2P drives the device on the OUTN side, so it raises OUTP |
-| tail and reference | `reference_sources` (tail 24 units, replica tail 3 units), `reference_pair` (K = 8), `reference_resistor` (6 rppd segments), `reference_top`, `reference_bottom` | PMOS beta multiplier on rppd, NMOS self-cascode mirror |
+| tail and reference | `reference_sources` (tail 26 units), `reference_pair` (K = 8), `reference_resistor` (6 rppd segments), `reference_top`, `reference_bottom` | PMOS beta multiplier on rppd, NMOS self-cascode mirror |
 | start-up | `startup_pullup` (on VBPB), `startup_switch`, one device of `reference_bottom` | pulls VBPR down into RA while the reference carries no current |
 | folding sinks | `fold_sinks` (10 units of four 2.4 um by 2 um fingers a side, on VBN) | 40 uA a side from IBIAS |
 | DC feedback pair | `feedback_pair` (4 fingers of 1.8 um by 2 um a side) | gates FBP and FBN, on VBN in `capsense_path` until the offset loop drives them |
-| cascodes | `cascode2_p`, `cascode2_n` (8 units of two 1.84 um by 0.5 um fingers, gates on VTGT) | the stage-1 input density on the target level VTGT, so the folding nodes sit near VTT |
-| linear load | `load_sources2` (PMOS, 8 fingers of 2 um by 2 um a side), `load_resistor` (two runs of 7 rppd segments, midpoint VMID) | gain from the load resistance, linear over the swing (finding W1) |
-| load loop | `cm2_pair`, `cm2_tail`, `cm2_load`, `c_cm2` (cap_cmim, 18 um by 18 um, VBP2 to VMID), `output_replica`, `output_sink` | drives VBP2 until VMID sits at VCM2, a load-source replica at a tenth of its current |
+| cascodes | `cascode2_p`, `cascode2_n` (8 units of two 1.84 um by 0.5 um fingers, gates on VTGT) | the stage-1 input density on the target level VTGT |
+| linear load | `load_sources2` (PMOS, 8 fingers of 4 um by 2 um a side), `load_resistor` (two runs of 10 rppd segments, midpoint VMID) | gain from the load resistance, linear over the swing (finding W1) |
+| load loop | `cm2_pair`, `cm2_tail`, `cm2_load`, `cm2_load_ref`, `cm2_mirror`, `c_cm2` (cap_cmim, 18 um by 18 um, VBP2 to VMID), `output_replica`, `output_sink` | drives VBP2 until VMID sits at VCM2, the level of a load-source replica |
 
-The load resistance replaces the diode loads of the feasibility sketch (finding W1). The outputs are high impedance for the common mode, so the load loop is compensated by a capacitor from its control node VBP2 to the midpoint VMID, which carries no differential signal. The resistance of the outputs to VMID acts as its nulling resistor.
+The load resistance replaces the diode loads of the feasibility sketch (finding W1). The outputs are high impedance for the common mode, so the load loop is compensated by a capacitor from its control node VBP2 to the midpoint VMID, which carries no differential signal. Both drains of the loop's NMOS pair sit on PMOS diodes, and the two currents reach VBP2 through a PMOS mirror and a PMOS and NMOS mirror. With the reference device's drain on VBP2 itself, as first drawn, that device kept -10 mV of headroom at ff_hot_wcs while the loop's tail kept 30 mV at ss_cold, and no choice of the output level or of the pair's size gave both 50 mV, because both margins rest on the output level and move apart with temperature.
 
-The tail comes from a constant-gm reference on the load's resistor type (finding Z1). Each of its two branches stands on a self-cascode pair, a wide top device over a long, weak bottom device on one gate. The top devices hold the two bottom drains at one level, so the branches match where two plain long devices do not (finding Z2). The reference, the input level, the load loop's level and the servo together take the stage-2 part of the bias budget (finding W4). The replica tail's current goes into the folding nodes and leaves through the sinks, so it displaces cascode current and adds nothing to the supply current.
+The tail comes from a constant-gm reference on the load's resistor type (finding Z1). Each of its two branches stands on a self-cascode pair, a wide top device over a long, weak bottom device on one gate, so the branches match where two plain long devices do not (finding Z2). The input level's branch current is one unit of the reference, mirrored out of VT2 by the return mirror. A self-cascode sink for it, as first drawn, left VT2 too low for its composite device at ss_hot (-72 mV of headroom).
 
-The replica input devices carry the input device's current density and drain into the folding nodes, so their gate current follows that of the input devices at the same terminal voltages. In exploratory runs of a scratch copy that are not part of the committed benches, a replica at another density or with its drain on the servo's output missed the input nodes by tens of mV, because the PMOS gate current rises steeply with the inversion of the channel, and a replica cell of narrower width than the input cell conducted differently at the same W/L. The replica cell therefore has the input cell's width and four times its length, and the replica devices hold a quarter of one input device's fingers.
+### 14.2 Input resistors
 
-### 14.2 Operating point
+Each input is held at VT2 by a chain of six sg13_lv_nmos units in series, gated from VGR. A diode-connected replica of 24 units of the same 0.5 um by 2 um finger, with its source on VT2, carries a copy of the reference current and sets VGR, and a second copy returns that current out of VT2. In weak inversion at VDS near zero a chain conducts Vt over its current density, so its resistance is Vt times the replica's W/L over the chain's, divided by the replica current. A unit of the primitive holds two chains in parallel, so the ratio is 24 times 6 over 2, which is 72. Because the chain and the replica are built from one finger, their threshold and narrow-width terms cancel in the ratio. The replica current follows the reference, whose current rises with Vt over the rppd resistance, so the resistance stays within a factor of 2.4 over the corners, from 17.1 MOhm at ff_hot_1v08 to 41.7 MOhm at ss_cold_1v32 (section 14.5).
 
-The whole path has no operating point that ngspice finds by Newton's method. The op falls back to gmin stepping, then source stepping, and ends in a transient op of 10 us, which leaves the stage-2 input nodes where that short transient puts them. Those nodes carry pA through the input cells, so they settle over ms. `tests/test_path_op.py` holds this as a listed miss, `kotori:miss:path_op_newton`. The design bench `benches/stage2/path.sp`, run by `scripts/study_stage2.py`, starts as the stage-1 study does from a temperature sweep and refuses a run whose op moves INP, A, A2, INR2 or S2P by more than 1 mV from the sweep. `.venv/bin/python scripts/study_stage2.py --corners tt,ss_cold,ff_hot --jobs 3` stopped on that check at tt (INP 0.4887 V in the op against 0.4876 V in the sweep), so no figure of the whole path is given here.
+The chain measures 23.6 % above the hand formula at tt (section 14.7). The replica sits at a VDS equal to its VGS (0.19 V at tt), and the drain-induced barrier lowering of a 2 um device raises its current by about that much against the chain at VDS near zero. The difference grows with the replica's VGS, so it is largest at the cold corners (+39.5 % at ss_cold) and smallest at 125 C, where the fast corners fall 5 to 18 % below the formula.
 
-In exploratory runs of scratch copies of the stage, which are not part of the committed benches, the failure needed three things together: both input gates on their pseudo-resistor nodes, the common source of the pair left to the tail, and the real folding nodes with their cascodes. Replacing the input cells by linear resistors, holding the common source or the input drains at a fixed voltage, or taking one input gate off its node each gave an op that converged, though whether each lay at the intended point was not checked. On a netlist of `capsense_stage2` alone, with the stage-1 levels as fixed sources, linear resistors in place of the input cells were not enough. The op still fell back with the reference, the servo, the input level, the replica devices and the dummies replaced or removed, and converged only once the load loop's control node VBP2 was held as well. On the stage as drawn, making VBP2 a diode node, which leaves the outputs as the loop's only high-impedance node, narrower sense devices, no compensation capacitor, or each multiplied device written as one wide device did not help either. Neither did a scratch copy of the kit's sg13_lv parameters with the gate current (`swigate`) or the gate-induced drain leakage (`swgidl`) switched off, so the failure does not come from the pA currents at the input nodes alone. No ngspice option tried (iteration limits, tolerances, pivoting, `rshunt`, gear integration) changed the result. A longer transient op (20 ms in steps of 50 us) and a transient of a scratch copy of the stage alone did not finish, the latter stopping with a time step too small at the supply of the servo's tail, which points to a device at the edge of one of its model regions rather than to a slow node. Until a settled and checked point exists, the rows of the whole path stay open, and the steps that build on this one (5a, 4c) have nothing to stand on.
+The inputs then sit 0.13 to 0.94 mV above VT2, the input gate current through the chain. The coupling capacitor and the input gate give about 0.75 pF on each input, so the high-pass corner lies between 4.5 and 12.4 kHz.
 
-### 14.3 Open items of this step
+### 14.3 Operating point
 
-The items below are not done and stay in `signoff/pending` under `kotori:block:stage2`. Each needs the settled point of section 14.2 first.
+The first stage-2 schematic had no operating point that ngspice found by Newton's method (design review, section 12, finding P1). Its inputs hung on pseudo-resistors that carried pA of gate current, so their level was the product of a pA current and a resistance that spans decades over the corners. The whole DC system was then ill-conditioned, and Newton, gmin stepping and source stepping all failed, even at 125 C. The benches also set `abstol=1e-15`, which on its own kept the op from converging at 125 C (finding P2).
 
-| item | state |
-| ---- | ----- |
-| whole-path table at the seven corners and six crossings (gain, flatness, budget, real parts, currents, noise and NEF, headroom, stage-2 levels) | bench and study written, tested on synthetic output, no settled run |
-| phase margin of the load loop and of the input servo, power-up settling of the stage-2 nodes | not written |
-| start-up of the reference from a VDD ramp at every corner and crossing | not written as a committed bench |
-| window of FBP and FBN levels, feedback gm against the load, raw stage-2 offset over 40 and 300 samples | not written |
-| stage-2 gain against a small-signal model of the folding node at tt (finding Y3) | not written |
+The current-biased resistors above give each input a resistance of tens of MOhm to a low-impedance level, and the benches and the temperature sweep now run with `gmin=1e-15 reltol=1e-5 itl1=1000` and abstol at its default (`sim.OPTIONS`). The design bench `benches/stage2/path.sp`, run by `scripts/study_stage2.py`, starts every corner from the sweep and refuses an op that falls back from Newton's method or that moves INP, A, S2P, S2N, OUTP, OUTN or VT2 by more than 1 mV from the sweep. Every one of the 13 corners and crossings converged by Newton from the sweep, the largest gap being 0.007 mV (section 14.4). `tests/test_path_op.py` holds the settled op, the bounds of the study and the second checks at tt and ss_cold in CI.
+
+A plain op from nothing still needs dynamic gmin stepping at tt, although it then lands on the swept point (INP 0.6089 V, S2P within 0.1 mV at tt and at ss_cold), so the case `tests/test_path_op.py::test_whole_path_op_converges_by_newton` stays a listed miss (`kotori:miss:path_op_newton`).
+
+The stage-1 sign-off benches (`benches/capsense_amp/common.inc`) use the same options. `signoff run signoff/capsense_amp.toml` on commit e1eaa91 gave the stage-1 rows as before to the printed digits (`stage1_gain` 19.95 to 20.78 dB, `supply_current` 74.41 to 75.95 uA, `stage1_offset` -37.6 to 40.3 mV at 3 sigma) and caught `input_w_halved` at -182.6 to -148.0 mV, as in section 13.6.
+
