@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from kotori_cells import sim  # noqa: E402
+from kotori_cells.design import stage2_offset  # noqa: E402
 from kotori_cells.tables import markdown, plain  # noqa: E402
 from kotori_cells.blocks.capsense_amp import stage2  # noqa: E402
 from kotori_cells.blocks.capsense_amp.stage2 import Path as SignalPath  # noqa: E402
@@ -366,22 +367,43 @@ def noise_line(runs):
             f"{run['idd_ua']:.1f} uA from VDD and the reference")
 
 
+PARTS = ("path", "window", "offset")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--markdown", action="store_true")
     parser.add_argument("--jobs", type=int, default=3, choices=range(1, MAX_JOBS + 1))
     parser.add_argument("--corners", default=",".join(list(sim.CORNERS) + list(sim.CROSSINGS)))
+    parser.add_argument("--parts", default="path", help=f"comma-separated, of {', '.join(PARTS)}")
     args = parser.parse_args()
     corners = args.corners.split(",")
+    parts = args.parts.split(",")
+    unknown = sorted(set(parts) - set(PARTS))
+    if unknown:
+        parser.error(f"unknown parts {', '.join(unknown)}; choose from {', '.join(PARTS)}")
     render = markdown if args.markdown else plain
+    tables, failed, missed, lines = [], [], [], []
     try:
-        ratio = resistor_ratio()
-        runs = run_corners(corners, args.jobs)
-        tables = [path_table(runs), level_table(runs), headroom_table(runs), second_table(runs, ratio)]
+        if "path" in parts:
+            ratio = resistor_ratio()
+            runs = run_corners(corners, args.jobs)
+            tables += [path_table(runs), level_table(runs), headroom_table(runs), second_table(runs, ratio)]
+            lines.append(noise_line(runs))
+            failed += failures(runs) + second_check_misses(runs, ratio)
+            missed += aim_misses(runs)
+        if "window" in parts:
+            windows = stage2_offset.window_study(stage2_offset.CORNERS, jobs=min(args.jobs, stage2_offset.MAX_JOBS))
+            tables += stage2_offset.window_tables(windows)
+            failed += stage2_offset.failures(windows=windows)
+        if "offset" in parts:
+            offset = stage2_offset.offset_study(stage2_offset.SAMPLES,
+                                                jobs=min(args.jobs, stage2_offset.MAX_JOBS))
+            tables += stage2_offset.offset_tables(offset)
+            failed += stage2_offset.failures(offset=offset)
         print("\n\n".join(render(table) for table in tables))
-        print("\n" + noise_line(runs))
-        failed = failures(runs) + second_check_misses(runs, ratio)
-        missed = aim_misses(runs)
+        for line in lines:
+            print("\n" + line)
     except (ValueError, RuntimeError) as error:
         sys.exit(f"study_stage2: {error}")
     if missed:

@@ -233,6 +233,12 @@ def test_bad_size_is_refused_before_writing(tmp_path, monkeypatch):
     assert list(tmp_path.iterdir()) == []
 
 
+def test_bad_input_resistor_is_refused_before_writing(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "INPUT2_RESISTOR", dict(sizing.INPUT2_RESISTOR, series=9))
+    refused(lambda: Path().write_netlist(tmp_path / "capsense_path.spice"), "input_resistor2: series = 9")
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_ring_on_another_net_is_refused(monkeypatch):
     def moved(instance, cell, primitive, nets, devices=None):
         if instance == "fold_sinks":

@@ -263,12 +263,18 @@ def judge(mean, sigma, count, limit, share=DESIGN_SHARE):
                       within(low, high, limit), within(low, high, limit.scaled(share)))
 
 
-def summary(values, limit, share=DESIGN_SHARE):
-    """Sample mean and sample standard deviation of `values`, judged."""
+def mean_sigma(values):
+    """Sample mean and sample standard deviation of `values`."""
     values = [finite_number(value, "sample") for value in values]
     if len(values) < 2:
         raise MismatchError(f"{len(values)} samples, at least 2 are needed for a sigma")
-    return judge(statistics.fmean(values), statistics.stdev(values), len(values), limit, share)
+    return statistics.fmean(values), statistics.stdev(values), len(values)
+
+
+def summary(values, limit, share=DESIGN_SHARE):
+    """Sample mean and sample standard deviation of `values`, judged."""
+    mean, sigma, count = mean_sigma(values)
+    return judge(mean, sigma, count, limit, share)
 
 
 # ------------------------------------------------------------------------------
@@ -478,11 +484,11 @@ class HandOffset:
         return (term.sigma_out / self.sigma) ** 2
 
 
-def device_size(text, label):
-    """Kind and size in um of one stage instance, looking inside the sensing-node cell."""
-    stage = instances(text, STAGE_CELL)
+def device_size(text, label, cell=STAGE_CELL):
+    """Kind and size in um of one instance of `cell`, looking inside the sensing-node cell."""
+    stage = instances(text, cell)
     if label not in stage:
-        raise MismatchError(f".SUBCKT {STAGE_CELL} has no instance x{label}")
+        raise MismatchError(f".SUBCKT {cell} has no instance x{label}")
     model, params = stage[label]
     if model == PSEUDO_CELL:
         inner = list(instances(text, PSEUDO_CELL).values())
