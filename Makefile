@@ -7,7 +7,7 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/capsense_amp.toml
 CELLS       := capsense_amp pseudo_res input_pair load_diodes tail_mirror bias_sinks level_divider
-BLOCKS      := capsense_stage1 capsense_stage2 capsense_path capsense_path_fbx
+BLOCKS      := capsense_stage1 capsense_stage2 capsense_path capsense_path_fbx capsense_path_loop
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice) $(BLOCKS:%=build/netlists/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)

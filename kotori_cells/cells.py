@@ -6,7 +6,9 @@ from .blocks.capsense_amp import sizing
 from .blocks.capsense_amp.amplifier import Amplifier
 from .blocks.capsense_amp.stage1 import Stage1
 from .blocks.capsense_amp.stage2 import Path, Stage2
-from .primitives import CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, MosResistor, PseudoResistor, Resistor
+from .design.stage2_loops import LoopPath
+from .primitives import (CascodeStack, DiffPair, GuardRingN, GuardRingP, Mirror, MosResistor, PseudoResistor,
+                         Resistor)
 
 
 def library():
@@ -29,6 +31,7 @@ def schematics():
         "capsense_stage2": Stage2(),
         "capsense_path": Path(),
         "capsense_path_fbx": Path(feedback={"FBP": "FBX", "FBN": "FBX"}),
+        "capsense_path_loop": LoopPath(),
     }
 
 

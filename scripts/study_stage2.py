@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from kotori_cells import sim  # noqa: E402
-from kotori_cells.design import stage2_offset  # noqa: E402
+from kotori_cells.design import stage2_loops, stage2_offset  # noqa: E402
 from kotori_cells.tables import markdown, plain  # noqa: E402
 from kotori_cells.blocks.capsense_amp import stage2  # noqa: E402
 from kotori_cells.blocks.capsense_amp.stage2 import Path as SignalPath  # noqa: E402
@@ -367,7 +367,7 @@ def noise_line(runs):
             f"{run['idd_ua']:.1f} uA from VDD and the reference")
 
 
-PARTS = ("path", "window", "offset")
+PARTS = ("path", "loops", "window", "offset")
 
 
 def main():
@@ -392,6 +392,10 @@ def main():
             lines.append(noise_line(runs))
             failed += failures(runs) + second_check_misses(runs, ratio)
             missed += aim_misses(runs)
+        if "loops" in parts:
+            found, misses = stage2_loops.study(corners, min(args.jobs, stage2_loops.MAX_JOBS))
+            tables += found
+            failed += misses
         if "window" in parts:
             windows = stage2_offset.window_study(stage2_offset.CORNERS, jobs=min(args.jobs, stage2_offset.MAX_JOBS))
             tables += stage2_offset.window_tables(windows)

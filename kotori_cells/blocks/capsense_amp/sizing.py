@@ -213,6 +213,8 @@ REFERENCE_RUNS    = (6,)
 ROOM_RUNS         = (19,)
 
 # cap_cmim sides in um: the coupling capacitors and the load loop's
-# compensation from its control node to the load's midpoint
+# compensation from its control node to the load's midpoint. An 18 um
+# compensation left the loop 34.9 degrees at ff_cold, because the mirrors of
+# its pair add poles near 20 MHz, so it has twice that area.
 COUPLING_CAP = 20.0
-CM2_CAP      = 18.0
+CM2_CAP      = 26.0
