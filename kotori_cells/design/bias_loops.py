@@ -244,21 +244,27 @@ class LoopFigures:
     ota_gds: float   # uS
 
 
-def parse_loop(output, label):
-    """DC loop gain, unity-gain frequency and phase margin of one loop run; the op must not fall back."""
-    names = dict.fromkeys(list(OP_NODES) + list(LOOP_FIGURES) + list(OTA_FIGURES), 1)
-    values = {name: found[0] for name, found in sim.counted(output, names, label).items()}
+def loop_margin(values, label):
+    """Phase margin of one loop run, refusing a sweep that starts above the first pole or at the wrong sense.
 
+    The gain may cross 0 dB more than once; the lower margin of the first
+    and the last crossing is kept.
+    """
     if abs(values["loop_dc_db"] - values["loop_decade_db"]) > FLAT_DB:
         raise LoopError(f"{label}: the loop gain moves {values['loop_decade_db'] - values['loop_dc_db']:.3g} dB "
                         f"over the first decade, so the sweep starts above its first pole")
     if abs(values["loop_low_deg"]) > LOW_PHASE:
         raise LoopError(f"{label}: the loop phase is {values['loop_low_deg']:.1f} deg at the start of the sweep, "
                         f"not near 0 as for negative feedback")
+    return min(values["loop_pm_deg"], values["loop_pm_last_deg"])
 
-    # The gain may cross 0 dB more than once; the lower margin of the first
-    # and the last crossing is kept, with the last crossing's frequency.
-    pm = min(values["loop_pm_deg"], values["loop_pm_last_deg"])
+
+def parse_loop(output, label):
+    """DC loop gain, unity-gain frequency and phase margin of one loop run; the op must not fall back."""
+    names = dict.fromkeys(list(OP_NODES) + list(LOOP_FIGURES) + list(OTA_FIGURES), 1)
+    values = {name: found[0] for name, found in sim.counted(output, names, label).items()}
+
+    pm = loop_margin(values, label)
     return LoopFigures(values["loop_dc_db"], values["loop_ugf_last_hz"], pm,
                        {name: values[name] for name in OP_NODES}, values["ota_gm_us"], values["ota_gds_us"])
 

@@ -10,8 +10,8 @@ from pathlib import Path
 
 from .. import sim
 from ..blocks.capsense_amp.stage2 import Path as SignalPath
-from .bias_loops import (BAND, FLAT_DB, LOW_PHASE, OP_TOLERANCE, PM_AIM, LoopError, all_corners, check_corners,
-                         check_jobs, meets_aim, read_waves, replace_once, settling_time, worst)
+from .bias_loops import (BAND, OP_TOLERANCE, PM_AIM, LoopError, all_corners, check_corners, check_jobs, loop_margin,
+                         meets_aim, read_waves, replace_once, settling_time, worst)
 
 ROOT          = Path(__file__).resolve().parents[2]
 BENCHES       = ROOT / "benches" / "stage2"
@@ -251,16 +251,7 @@ def parse_loop(output, corner):
     label = f"{corner} load loop"
     values = printed(output, list(LOOP_LEVELS) + list(LOOP_FIGURES) + list(HAND_FIGURES), label)
 
-    if abs(values["loop_dc_db"] - values["loop_decade_db"]) > FLAT_DB:
-        raise LoopError(f"{label}: the loop gain moves {values['loop_decade_db'] - values['loop_dc_db']:.3g} dB "
-                        f"over the first decade, so the sweep starts above its first pole")
-    if abs(values["loop_low_deg"]) > LOW_PHASE:
-        raise LoopError(f"{label}: the loop phase is {values['loop_low_deg']:.1f} deg at the start of the sweep, "
-                        f"not near 0 as for negative feedback")
-
-    # The lower margin of the first and the last 0 dB crossing is kept,
-    # with the last crossing's frequency.
-    pm = min(values["loop_pm_deg"], values["loop_pm_last_deg"])
+    pm = loop_margin(values, label)
     hand = {name: values[name] for name in HAND_FIGURES}
     return LoopResult(corner, values["loop_dc_db"], values["loop_ugf_last_hz"], pm,
                       20 * math.log10(hand_gain(hand)), {name: values[name] for name in LOOP_LEVELS})
