@@ -883,3 +883,130 @@ A plain op from nothing still needs dynamic gmin stepping at tt, although it the
 
 The stage-1 sign-off benches (`benches/capsense_amp/common.inc`) use the same options. `signoff run signoff/capsense_amp.toml` on commit e1eaa91 gave the stage-1 rows as before to the printed digits (`stage1_gain` 19.95 to 20.78 dB, `supply_current` 74.41 to 75.95 uA, `stage1_offset` -37.6 to 40.3 mV at 3 sigma) and caught `input_w_halved` at -182.6 to -148.0 mV, as in section 13.6.
 
+### 14.4 Whole path
+
+The design bench was run at the seven corners and the six crossings with the tuning pair off and FBP and FBN on the replica level VBN. Each figure below comes from an op that converged by Newton from the temperature sweep. The gain is referred to the open-circuit bridge voltage, and the budget columns give the bridge's attenuation, stage 1 from INP less INN, the coupling from S1P less S1N to S2P less S2N and stage 2 from its own input, all at 1 MHz. The currents are the stage-1 tails, the stage-2 branches from VDD, the rest of the VDD current with the IBIAS reference as bias, and the total.
+
+| corner | gain dB | 100k dB | 2M dB | bridge dB | stage 1 dB | coupling dB | stage 2 dB | real S1 | real out | noise nV/rtHz | stage 1 uA | stage 2 uA | bias uA | idd uA | least headroom mV | op, largest gap to the sweep |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 41.97 | +0.19 | -0.58 | -2.49 | 20.63 | -2.03 | 25.86 | 10.7 | 121 | 14.80 | 52.0 | 89.2 | 30.3 | 171.5 | 117 (mp_tail2) | Newton, 0.002 mV (inp) |
+| ss_hot | 41.49 | +0.24 | -0.71 | -2.46 | 20.08 | -1.88 | 25.76 | 10.1 | 114 | 19.48 | 51.7 | 88.7 | 30.4 | 170.9 | 90 (mn_sink2_n) | Newton, 0.003 mV (xdut.a) |
+| ss_cold | 42.06 | +0.22 | -0.63 | -2.57 | 20.74 | -1.78 | 25.67 | 10.9 | 123 | 12.26 | 51.5 | 88.1 | 27.6 | 167.2 | 70 (mp_tail2) | Newton, 0.001 mV (xdut.a) |
+| ff_hot | 41.21 | +0.13 | -0.53 | -2.46 | 20.04 | -2.40 | 26.04 | 10 | 112 | 19.44 | 52.6 | 90.7 | 34.4 | 177.7 | 101 (mp_source2_n) | Newton, 0.001 mV (inp) |
+| ff_cold | 41.96 | +0.13 | -0.47 | -2.56 | 20.91 | -2.25 | 25.86 | 11.1 | 122 | 11.95 | 51.9 | 89.8 | 30.9 | 172.6 | 122 (mp_tail2) | Newton, 0.001 mV (xdut.a) |
+| sf | 41.86 | +0.19 | -0.57 | -2.47 | 20.60 | -2.05 | 25.79 | 10.7 | 120 | 14.80 | 51.8 | 89.1 | 30.3 | 171.2 | 117 (mp_tail2) | Newton, 0.005 mV (inp) |
+| fs | 42.10 | +0.19 | -0.59 | -2.51 | 20.70 | -2.02 | 25.93 | 10.8 | 123 | 14.77 | 52.1 | 89.3 | 30.2 | 171.7 | 117 (mp_tail2) | Newton, 0.004 mV (inp) |
+| ss_cold_1v32 | 42.53 | +0.23 | -0.65 | -2.52 | 20.84 | -1.76 | 25.96 | 11 | 129 | 12.07 | 52.0 | 88.8 | 28.5 | 169.3 | 100 (mp_tail2) | Newton, 0.006 mV (xdut.a) |
+| ff_hot_1v08 | 40.73 | +0.11 | -0.52 | -2.51 | 19.92 | -2.44 | 25.75 | 9.89 | 106 | 19.72 | 52.1 | 90.1 | 33.2 | 175.4 | 105 (mp_source2_n) | Newton, 0.000 mV (inp) |
+| ss_hot_bcs | 41.04 | +0.16 | -0.55 | -2.46 | 20.08 | -2.36 | 25.79 | 10.1 | 109 | 19.47 | 51.7 | 89.3 | 32.4 | 173.4 | 96 (mn_sink2_p) | Newton, 0.007 mV (inp) |
+| ss_cold_bcs | 41.66 | +0.15 | -0.48 | -2.57 | 20.74 | -2.21 | 25.70 | 10.9 | 118 | 12.21 | 51.5 | 88.3 | 29.0 | 168.8 | 68 (mp_tail2) | Newton, 0.006 mV (inp) |
+| ff_hot_wcs | 41.39 | +0.20 | -0.65 | -2.46 | 20.04 | -1.91 | 25.72 | 10 | 113 | 19.44 | 52.6 | 90.2 | 32.1 | 174.9 | 88 (mp_source2_p) | Newton, 0.001 mV (outn) |
+| ff_cold_wcs | 42.31 | +0.20 | -0.61 | -2.56 | 20.91 | -1.81 | 25.76 | 11.1 | 126 | 11.99 | 51.9 | 89.6 | 29.2 | 170.7 | 124 (mp_tail2) | Newton, 0.001 mV (inp) |
+
+The whole path lies at 40.73 to 42.53 dB at every corner and crossing, inside the aim of 40 to 43 dB and the 37 to 46 dB of the `gain_1m` row, with 100 kHz and 2 MHz within 0.71 dB of 1 MHz. Stage 2 gives 25.67 to 26.04 dB from its own input, a spread of 0.37 dB, because the tail follows the constant-gm reference on the load's resistor type (finding Z1). The real parts of both gains are positive everywhere, so S1P rises with INP and OUTP with INP. The noise at 1 MHz stays under 19.72 nV/rtHz against the 40 nV/rtHz of the `noise_1m` row, and at tt it lies 3.2 % above the 14.34 nV/rtHz of the stage-1 design bench alone (section 5.3), a second simulation of the same figure that leaves that much for the coupling and stage 2 behind a stage-1 gain of 10.7. Stage 2 draws at most 90.7 uA against its 110 uA, the bias at most 34.4 uA against 35 uA (ff_hot, where the reference runs fastest), and the total at most 177.7 uA against the 250 uA of the `supply_current` row. At tt the noise and the supply current give a noise-efficiency factor of 7.47.
+
+### 14.5 Levels and input bias
+
+The stage-2 levels, the input bias and the reference's branches are given below. The replica column is the current of the resistors' replica, and the return column the current that the return mirror takes out of VT2, the returned copy together with the input level's unit.
+
+| corner | VT2 | VGR | S2P less VT2 mV | S2N less VT2 mV | input resistor MOhm | high-pass kHz | replica uA | return uA | CS | FP | OUTP | VCM2 | tail | cascode | branch unit | branch K | K over unit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.535 | 0.724 | +0.381 | +0.381 | 30.5 | 6.54 | 0.076 | 1.646 | 0.974 | 0.274 | 0.774 | 0.759 | 33.0 | 25.9 | 1.280 | 1.275 | 0.9962 |
+| ss_hot | 0.373 | 0.494 | +0.165 | +0.165 | 31.9 | 5.71 | 0.085 | 1.773 | 0.815 | 0.255 | 0.662 | 0.649 | 39.6 | 22.5 | 1.525 | 1.505 | 0.9871 |
+| ss_cold | 0.436 | 0.722 | +0.140 | +0.139 | 40.2 | 4.63 | 0.050 | 1.050 | 0.926 | 0.214 | 0.579 | 0.576 | 22.8 | 30.7 | 0.899 | 0.897 | 0.9981 |
+| ff_hot | 0.619 | 0.687 | +0.938 | +0.938 | 19.5 | 10.95 | 0.120 | 2.603 | 0.989 | 0.365 | 1.009 | 0.980 | 50.3 | 17.9 | 1.923 | 1.882 | 0.9789 |
+| ff_cold | 0.700 | 0.920 | +0.423 | +0.423 | 25.2 | 8.64 | 0.076 | 1.644 | 1.113 | 0.307 | 0.918 | 0.901 | 29.1 | 28.0 | 1.132 | 1.126 | 0.9945 |
+| sf | 0.560 | 0.778 | +0.577 | +0.577 | 30.4 | 6.54 | 0.079 | 1.650 | 0.974 | 0.286 | 0.801 | 0.787 | 33.0 | 25.9 | 1.278 | 1.274 | 0.9965 |
+| fs | 0.512 | 0.672 | +0.246 | +0.246 | 30.1 | 6.63 | 0.074 | 1.644 | 0.974 | 0.262 | 0.748 | 0.734 | 33.0 | 26.0 | 1.281 | 1.276 | 0.9958 |
+| ss_cold_1v32 | 0.642 | 0.949 | +0.140 | +0.140 | 41.7 | 4.46 | 0.050 | 1.206 | 1.136 | 0.294 | 0.824 | 0.813 | 23.0 | 30.8 | 0.903 | 0.899 | 0.9964 |
+| ff_hot_1v08 | 0.422 | 0.471 | +0.940 | +0.940 | 17.1 | 12.43 | 0.118 | 2.372 | 0.786 | 0.284 | 0.764 | 0.743 | 49.7 | 18.0 | 1.901 | 1.873 | 0.9850 |
+| ss_hot_bcs | 0.362 | 0.490 | +0.163 | +0.163 | 26.1 | 8.18 | 0.105 | 2.159 | 0.818 | 0.261 | 0.663 | 0.649 | 49.0 | 18.1 | 1.892 | 1.874 | 0.9904 |
+| ss_cold_bcs | 0.428 | 0.719 | +0.127 | +0.127 | 32.4 | 6.74 | 0.063 | 1.290 | 0.926 | 0.212 | 0.580 | 0.575 | 28.4 | 28.0 | 1.120 | 1.119 | 0.9984 |
+| ff_hot_wcs | 0.624 | 0.686 | +0.929 | +0.929 | 23.0 | 7.98 | 0.097 | 2.161 | 0.982 | 0.358 | 1.008 | 0.980 | 40.8 | 22.4 | 1.558 | 1.516 | 0.9733 |
+| ff_cold_wcs | 0.708 | 0.924 | +0.451 | +0.451 | 31.0 | 5.99 | 0.061 | 1.344 | 1.112 | 0.307 | 0.918 | 0.901 | 23.4 | 30.8 | 0.908 | 0.903 | 0.9939 |
+
+The inputs sit 0.13 to 0.94 mV above VT2, so the input gate current through the chains moves them by less than a mV. The input resistors span 17.1 to 41.7 MOhm, inside the 10 to 50 MOhm of architecture section 5.1, and the high-pass corner of the whole path, where the gain falls 3 dB below its value at 1 MHz, lies between 4.46 and 12.43 kHz, under the 20 kHz limit. The two branches of the reference agree within 2.7 % at every corner (finding Z2), and the tail follows them from 22.8 uA at ss_cold to 50.3 uA at ff_hot.
+
+### 14.6 Headroom
+
+The headroom |VDS| less VDSAT of every stacked device of stage 2 and its bias is given below in mV, with VDSAT from the PSP model. Diode-connected devices sit at VDS = VGS and are left out.
+
+| device | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | ss_cold_1v32 | ff_hot_1v08 | ss_hot_bcs | ss_cold_bcs | ff_hot_wcs | ff_cold_wcs | least |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| mp_tail2 | 117 | 122 | 70 | 186 | 122 | 117 | 117 | 100 | 149 | 116 | 68 | 195 | 124 | 68 |
+| mp_in2_p | 574 | 396 | 616 | 456 | 705 | 562 | 587 | 746 | 334 | 389 | 616 | 460 | 707 | 334 |
+| mn_sink2_p | 147 | 90 | 111 | 201 | 206 | 160 | 136 | 193 | 120 | 96 | 110 | 194 | 206 | 90 |
+| mn_fb_p | 148 | 91 | 113 | 202 | 207 | 161 | 136 | 194 | 120 | 97 | 111 | 195 | 206 | 91 |
+| mn_cas2_p | 381 | 256 | 269 | 494 | 515 | 397 | 367 | 435 | 329 | 253 | 272 | 499 | 514 | 253 |
+| mp_source2_p | 231 | 189 | 325 | 101 | 233 | 205 | 256 | 320 | 105 | 202 | 330 | 88 | 228 | 88 |
+| mp_in2_n | 574 | 396 | 616 | 456 | 705 | 562 | 587 | 746 | 334 | 389 | 616 | 460 | 707 | 334 |
+| mn_sink2_n | 147 | 90 | 111 | 201 | 206 | 160 | 136 | 193 | 120 | 96 | 110 | 194 | 206 | 90 |
+| mn_fb_n | 148 | 91 | 113 | 202 | 207 | 161 | 136 | 194 | 120 | 97 | 111 | 195 | 206 | 91 |
+| mn_cas2_n | 381 | 256 | 269 | 494 | 515 | 397 | 367 | 435 | 329 | 253 | 272 | 499 | 514 | 253 |
+| mp_source2_n | 231 | 189 | 325 | 101 | 233 | 205 | 256 | 320 | 105 | 202 | 330 | 88 | 228 | 88 |
+| mn_cm2_tail | 278 | 139 | 70 | 524 | 449 | 280 | 276 | 282 | 309 | 139 | 70 | 524 | 450 | 70 |
+| mn_cm2_sense | 269 | 234 | 340 | 171 | 278 | 292 | 248 | 358 | 153 | 234 | 340 | 171 | 278 | 153 |
+| mn_cm2_ref | 285 | 248 | 345 | 202 | 297 | 307 | 263 | 371 | 176 | 249 | 345 | 202 | 297 | 176 |
+| mp_cm2_out | 418 | 383 | 517 | 252 | 408 | 392 | 442 | 515 | 254 | 357 | 508 | 278 | 417 | 252 |
+| mp_cm2_rout | 798 | 661 | 623 | 987 | 947 | 776 | 820 | 860 | 748 | 661 | 623 | 987 | 947 | 623 |
+| mn_cm2_mout | 534 | 377 | 367 | 745 | 711 | 560 | 510 | 606 | 505 | 403 | 376 | 719 | 702 | 367 |
+| mp_rin2_copy | 367 | 442 | 273 | 487 | 313 | 312 | 418 | 286 | 462 | 444 | 276 | 489 | 311 | 273 |
+| mp_rin2_return | 837 | 699 | 673 | 1001 | 982 | 816 | 857 | 913 | 762 | 682 | 664 | 1016 | 991 | 664 |
+| mn_rin2_sink | 413 | 211 | 343 | 452 | 604 | 438 | 390 | 548 | 256 | 196 | 333 | 462 | 613 | 196 |
+| mn_out_sink | 635 | 486 | 476 | 817 | 801 | 662 | 608 | 714 | 579 | 486 | 476 | 817 | 801 | 476 |
+| mp_level2_source | 838 | 699 | 673 | 1002 | 984 | 817 | 857 | 913 | 763 | 683 | 664 | 1017 | 993 | 664 |
+| mp_ref_k | 583 | 331 | 485 | 623 | 795 | 559 | 606 | 725 | 385 | 287 | 463 | 665 | 817 | 287 |
+| mn_ref_top_a | 505 | 275 | 396 | 579 | 718 | 526 | 485 | 632 | 346 | 235 | 376 | 617 | 738 | 235 |
+
+Every device keeps 50 mV or more at every corner and crossing. The least figures are the input pair's tail at ss_cold_bcs (68 mV), where the input level sits lowest against the supply, the load loop's tail at ss_cold (70 mV) and the load sources at ff_hot_wcs (88 mV).
+
+### 14.7 Second checks
+
+Three figures of the study are compared below with a hand formula or a model at every corner, and held at tt. The input resistor is compared with Vt times the replica's W/L over the chain's (72), divided by the replica current (section 14.2). The high-pass corner is compared with 1/(2 pi R C), with R the input resistor and C the coupling capacitor and the input device's gate (cgg and both overlaps) from the op. The stage-2 gain at 100 kHz is compared with a model of the folding node from the op at tt (finding Y3): the input gm drives the folding node, whose own conductance (sink, feedback device and input device) shares the current with the cascode's source, and each output sees half the load, the load source and the cascode's output conductance degenerated by the folding node.
+
+| corner | figure | bench | hand or model | difference | at tt |
+| --- | --- | --- | --- | --- | --- |
+| tt | input resistor (MOhm) | 30.47 | 24.65 | +23.6 % | met |
+| tt | high-pass corner (kHz) | 6.538 | 7.08 | -7.7 % | met |
+| tt | stage-2 gain at 100 kHz (dB) | 26.07 | 25.46 | +0.60 dB | met |
+| ss_hot | input resistor (MOhm) | 31.93 | 29.12 | +9.6 % |  |
+| ss_hot | high-pass corner (kHz) | 5.713 | 6.282 | -9.1 % |  |
+| ss_hot | stage-2 gain at 100 kHz (dB) | 26.02 | 25.22 | +0.80 dB |  |
+| ss_cold | input resistor (MOhm) | 40.16 | 28.8 | +39.5 % |  |
+| ss_cold | high-pass corner (kHz) | 4.628 | 5.001 | -7.5 % |  |
+| ss_cold | stage-2 gain at 100 kHz (dB) | 25.9 | 25.16 | +0.74 dB |  |
+| ff_hot | input resistor (MOhm) | 19.54 | 20.63 | -5.3 % |  |
+| ff_hot | high-pass corner (kHz) | 10.95 | 11.92 | -8.1 % |  |
+| ff_hot | stage-2 gain at 100 kHz (dB) | 26.22 | 25.77 | +0.45 dB |  |
+| ff_cold | input resistor (MOhm) | 25.23 | 19.06 | +32.4 % |  |
+| ff_cold | high-pass corner (kHz) | 8.644 | 9.238 | -6.4 % |  |
+| ff_cold | stage-2 gain at 100 kHz (dB) | 26.03 | 25.6 | +0.43 dB |  |
+| sf | input resistor (MOhm) | 30.44 | 23.63 | +28.8 % |  |
+| sf | high-pass corner (kHz) | 6.539 | 7.075 | -7.6 % |  |
+| sf | stage-2 gain at 100 kHz (dB) | 25.99 | 25.4 | +0.59 dB |  |
+| fs | input resistor (MOhm) | 30.09 | 25.27 | +19.1 % |  |
+| fs | high-pass corner (kHz) | 6.629 | 7.185 | -7.7 % |  |
+| fs | stage-2 gain at 100 kHz (dB) | 26.14 | 25.53 | +0.61 dB |  |
+| ss_cold_1v32 | input resistor (MOhm) | 41.73 | 28.65 | +45.7 % |  |
+| ss_cold_1v32 | high-pass corner (kHz) | 4.459 | 4.817 | -7.4 % |  |
+| ss_cold_1v32 | stage-2 gain at 100 kHz (dB) | 26.19 | 25.6 | +0.59 dB |  |
+| ff_hot_1v08 | input resistor (MOhm) | 17.11 | 20.87 | -18.1 % |  |
+| ff_hot_1v08 | high-pass corner (kHz) | 12.43 | 13.6 | -8.6 % |  |
+| ff_hot_1v08 | stage-2 gain at 100 kHz (dB) | 25.94 | 25.37 | +0.57 dB |  |
+| ss_hot_bcs | input resistor (MOhm) | 26.12 | 23.47 | +11.3 % |  |
+| ss_hot_bcs | high-pass corner (kHz) | 8.184 | 8.981 | -8.9 % |  |
+| ss_hot_bcs | stage-2 gain at 100 kHz (dB) | 25.98 | 25.27 | +0.71 dB |  |
+| ss_cold_bcs | input resistor (MOhm) | 32.43 | 23.12 | +40.3 % |  |
+| ss_cold_bcs | high-pass corner (kHz) | 6.744 | 7.244 | -6.9 % |  |
+| ss_cold_bcs | stage-2 gain at 100 kHz (dB) | 25.87 | 25.22 | +0.65 dB |  |
+| ff_hot_wcs | input resistor (MOhm) | 23.03 | 25.38 | -9.3 % |  |
+| ff_hot_wcs | high-pass corner (kHz) | 7.983 | 8.656 | -7.8 % |  |
+| ff_hot_wcs | stage-2 gain at 100 kHz (dB) | 25.96 | 25.46 | +0.50 dB |  |
+| ff_cold_wcs | input resistor (MOhm) | 31.01 | 23.57 | +31.5 % |  |
+| ff_cold_wcs | high-pass corner (kHz) | 5.99 | 6.436 | -6.9 % |  |
+| ff_cold_wcs | stage-2 gain at 100 kHz (dB) | 25.98 | 25.49 | +0.49 dB |  |
+
+All three are met at tt: the resistor by 23.6 % against 35 %, the corner by 7.7 % against 20 % and the gain by 0.60 dB against 1 dB. The corner lies 6 to 9 % under the formula at every corner. Part of that comes from its definition, because the gain at 1 MHz, from which the 3 dB are counted, already lies 0.11 to 0.24 dB under the gain at 100 kHz, and that moves a single-pole corner down by about 4 %. The rest was not traced further. The model of the folding node sits 0.43 to 0.80 dB under the bench. `tests/test_path_op.py::test_second_checks_at_tt` holds the three at tt in CI.
+
+Every table of sections 14.4 to 14.7 was made by `.venv/bin/python scripts/study_stage2.py --parts path --markdown --jobs 3` on commit 58908c8.
+
