@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from kotori_cells import sim  # noqa: E402
-from kotori_cells.design import stage2_loops, stage2_offset  # noqa: E402
+from kotori_cells.design import chopped, stage2_loops, stage2_offset  # noqa: E402
 from kotori_cells.tables import markdown, plain  # noqa: E402
 from kotori_cells.blocks.capsense_amp import stage2  # noqa: E402
 from kotori_cells.blocks.capsense_amp.stage2 import Path as SignalPath  # noqa: E402
@@ -367,7 +367,7 @@ def noise_line(runs):
             f"{run['idd_ua']:.1f} uA from VDD and the reference")
 
 
-PARTS = ("path", "loops", "window", "offset")
+PARTS = ("path", "loops", "window", "offset", "tran")
 
 
 def main():
@@ -405,6 +405,12 @@ def main():
                                                 jobs=min(args.jobs, stage2_offset.MAX_JOBS))
             tables += stage2_offset.offset_tables(offset)
             failed += stage2_offset.failures(offset=offset)
+        if "tran" in parts:
+            jobs = min(args.jobs, chopped.MAX_JOBS)
+            found = chopped.results(corners, jobs=jobs)
+            trials = chopped.convergence("tt", jobs=jobs)
+            tables += [chopped.table(found), chopped.convergence_table(trials)]
+            failed += chopped.failures(found) + chopped.convergence_failures(trials)
         print("\n\n".join(render(table) for table in tables))
         for line in lines:
             print("\n" + line)
