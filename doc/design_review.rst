@@ -213,8 +213,8 @@ The main sign-off run judges the extracted layout of ``capsense_amp`` at all sev
      - At 37 to 46 dB the 1 mV bridge signal swings each output by 35 to 100 mV. For a diode load the signal current over the bias current is that swing times its gm/ID, whatever its size, so a weak-inversion diode (20 to 34 /V) is driven at 1 to 3.4 times its bias. Two 40/0.5 um sg13_lv_pmos diodes at 2 uA beside 8 uA sources lost 1.5, 2.0 and 1.1 dB of large-signal gain at tt, ss_cold and ff_hot at a total of 41.5 dB, which fails ``tran_vs_ac`` (1 dB).
      - high
      - The stage-2 load is linear over the whole output swing. It is built of ``Resistor`` segments, as the linearised transimpedance load of Fang and Xie (section 3), with a common-mode loop of its own.
-     - The chopped transient of the whole path on the schematic at every corner, whose demodulated gain must lie within 0.5 dB of the .ac gain at the largest gain, and the row ``tran_vs_ac`` with the transient bench.
-     - steps 4a and 7
+     - ``scripts/study_stage2.py --parts tran`` runs the chopped transient of the whole path on the schematic at every corner and crossing with the tuning pair off, and its in-phase and quadrature demodulated gain lies within 0.193 dB of the .ac gain (design notes section 14.10). ``tests/test_chopped.py`` holds both demodulators to a hand calculation of an ideal one-pole amplifier. The row ``tran_vs_ac`` follows with the transient bench of step 7.
+     - shown in schematic, step 7 for the row tran_vs_ac
    * - W2
      - With INP at VSS (the pseudo_res_short fault) the INN half acts as a follower into the tail, and the real part of the stage-1 gain turns negative. An ac bench that stops on a wrong sense leaves every row it feeds in error rather than failed, and sign-off reports the fault as not caught.
      - high

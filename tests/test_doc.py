@@ -84,7 +84,7 @@ def test_shown_findings():
 
 def test_findings_shown_in_schematic():
     found = [row[0] for row in review_rows(REVIEW.read_text()) if row[5].startswith("shown in schematic")]
-    assert found == ["U1", "V2", "W4", "Y1", "Z1", "Z2", "P1"]
+    assert found == ["U1", "V2", "W1", "W4", "Y1", "Z1", "Z2", "P1"]
 
 
 def test_findings_shown_in_part():

@@ -33,7 +33,7 @@ The top cell `capsense_amp` holds the first stage and its bias, drawn from the p
 
 ## 2. Design tables and estimate
 
-The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, committed in `kotori_cells/gmid_tables/` and remade by `make gmid-tables` (`scripts/characterise_gmid.py`). `kotori_cells/gmid.py` reads them and sizes the stage-1 core from the choices in `kotori_cells/blocks/capsense_amp/sizing.py`. `kotori_cells/design/gmid.py` estimates the stage-1 gain and the noise at 1 MHz referred to the bridge voltage from those sizes and the pseudo-resistor table in the same folder. `scripts/study_stage1.py` runs the stage's design bench (`benches/stage1/design.sp`) at the seven corners and the six crossings that the corner ranges allow, with the tuning pair off and at its largest trim, and prints the estimate beside it, the stage-1 offset over fixed-seed mismatch samples (`kotori_cells/design/mismatch.py`), the stability and power-up settling of the bias loops (`kotori_cells/design/bias_loops.py`) and the stacked pseudo-resistor (`kotori_cells/design/pseudo_stack.py`). `tests/test_stage1.py` holds the estimate and the bench together at tt in CI. With `--parts extracted` the script gives the headroom of every stacked device on the extracted netlist of a sign-off run, and with `--parts crossings` it runs the sign-off benches on that netlist at the six crossings. `scripts/study_stage2.py` runs the whole-path design bench (`benches/stage2/path.sp`) in the same way at every corner and crossing, from an op that converges by Newton from the temperature sweep, and gives the gain budget, the input bias, the headroom and three second checks (design notes, section 14). `tests/test_path_op.py` holds that settled op and the study's bounds at tt and ss_cold in CI.
+The first stage is sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at tt, committed in `kotori_cells/gmid_tables/` and remade by `make gmid-tables` (`scripts/characterise_gmid.py`). `kotori_cells/gmid.py` reads them and sizes the stage-1 core from the choices in `kotori_cells/blocks/capsense_amp/sizing.py`. `kotori_cells/design/gmid.py` estimates the stage-1 gain and the noise at 1 MHz referred to the bridge voltage from those sizes and the pseudo-resistor table in the same folder. `scripts/study_stage1.py` runs the stage's design bench (`benches/stage1/design.sp`) at the seven corners and the six crossings that the corner ranges allow, with the tuning pair off and at its largest trim, and prints the estimate beside it, the stage-1 offset over fixed-seed mismatch samples (`kotori_cells/design/mismatch.py`), the stability and power-up settling of the bias loops (`kotori_cells/design/bias_loops.py`) and the stacked pseudo-resistor (`kotori_cells/design/pseudo_stack.py`). `tests/test_stage1.py` holds the estimate and the bench together at tt in CI. With `--parts extracted` the script gives the headroom of every stacked device on the extracted netlist of a sign-off run, and with `--parts crossings` it runs the sign-off benches on that netlist at the six crossings. `scripts/study_stage2.py` runs the whole-path design bench (`benches/stage2/path.sp`) in the same way at every corner and crossing, from an op that converges by Newton from the temperature sweep, and gives the gain budget, the input bias, the headroom and three second checks (design notes, section 14). With `--parts loops` it adds the load loop's margin, power-up and the reference's start-up (`kotori_cells/design/stage2_loops.py`), with `--parts window,offset` the window of the feedback-gate level and the raw stage-2 offset over seeded samples (`kotori_cells/design/stage2_offset.py`), and with `--parts tran` the chopped transient of the whole path (`kotori_cells/design/chopped.py`). `tests/test_path_op.py` holds the settled op, the study's bounds and the second checks at tt and ss_cold in CI.
 
 The sign-off benches of the amplifier are `benches/capsense_amp/op.sp` and `ac.sp`, with the testbench conditions in `common.inc`. `scripts/bench_capsense.py` runs each of them for `signoff` on the extracted netlist, after a temperature sweep that settles the sensing nodes, and refuses a run whose op misses the swept levels.
 

@@ -1010,3 +1010,174 @@ All three are met at tt: the resistor by 23.6 % against 35 %, the corner by 7.7 
 
 Every table of sections 14.4 to 14.7 was made by `.venv/bin/python scripts/study_stage2.py --parts path --markdown --jobs 3` on commit 58908c8.
 
+### 14.8 Loops, power-up and start-up
+
+The load's common-mode loop was opened at the gate of `mn_cm2_sense` with Middlebrook's double injection, as the stage-1 loops are (section 6.6), in `benches/stage2/loop.sp` run by `kotori_cells/design/stage2_loops.py`. The compensation capacitor runs from VBP2 to VMID, so the loop's paths through the load sources and the outputs and through the capacitor meet at VMID, ahead of that gate. The hand figure is the sense pair's gm over the conductance at VBP2 (the two mirror outputs), times the load source's gm over the outputs' common-mode conductance (the source and the cascode). The load itself carries no common-mode current. The loop is given below at every corner and crossing.
+
+| corner | DC loop gain dB | hand dB | gain over hand | unity gain MHz | phase margin deg | aim 45 deg |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 67.99 | 67.33 | 1.079 | 2.51 | 71.4 | meets |
+| ss_hot | 64.05 | 63.54 | 1.060 | 1.58 | 75.5 | meets |
+| ss_cold | 68.54 | 68.27 | 1.031 | 2.48 | 74.4 | meets |
+| ff_hot | 64.96 | 64.21 | 1.090 | 2.24 | 68.7 | meets |
+| ff_cold | 70.18 | 69.22 | 1.117 | 3.85 | 65.4 | meets |
+| sf | 67.46 | 66.85 | 1.073 | 2.48 | 71.6 | meets |
+| fs | 68.46 | 67.77 | 1.082 | 2.55 | 71.3 | meets |
+| ss_cold_1v32 | 70.84 | 70.16 | 1.081 | 2.80 | 72.6 | meets |
+| ff_hot_1v08 | 63.22 | 62.61 | 1.073 | 2.11 | 69.7 | meets |
+| ss_hot_bcs | 64.19 | 63.53 | 1.079 | 1.91 | 71.7 | meets |
+| ss_cold_bcs | 68.58 | 68.26 | 1.038 | 3.01 | 70.9 | meets |
+| ff_hot_wcs | 63.88 | 63.24 | 1.077 | 1.84 | 72.8 | meets |
+| ff_cold_wcs | 70.01 | 69.08 | 1.112 | 3.18 | 69.5 | meets |
+| worst | 63.22 (ff_hot_1v08) |  |  | 1.58 (ss_hot) | 65.4 (ff_cold) | meets |
+
+The loop keeps 65.4 degrees or more at every corner and crossing, and its DC gain agrees with the hand figure within a factor of 1.12. With the first compensation capacitor of 18 um a side it kept only 34.9 degrees at ff_cold and 42.3 degrees at ff_cold_wcs, because the mirrors behind the loop's pair (section 14.1) add poles near the crossing. The capacitor is now 26 um a side (676 um2), which halves the unity-gain frequency.
+
+The whole path was started from VDD = 0 with VDD and the IBIAS supply ramping to the corner's supply in 1 us (`benches/stage2/powerup.sp`). The run starts from its own op at VDD = 0 rather than from all nodes at 0 V (uic), because a first step from 0 V swung VBPR to -0.97 V within 0.1 ps, which kicks the reference on whatever its start-up circuit does. The reference current IIB ramps with its supply for the same reason. Each node is timed to within 1 mV of the settled op, and must reach it within the first half of the 40 ms run (10 000 steps of at most 4 us). The times are given below in us.
+
+| corner | run ms | max step us | S2P | S2N | VT2 | VGR | CS | FP | FN | OUTP | OUTN | VBP2 | VMID | VBPR |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | 40 | 4 | 378 | 378 | 11.2 | 11.2 | 374 | 130 | 130 | 11.2 | 11.2 | 174 | 10.5 | 9.36 |
+| ff_hot | 40 | 4 | 192 | 192 | 7.72 | 7.72 | 188 | 83.5 | 83.5 | 35.5 | 35.5 | 108 | 35.5 | 6.21 |
+| longest |  |  | 378 (ss_cold) | 378 (ss_cold) | 11.2 (ss_cold) | 11.2 (ss_cold) | 374 (ss_cold) | 130 (ss_cold) | 130 (ss_cold) | 35.5 (ff_hot) | 35.5 (ff_hot) | 174 (ss_cold) | 35.5 (ff_hot) | 9.36 (ss_cold) |
+
+The stage-2 inputs and the tail node CS are the slowest, 378 us at ss_cold, because the inputs charge through the input resistors onto the coupling capacitors. Every node ends within 1 uV of the settled op, as the table below gives in uV.
+
+| corner | S2P | S2N | VT2 | VGR | CS | FP | FN | OUTP | OUTN | VBP2 | VMID | VBPR |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | +0.09 | +0.18 | +0.11 | +0.10 | +0.10 | -0.05 | +0.04 | -0.89 | +0.88 | -0.03 | -0.00 | +0.02 |
+| ff_hot | +0.15 | +0.11 | +0.03 | +0.03 | +0.11 | +0.01 | -0.04 | +0.37 | -0.38 | -0.02 | -0.01 | +0.01 |
+| largest | +0.15 (ff_hot) | +0.18 (ss_cold) | +0.11 (ss_cold) | +0.10 (ss_cold) | +0.11 (ff_hot) | -0.05 (ss_cold) | -0.04 (ff_hot) | -0.89 (ss_cold) | +0.88 (ss_cold) | -0.03 (ss_cold) | -0.01 (ff_hot) | +0.02 (ss_cold) |
+
+The reference's start-up was judged from a VDD ramp at every corner and crossing by its unit branch `mp_ref_unit`, which must hold 90 % of its settled current from some time on to the end of the run (`benches/stage2/startup.sp`). A beta multiplier that starts on a fast ramp by capacitive kick can stay off on a slow one, so the three corners slowest to start on the 1 us ramp were run again on a 1 ms ramp. The results are given below.
+
+| corner | ramp us | run us | max step ns | settled unit uA | last % | held from us | VDD then V | tail last % |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1 | 200 | 20 | 1.280 | 100.0 | 5.87 | 1.200 | 99.7 |
+| ss_hot | 1 | 200 | 20 | 1.525 | 100.0 | 6.19 | 1.080 | 99.6 |
+| ss_cold | 1 | 200 | 20 | 0.899 | 100.0 | 8.16 | 1.080 | 98.6 |
+| ff_hot | 1 | 200 | 20 | 1.923 | 100.0 | 4.92 | 1.320 | 100.0 |
+| ff_cold | 1 | 200 | 20 | 1.132 | 100.0 | 5.45 | 1.320 | 99.9 |
+| sf | 1 | 200 | 20 | 1.278 | 100.0 | 5.76 | 1.200 | 99.7 |
+| fs | 1 | 200 | 20 | 1.281 | 100.0 | 5.98 | 1.200 | 99.7 |
+| ss_cold_1v32 | 1 | 200 | 20 | 0.903 | 100.0 | 6.14 | 1.320 | 98.2 |
+| ff_hot_1v08 | 1 | 200 | 20 | 1.901 | 100.0 | 5.07 | 1.080 | 100.0 |
+| ss_hot_bcs | 1 | 200 | 20 | 1.892 | 100.0 | 6.02 | 1.080 | 100.0 |
+| ss_cold_bcs | 1 | 200 | 20 | 1.120 | 100.0 | 8.4 | 1.080 | 99.7 |
+| ff_hot_wcs | 1 | 200 | 20 | 1.558 | 100.0 | 5.07 | 1.320 | 99.9 |
+| ff_cold_wcs | 1 | 200 | 20 | 0.908 | 100.1 | 5.5 | 1.320 | 99.3 |
+| ss_cold_bcs | 1000 | 2000 | 200 | 1.120 | 100.0 | 674 | 0.728 | 100.0 |
+| ss_cold | 1000 | 2000 | 200 | 0.899 | 100.0 | 657 | 0.709 | 100.0 |
+| ss_hot | 1000 | 2000 | 200 | 1.525 | 100.0 | 609 | 0.657 | 100.0 |
+| worst, 1 us ramp |  |  |  |  | 100.0 (ff_hot_1v08) | 8.4 (ss_cold_bcs) |  |  |
+| worst, 1000 us ramp |  |  |  |  | 100.0 (ss_cold) | 674 (ss_cold_bcs) |  |  |
+EXIT 0
+
+
+The reference leaves the zero-current state at every corner and crossing on the 1 us ramp, within 8.4 us (ss_cold_bcs), and at the three slowest corners on the 1 ms ramp, where it starts at 0.66 to 0.73 V of VDD. In an earlier run of the same benches on a 10 ms ramp at ss_cold and ss_cold_bcs, before the compensation capacitor was enlarged, it started at 0.56 and 0.58 V, lower than on the 1 ms ramp, so the start-up does not rest on a capacitive kick.
+
+Every table of this section was made by `.venv/bin/python scripts/study_stage2.py --parts loops --markdown --jobs 3` on commit 58908c8. `tests/test_stage2_loops.py` holds the loop's DC gain at tt within a factor of 1.4 of the hand figure.
+
+### 14.9 Feedback-gate window and raw offset
+
+Step 5a drives FBP and FBN from the offset loop, so the range of their level over which stage 2 keeps working was measured with both gates on one driven net FBX (`capsense_path_fbx`, `benches/stage2/window.sp`, `kotori_cells/design/stage2_offset.py`). The first point drives FBX from VBN and is settled and checked like the corners. The level is then walked out from VBN in 10 mV steps, each op starting from the one before and held within 1 mV of the first point's sweep at the nets ahead of the folding nodes, until a stacked stage-2 device falls under 50 mV of headroom or the gain at 1 MHz moves by 1 dB. The window at ss_cold, ss_hot and ff_hot is given below.
+
+| corner | VBN | low end | set by | high end | set by | centre | centre less VBN mV | gain on VBN dB | set aside, short on VBN | op on VBN, gap to the sweep mV |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | 0.353 | 0.150 | last level run, 0.150 V | 0.450 | headroom of mn_fb_p, mn_fb_n (47 mV) at 0.460 V | 0.300 | -53 | 42.06 | none | 0.005 (inp) |
+| ss_hot | 0.250 | 0.150 | last level run, 0.150 V | 0.330 | headroom of mn_fb_p, mn_fb_n (45 mV) at 0.340 V | 0.240 | -10 | 41.49 | none | 0.002 (inp) |
+| ff_hot | 0.162 | 0.150 | last level run, 0.150 V | 0.300 | gain -1.02 dB at 0.310 V | 0.225 | +63 | 41.21 | none | 0.000 (xdut.a) |
+
+The low end of every window is the lowest level run, 0.15 V, where the feedback pair is off and nothing fails, so the window's real low end lies lower. The high end is set by the feedback devices' own headroom at ss_cold and ss_hot (their drains sit on the folding nodes, 0.20 to 0.25 V) and by the gain at ff_hot. The folding sinks are a mirror and hold their current, so current that the feedback pair draws is carried by the cascodes and the load sources, which raises the cascode current (30.7 to 42.8 uA a side at ss_cold) and lowers the load sources' headroom. The levels at each end and the first level outside are given below.
+
+| corner | FBX V | least headroom mV | gain change dB | feedback uA | cascode uA | FP | mn_fb_p | mn_sink2_p | mn_cas2_p | mp_source2_p | bounds |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | 0.150 | 70 (mp_tail2) | +0.12 | 0.00 | 28.11 | 0.217 | 132 | 114 | 267 | 330 | inside |
+| ss_cold | 0.353 (VBN) | 70 (mp_tail2) | +0.00 | 2.68 | 30.70 | 0.214 | 113 | 111 | 269 | 325 | inside |
+| ss_cold | 0.450 | 55 (mn_fb_n) | -0.42 | 15.13 | 42.77 | 0.202 | 55 | 100 | 275 | 303 | inside |
+| ss_cold | 0.460 | 47 (mn_fb_n) | -0.49 | 17.21 | 44.79 | 0.200 | 47 | 98 | 276 | 300 | outside: headroom of mn_fb_p, mn_fb_n (47 mV) |
+| ss_hot | 0.150 | 95 (mn_sink2_p) | +0.11 | 0.48 | 20.34 | 0.260 | 116 | 95 | 252 | 195 | inside |
+| ss_hot | 0.250 (VBN) | 90 (mn_sink2_n) | +0.00 | 2.81 | 22.55 | 0.255 | 91 | 90 | 256 | 189 | inside |
+| ss_hot | 0.330 | 51 (mn_fb_p) | -0.21 | 7.55 | 27.07 | 0.246 | 51 | 81 | 262 | 177 | inside |
+| ss_hot | 0.340 | 45 (mn_fb_p) | -0.24 | 8.37 | 27.85 | 0.245 | 45 | 79 | 263 | 175 | outside: headroom of mn_fb_p, mn_fb_n (45 mV) |
+| ff_hot | 0.150 | 102 (mp_source2_n) | +0.03 | 2.44 | 17.39 | 0.366 | 207 | 203 | 493 | 102 | inside |
+| ff_hot | 0.162 (VBN) | 101 (mp_source2_p) | +0.00 | 2.94 | 17.86 | 0.365 | 202 | 201 | 494 | 101 | inside |
+| ff_hot | 0.300 | 73 (mp_source2_n) | -0.89 | 13.82 | 28.29 | 0.343 | 121 | 179 | 511 | 73 | inside |
+| ff_hot | 0.310 | 70 (mp_source2_n) | -1.02 | 15.05 | 29.47 | 0.340 | 113 | 177 | 513 | 70 | outside: gain -1.02 dB |
+
+The window common to the three corners runs from 0.15 V to 0.30 V, and its centre 0.225 V. The feedback device's gm against one half of the load is given below at each window's centre and on VBN, because step 5a sizes the offset loop's correction range from it.
+
+| corner | centre V | gm one device uS | feedback uA | half load kOhm | 1 / half load uS | gm x half load | gm on VBN uS | gm x half load on VBN |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | 0.300 | 19.45 | 0.57 | 86.30 | 11.59 | 1.679 | 64.93 | 5.604 |
+| ss_hot | 0.240 | 36.56 | 2.42 | 88.93 | 11.25 | 3.251 | 40.69 | 3.618 |
+| ff_hot | 0.225 | 74.99 | 6.57 | 72.76 | 13.74 | 5.456 | 42.86 | 3.118 |
+
+The raw differential output offset of stage 2 with FBP and FBN on VBN was run over 40 and 300 fixed-seed samples at tt (`benches/stage2/offset.sp`), each sample settled by its own temperature sweep in the same seed and its op held within 1 mV of it. The samples are given below beside the stage-1 offset of the same samples, which equals the stage-1 study's figures of section 6.8.
+
+| samples | seeds | stage 2 mean | sigma | mean - 3 sigma | mean + 3 sigma | stage 1 mean | sigma | mean - 3 sigma | mean + 3 sigma | S2P less S2N sigma uV | largest op gap to its sweep mV |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 40 | 1 to 40 | -3.86 | 25.01 | -78.9 | +71.2 | +0.73 | 9.69 | -28.3 | +29.8 | 19.8 | 0.008 (seed 25, inp) |
+| 300 | 1 to 300 | -0.71 | 25.47 | -77.1 | +75.7 | -1.05 | 11.58 | -35.8 | +33.7 | 19.3 | 0.011 (seed 152, xdut.a) |
+
+The hand calculation below sums each device pair's threshold and current-factor mismatch from the kit's Pelgrom coefficients, carried to the output through the device's gm and the simulated transfer from a folding node and from an output.
+
+| term | W/L x m | sigma VT mV | sigma beta % | gm uS | output mV per mV VT | sigma at OUTP-OUTN mV | share of the power |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| input pair | 5/0.5 x 8 | 0.492 | 0.41 | 326.2 | 20.10 | 15.20 | 34.2% |
+| folding sinks | 9.6/2 x 10 | 0.281 | 0.11 | 759.8 | 46.82 | 19.05 | 53.7% |
+| feedback pair | 3.6/2 x 2 | 1.028 | 0.20 | 54.6 | 3.37 | 4.92 | 3.6% |
+| load sources | 8/2 x 4 | 0.275 | 0.12 | 241.5 | 16.66 | 7.15 | 7.6% |
+| cascodes | 3.68/0.5 x 8 | 1.017 | 0.43 | 564.7 | 1.70 | 2.49 | 0.9% |
+| tail, load loop and reference |  |  |  |  | common | 0 | 0.0% |
+| total |  |  |  |  |  | 25.99 |  |
+| 3 sigma |  |  |  |  |  | 78.0 |  |
+
+The sampled sigma lies within 4 % of the hand figure over 300 samples, as the table below gives.
+
+| samples | sampled sigma mV | hand sigma mV | sampled over hand | agreement |
+| --- | --- | --- | --- | --- |
+| 40 | 25.01 | 25.99 | 0.962 | within |
+| 300 | 25.47 | 25.99 | 0.980 | within |
+EXIT 0
+
+
+The raw offset is 77 mV at 3 sigma, three times the 25 mV of the `offset` row, so the offset loop of step 5a must divide it by more than three, with its own offset counted. The folding sinks give more than half of it, because they carry 40 uA at a gm/ID of about 19, and the input pair a third. The stage-2 input resistors no longer add to it (finding X1 counted 30 mV sigma from the former input cells).
+
+Every table of this section was made by `.venv/bin/python scripts/study_stage2.py --parts window,offset --markdown --jobs 3` on commit 58908c8.
+
+### 14.10 Chopped transient
+
+The whole path was run in the time domain on the four-arm bridge of architecture section 5.3 (`benches/stage2/tran.sp`, `kotori_cells/design/chopped.py`), because a weak-inversion diode load had compressed the 1 mV test signal by 1.1 to 2.0 dB (finding W1). The drives are square, 1 MHz and 0.5 V in antiphase with 5 ns edges, and an arm imbalance of 0.2 fF gives 1 mV of open-circuit bridge voltage. The transient starts from the settled op, skips 40 whole periods and averages the next 20 at a fixed step of 2 ns. OUTP less OUTN is multiplied by in-phase and quadrature references at 1 MHz, and the magnitude times pi/4 over the 1 mV amplitude is the transient gain. The same deck runs the .ac gain at 1 MHz on the same bridge, and the gap is the transient gain less the .ac gain. A square-wave demodulator, the drive's sign, is printed beside it. The runs are given below at every corner and crossing with the tuning pair off, the largest gain.
+
+| corner | .ac gain dB | tran gain dB | gap dB | square gain | square gap dB | gap within 0.5 dB | op, largest gap to the sweep |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 41.969 | 41.920 | -0.048 | 106.90 | -1.389 | met | Newton, 0.002 mV (inp) |
+| ss_hot | 41.491 | 41.455 | -0.035 | 99.28 | -1.554 | met | Newton, 0.002 mV (inp) |
+| ss_cold | 42.063 | 42.002 | -0.060 | 107.79 | -1.411 | met | Newton, 0.001 mV (outp) |
+| ff_hot | 41.213 | 41.107 | -0.106 | 97.55 | -1.429 | met | Newton, 0.001 mV (inp) |
+| ff_cold | 41.964 | 41.894 | -0.071 | 108.53 | -1.253 | met | Newton, 0.001 mV (outp) |
+| sf | 41.864 | 41.809 | -0.055 | 105.70 | -1.383 | met | Newton, 0.005 mV (inp) |
+| fs | 42.099 | 42.055 | -0.044 | 108.44 | -1.395 | met | Newton, 0.004 mV (inp) |
+| ss_cold_1v32 | 42.528 | 42.464 | -0.063 | 113.45 | -1.432 | met | Newton, 0.005 mV (inp) |
+| ff_hot_1v08 | 40.728 | 40.641 | -0.088 | 92.57 | -1.399 | met | Newton, 0.000 mV (inp) |
+| ss_hot_bcs | 41.039 | 41.014 | -0.025 | 96.13 | -1.382 | met | Newton, 0.007 mV (inp) |
+| ss_cold_bcs | 41.660 | 41.605 | -0.055 | 104.89 | -1.245 | met | Newton, 0.008 mV (inp) |
+| ff_hot_wcs | 41.394 | 41.201 | -0.193 | 97.38 | -1.625 | met | Newton, 0.001 mV (outp) |
+| ff_cold_wcs | 42.306 | 42.225 | -0.081 | 110.82 | -1.414 | met | Newton, 0.001 mV (inp) |
+
+The gap lies within 0.193 dB of zero at every corner and crossing, inside the 0.5 dB of finding W1 and the 1 dB of the `tran_vs_ac` row, so the linear load carries the chopped signal as the small-signal model does. The square-wave demodulated gain lies 1.25 to 1.63 dB under the .ac gain, because it also weighs the odd harmonics by Re H(n f) / n^2 (architecture section 6). That misses the 1 dB of the stretch row `square_vs_ac`, which sign-off judges once the transient bench of step 7 exists, and `signoff/pending` lists it with the best figure. The gap moves by at most 0.003 dB when the averaging is doubled or the step halved at tt, as the table below gives. With 10 periods skipped ff_hot_wcs gave -0.245 dB, because its coupling settles slowly, so 40 are skipped.
+
+| corner | step ns | skipped | averaged | tran gain dB | gap dB | move dB | square gap dB |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 2 | 40 | 20 | 41.9202 | -0.0483 | +0.0000 | -1.3889 |
+| tt | 2 | 40 | 40 | 41.9176 | -0.0509 | -0.0025 | -1.3922 |
+| tt | 1 | 40 | 20 | 41.9201 | -0.0484 | -0.0000 | -1.3929 |
+EXIT 0
+
+
+`tests/test_chopped.py` runs the same deck with an ideal one-pole amplifier (gain 100, pole at 3 MHz) in place of the path, and holds the in-phase and quadrature demodulator to |H(1 MHz)| within 0.01 dB and the square-wave demodulator to (8/pi^2) times the sum of Re H(n f) / n^2 within 0.02 dB. Every table of this section was made by `.venv/bin/python scripts/study_stage2.py --parts tran --markdown --jobs 3` on commit 06ac68b.
+
+### 14.11 Runs and limits
+
+Every figure of sections 14.4 to 14.10 comes from the schematic with ideal wiring, the tuning pair off and FBP and FBN on VBN or on a driven level. The AC coupling and the load loop's compensation are single cap_cmim devices until the `CmimArray` of step 4b, and none of the stage has been laid out or extracted yet (step 4c). The tuning pair at its largest trim, the offset loop and the crossings of the sign-off benches follow in steps 5a, 6 and 8. The study's own bounds are held in CI only at tt and ss_cold by `tests/test_path_op.py`, and the rest of the corners, the loops, the window, the samples and the transient are runs of the study outside CI.
