@@ -23,6 +23,7 @@ from study_stage1 import StudyError, finite  # noqa: E402
 BENCH    = ROOT / "benches" / "stage2" / "path.sp"
 INCLUDE  = ".include ../../build/netlists/capsense_path.spice"
 PARAMS   = ".param vtune=0"
+JOBS     = 3
 MAX_JOBS = 8
 
 # rows and budgets
@@ -65,7 +66,8 @@ FIGURES = ("idd_ua", "stage1_ua", "stage2_ua", "tail2_ua", "replica2_ua", "retur
            "s2n_vt2_mv", "c_couple_ff", "c_gate2_ff", "gm_in2_us", "gds_in2_us", "gm_cas2_us", "gds_cas2_us",
            "gds_sink2_us", "gds_fb_us", "gds_source2_us", "gm_fb_us", "gm_ref_us", "gain_1m_db", "flat_100k_db",
            "flat_2m_db", "bridge_db", "stage1_db", "coupling_db", "stage2_db", "stage2_100k_db", "sense_stage1",
-           "sense_out", "gmb_cas2_us", "r_load_kohm", "highpass_hz", "noise_1m_nv") + tuple(f"headroom_{part}" for part in STACKED)
+           "sense_out", "gmb_cas2_us", "r_load_kohm", "highpass_hz", "noise_1m_nv")
+FIGURES += tuple(f"headroom_{part}" for part in STACKED)
 
 
 # ------------------------------------------------------------------------------
@@ -116,7 +118,7 @@ def run_corner(netlist, corner):
     return run
 
 
-def run_corners(corners, jobs=MAX_JOBS):
+def run_corners(corners, jobs=JOBS):
     with tempfile.TemporaryDirectory(prefix="kotori-path-") as folder:
         netlist = SignalPath().write_netlist(Path(folder) / "capsense_path.spice")
         return dict(zip(corners, sim.each(lambda corner: run_corner(netlist, corner), corners, jobs)))
@@ -373,7 +375,7 @@ PARTS = ("path", "loops", "window", "offset", "tran")
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--markdown", action="store_true")
-    parser.add_argument("--jobs", type=int, default=3, choices=range(1, MAX_JOBS + 1))
+    parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, MAX_JOBS + 1))
     parser.add_argument("--corners", default=",".join(list(sim.CORNERS) + list(sim.CROSSINGS)))
     parser.add_argument("--parts", default="path", help=f"comma-separated, of {', '.join(PARTS)}")
     args = parser.parse_args()

@@ -116,7 +116,7 @@ def parts():
         Part("cm2_mirror", "cm2_mirror", cell("cm2_mirror"),
              {"REF": "CN2", "OUT1": "VBP2", "S": "VSS"}, {"ref": "mn_cm2_mdiode", "out1": "mn_cm2_mout"}),
 
-        # output level: a load-source replica at a tenth of its current
+        # output level: a load-source replica at about a third of its density
         Part("output_replica", "output_replica", cell("output_replica"),
              {"REF": "VCM2", "S": "VDD"}, {"ref": "mp_out_rep"}),
         Part("output_sink", "output_sink", cell("output_sink"),
