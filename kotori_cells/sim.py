@@ -68,6 +68,15 @@ def header(corner="tt"):
             f".temp {temp}\n")
 
 
+def corner_span(lines):
+    """First index and the index past the end of a bench's tt corner lines, which it must hold once."""
+    typical = header("tt").splitlines()
+    starts = [index for index in range(len(lines)) if lines[index:index + len(typical)] == typical]
+    if len(starts) != 1:
+        raise SimulationError(f"the bench holds its tt corner lines {len(starts)} times, expected 1")
+    return starts[0], starts[0] + len(typical)
+
+
 def run(deck, folder=None):
     """Run one deck in batch mode with one thread; return its standard output."""
     return run_measured(deck, (), folder)[0]

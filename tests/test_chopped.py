@@ -200,7 +200,7 @@ def test_bench_runs_alone_at_tt():
     lines = chopped.BENCH.read_text().splitlines()
     assert lines[0].startswith("* capsense_path chopped bench")
     assert chopped.INCLUDE in lines and chopped.BRIDGE in lines
-    start, end = chopped.corner_span(lines)
+    start, end = sim.corner_span(lines)
     assert lines[start:end] == sim.header("tt").splitlines()
     assert chopped.settings_line(chopped.SETTINGS) in lines
     assert lines.count(".control") == 1 and lines[-1] == ".end"

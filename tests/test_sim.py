@@ -247,3 +247,15 @@ def test_sweep_step_lands_on_the_stop(start, stop, step, found):
 def test_sweep_step_must_be_positive(step):
     with pytest.raises(ValueError, match="must be positive"):
         sim.sweep_step(125, 27, step)
+
+
+@pytest.mark.parametrize("copies", [0, 2])
+def test_corner_span_needs_the_tt_lines_once(copies):
+    lines = ["* bench"] + sim.header("tt").splitlines() * copies + [".end"]
+    with pytest.raises(sim.SimulationError, match=f"tt corner lines {copies} times"):
+        sim.corner_span(lines)
+
+
+def test_corner_span_finds_the_tt_lines():
+    typical = sim.header("tt").splitlines()
+    assert sim.corner_span(["* bench", "VDD vdd 0 1"] + typical + [".end"]) == (2, 2 + len(typical))

@@ -139,7 +139,7 @@ def test_benches_run_alone_at_tt(bench, include):
     lines = bench.read_text().splitlines()
     assert lines[0].startswith("* capsense_path ")
     assert include in lines and f".options {sim.OPTIONS}" in lines
-    start, end = loops.corner_span(lines)
+    start, end = sim.corner_span(lines)
     assert lines[start:end] == sim.header("tt").splitlines()
     assert lines.count(".control") == 1 and lines.count(".endc") == 1 and lines[-1] == ".end"
 
@@ -206,7 +206,7 @@ def test_bench_without_its_tt_lines_is_refused(netlists, tmp_path):
     _, opened = netlists
     bench = tmp_path / "loop.sp"
     bench.write_text(loops.LOOP_BENCH.read_text().replace(".temp 27\n", ".temp 25\n"))
-    with pytest.raises(LoopError, match="tt corner lines 0 times"):
+    with pytest.raises(sim.SimulationError, match="tt corner lines 0 times"):
         loops.with_corner(loops.bench_lines(bench, loops.LOOP_INCLUDE, opened), "tt")
 
 

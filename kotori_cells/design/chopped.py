@@ -77,19 +77,10 @@ def bench_lines(netlist, bench=BENCH):
     return [f".include {Path(netlist).resolve()}" if line == INCLUDE else line for line in lines]
 
 
-def corner_span(lines):
-    """First index and the index past the end of the bench's tt corner lines."""
-    typical = sim.header("tt").splitlines()
-    starts = [index for index in range(len(lines)) if lines[index:index + len(typical)] == typical]
-    if len(starts) != 1:
-        raise ChoppedError(f"the bench holds its tt corner lines {len(starts)} times, expected 1")
-    return starts[0], starts[0] + len(typical)
-
-
 def circuit(netlist, bench=BENCH):
     """Element and parameter lines of the bench, without corner, options or control, for the sweep."""
     lines = bench_lines(netlist, bench)
-    start, end = corner_span(lines)
+    start, end = sim.corner_span(lines)
     body = lines[1:start] + lines[end:lines.index(".control")]
     kept = [line for line in body if line.strip() and not line.lstrip().startswith("*")
             and not line.lower().startswith(".options")]
@@ -99,7 +90,7 @@ def circuit(netlist, bench=BENCH):
 def deck(netlist, corner, nodes, settings=SETTINGS, bench=BENCH):
     """The bench at `corner` with its op seeded by `nodes` and the run settings made."""
     lines = bench_lines(netlist, bench)
-    start, end = corner_span(lines)
+    start, end = sim.corner_span(lines)
     lines = lines[:start] + sim.header(corner).splitlines() + lines[end:]
     lines[lines.index(settings_line(SETTINGS))] = settings_line(settings)
     options = lines.index(f".options {sim.OPTIONS}")

@@ -142,25 +142,16 @@ def bench_lines(bench, include, netlist):
     return [f".include {Path(netlist).resolve()}" if line == include else line for line in lines]
 
 
-def corner_span(lines):
-    """First and last index, past the end, of the bench's tt corner lines."""
-    typical = sim.header("tt").splitlines()
-    starts = [index for index in range(len(lines)) if lines[index:index + len(typical)] == typical]
-    if len(starts) != 1:
-        raise LoopError(f"the bench holds its tt corner lines {len(starts)} times, expected 1")
-    return starts[0], starts[0] + len(typical)
-
-
 def with_corner(lines, corner):
     """The bench with its tt corner lines replaced by those of `corner`."""
-    start, end = corner_span(lines)
+    start, end = sim.corner_span(lines)
     return lines[:start] + sim.header(corner).splitlines() + lines[end:]
 
 
 def circuit(bench, include, netlist):
     """Element lines of a bench, as sim.settled_nodes takes them."""
     lines = bench_lines(bench, include, netlist)
-    start, end = corner_span(lines)
+    start, end = sim.corner_span(lines)
     body = lines[1:start] + lines[end:lines.index(".control")]
     kept = [line for line in body
             if line.strip() and not line.lstrip().startswith("*") and not line.lower().startswith((".options", ".end"))]
