@@ -859,9 +859,9 @@ Stage 2 follows architecture section 5.1 and sits behind the stage-1 schematic o
 | DC feedback pair | `feedback_pair` (4 fingers of 1.8 um by 2 um a side) | gates FBP and FBN, on VBN in `capsense_path` until the offset loop drives them |
 | cascodes | `cascode2_p`, `cascode2_n` (8 units of two 1.84 um by 0.5 um fingers, gates on VTGT) | the stage-1 input density on the target level VTGT |
 | linear load | `load_sources2` (PMOS, 8 fingers of 4 um by 2 um a side), `load_resistor` (two runs of 10 rppd segments, midpoint VMID) | gain from the load resistance, linear over the swing (finding W1) |
-| load loop | `cm2_pair`, `cm2_tail`, `cm2_load`, `cm2_load_ref`, `cm2_mirror`, `c_cm2` (cap_cmim, 18 um by 18 um, VBP2 to VMID), `output_replica`, `output_sink` | drives VBP2 until VMID sits at VCM2, the level of a load-source replica |
+| load loop | `cm2_pair`, `cm2_tail`, `cm2_load`, `cm2_load_ref`, `cm2_mirror`, `c_cm2` (cap_cmim, 26 um by 26 um, VBP2 to VMID), `output_replica`, `output_sink` | drives VBP2 until VMID sits at VCM2, the level of a load-source replica |
 
-The load resistance replaces the diode loads of the feasibility sketch (finding W1). The outputs are high impedance for the common mode, so the load loop is compensated by a capacitor from its control node VBP2 to the midpoint VMID, which carries no differential signal. Both drains of the loop's NMOS pair sit on PMOS diodes, and the two currents reach VBP2 through a PMOS mirror and a PMOS and NMOS mirror. With the reference device's drain on VBP2 itself, as first drawn, that device kept -10 mV of headroom at ff_hot_wcs while the loop's tail kept 30 mV at ss_cold, and no choice of the output level or of the pair's size gave both 50 mV, because both margins rest on the output level and move apart with temperature.
+The load resistance replaces the diode loads of the feasibility sketch (finding W1). The outputs are high impedance for the common mode, so the load loop is compensated by a capacitor from its control node VBP2 to the midpoint VMID, which carries no differential signal. Both drains of the loop's NMOS pair sit on PMOS diodes, and the two currents reach VBP2 through a PMOS mirror and a PMOS and NMOS mirror. With the reference device's drain on VBP2 itself, as first drawn, that device kept -10 mV of headroom at ff_hot_wcs while the loop's tail kept 31 mV at ss_cold. In exploratory runs of scratch copies, which are not part of the committed benches, none of seven variants of the output replica's density, the load sources' width and the pair's length gave both 50 mV, because both margins rest on the output level and the pair's VGS, which move apart with temperature.
 
 The tail comes from a constant-gm reference on the load's resistor type (finding Z1). Each of its two branches stands on a self-cascode pair, a wide top device over a long, weak bottom device on one gate, so the branches match where two plain long devices do not (finding Z2). The input level's branch current is one unit of the reference, mirrored out of VT2 by the return mirror. A self-cascode sink for it, as first drawn, left VT2 too low for its composite device at ss_hot (-72 mV of headroom).
 
