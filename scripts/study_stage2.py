@@ -40,9 +40,8 @@ PATH_AIM_DB      = (40.0, 43.0)
 RESISTOR_MOHM    = (10.0, 50.0)
 HIGHPASS_HZ      = 20e3
 INPUT_LEVEL_MV   = 5.0
-SETTLED_MV       = 1.0
-SETTLED_NETS     = {"inp": "v_inp", "xdut.a": "v_a", "xdut.s2p": "v_s2p", "xdut.s2n": "v_s2n", "outp": "v_outp",
-                    "outn": "v_outn", "xdut.vt2": "v_vt2"}
+SETTLED_MV       = stage2_offset.SETTLED_MV
+SETTLED_NETS     = stage2_offset.SETTLED_NETS
 TEMPERATURE_STEP = 5.0
 
 # noise-efficiency factor
@@ -95,18 +94,7 @@ def parse_bench(output, corner):
 
 def check_settled(run, nodes, corner):
     """Largest distance in mV from an op level to the temperature sweep, and its net; past SETTLED_MV it fails."""
-    worst_net, worst_mv = None, -1.0
-    for net, figure in SETTLED_NETS.items():
-        if net not in nodes:
-            raise StudyError(f"{corner}: the temperature sweep gave no voltage for {net}")
-        finite(run[figure], nodes[net])
-        miss = abs(run[figure] - nodes[net]) * 1e3
-        if miss > SETTLED_MV:
-            raise StudyError(f"{corner}: the op put {net} at {run[figure]:.4f} V, "
-                             f"the temperature sweep at {nodes[net]:.4f} V")
-        if miss > worst_mv:
-            worst_net, worst_mv = net, miss
-    return worst_net, worst_mv
+    return stage2_offset.settle_gap(run, nodes, corner)
 
 
 def run_corner(netlist, corner):

@@ -10,6 +10,7 @@ import pytest
 from conftest import load_script
 from kotori_cells import sim
 from kotori_cells.blocks.capsense_amp import stage1, stage2
+from kotori_cells.design.stage2_offset import OffsetError
 
 
 study = load_script("study_stage2")
@@ -264,7 +265,7 @@ def test_settled_voltages_within_a_millivolt(net, moved_mv):
 @pytest.mark.parametrize("net", sorted(LEVELS))
 @pytest.mark.parametrize("moved_mv", [1.001, -1.001])
 def test_settled_voltages_past_a_millivolt(net, moved_mv):
-    with pytest.raises(study.StudyError, match=net.replace(".", r"\.")):
+    with pytest.raises(OffsetError, match=net.replace(".", r"\.")):
         study.check_settled(*settled(net, moved_mv), "tt")
 
 
@@ -279,7 +280,7 @@ def test_settled_gap_names_the_larger_miss(first, second, worst):
 def test_settled_voltages_must_be_present():
     run, nodes = settled()
     del nodes["xdut.vt2"]
-    with pytest.raises(study.StudyError, match="no voltage for xdut.vt2"):
+    with pytest.raises(OffsetError, match="no voltage for xdut.vt2"):
         study.check_settled(run, nodes, "tt")
 
 
