@@ -1033,7 +1033,7 @@ The load's common-mode loop was opened at the gate of `mn_cm2_sense` with Middle
 
 The loop keeps 65.4 degrees or more at every corner and crossing, and its DC gain agrees with the hand figure within a factor of 1.12. With the first compensation capacitor of 18 um a side it kept only 34.9 degrees at ff_cold and 42.3 degrees at ff_cold_wcs, because the mirrors behind the loop's pair (section 14.1) add poles near the crossing. The capacitor is now 26 um a side (676 um2), which halves the unity-gain frequency.
 
-The whole path was started from VDD = 0 with VDD and the IBIAS supply ramping to the corner's supply in 1 us (`benches/stage2/powerup.sp`). The run starts from its own op at VDD = 0 rather than from all nodes at 0 V (uic), because a first step from 0 V swung VBPR to -0.97 V within 0.1 ps, which kicks the reference on whatever its start-up circuit does. The reference current IIB ramps with its supply for the same reason. Each node is timed to within 1 mV of the settled op, and must reach it within the first half of the 40 ms run (10 000 steps of at most 4 us). The times are given below in us.
+The whole path was started from VDD = 0 with VDD and the IBIAS supply ramping to the corner's supply in 1 us (`benches/stage2/powerup.sp`). The run starts from its own op at VDD = 0 rather than from all nodes at 0 V (uic), because in a trial of this deck with uic the first step swung VBPR to -0.97 V within 0.1 ps, which kicks the reference on whatever its start-up circuit does. The reference current IIB ramps with its supply, because a fixed 10 uA lifts IBIAS to about 5 V at VDD = 0. Each node is timed to within 1 mV of the settled op, and must reach it within the first half of the 40 ms run (10 000 steps of at most 4 us). The times are given below in us.
 
 | corner | run ms | max step us | S2P | S2N | VT2 | VGR | CS | FP | FN | OUTP | OUTN | VBP2 | VMID | VBPR |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
