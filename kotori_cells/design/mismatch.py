@@ -164,14 +164,18 @@ def run_samples(stage=None, count=40, base=SEED_BASE, jobs=MAX_JOBS):
     return sample_text(stage_text(stage), count, base, jobs)
 
 
-def sample_text(text, count, base=SEED_BASE, jobs=MAX_JOBS):
+def each_seed(task, count, base=SEED_BASE, jobs=MAX_JOBS):
+    """task(seed) for each seed base to base + count - 1, `jobs` at a time, by seed."""
     check_jobs(jobs)
     chosen = seeds(count, base)
+    return dict(zip(chosen, sim.each(task, chosen, jobs)))
+
+
+def sample_text(text, count, base=SEED_BASE, jobs=MAX_JOBS):
     with tempfile.TemporaryDirectory(prefix="kotori-mismatch-") as folder:
         netlist = Path(folder) / f"{STAGE_CELL}.spice"
         netlist.write_text(text)
-        values = sim.each(lambda seed: run_sample(netlist, seed), chosen, jobs)
-    return dict(zip(chosen, values))
+        return each_seed(lambda seed: run_sample(netlist, seed), count, base, jobs)
 
 
 # ------------------------------------------------------------------------------

@@ -466,12 +466,9 @@ def run_sample(netlist, seed, nominal=False, names=OFFSET_FIGURES):
 
 def run_samples(count, base=mismatch.SEED_BASE, jobs=MAX_JOBS, netlist=None):
     """Each sample of seeds base to base + count - 1, in seed order."""
-    mismatch.check_jobs(jobs)
-    chosen = mismatch.seeds(count, base)
     with tempfile.TemporaryDirectory(prefix="kotori-offset-") as folder:
         netlist = netlist or path_netlist(folder)
-        found = sim.each(lambda seed: run_sample(netlist, seed), chosen, jobs)
-    return dict(zip(chosen, found))
+        return mismatch.each_seed(lambda seed: run_sample(netlist, seed), count, base, jobs)
 
 
 @dataclass(frozen=True)
