@@ -29,7 +29,7 @@ The cells listed below are judged by sign-off.
 | `level_divider` | T0, T1, T2, T3, VSS | stage-1 level divider: rppd 0.5 um wide, segments of 15.6 um in runs of 12, 11 and 11 |
 | `capsense_amp` | VDD, VSS, INP, INN, CALP, CALN, VTUNE, IBIAS, OUTP, OUTN | stage 1 and its bias, 26 instances of 25 cells; OUTP and OUTN are labelled and undriven until stage 2 |
 
-The top cell `capsense_amp` holds the first stage and its bias, drawn from the primitives above and placed and routed by `kotori_cells/blocks/capsense_amp/amplifier.py` in two rows of cells about one routing channel. Every port of a cell is a Metal3 pad, every net of the top cell a labelled Metal4 track. Its schematic and its layout are both made from one list of cells (`stage1.parts()`), and the flat module `capsense_stage1` of the design benches is written from the same list. The AC coupling and stage 2 exist as a schematic only: `capsense_stage2` (`kotori_cells/blocks/capsense_amp/stage2.py`) and the whole path `capsense_path`, both stages with the ports of the top cell. Its inputs are held at their level by `MosResistor` chains in weak inversion. The offset loop is not built yet.
+The top cell `capsense_amp` holds the first stage and its bias, drawn from the primitives above and placed and routed by `kotori_cells/blocks/capsense_amp/amplifier.py` in two rows of cells about one routing channel. Every port of a cell is a Metal3 pad, every net of the top cell a labelled Metal4 track. Its schematic and its layout are both made from one list of cells (`stage1.parts()`), and the flat module `capsense_stage1` of the design benches is written from the same list. The AC coupling and stage 2 exist as a schematic only: `capsense_stage2` (`kotori_cells/blocks/capsense_amp/stage2.py`) and the whole path `capsense_path`, both stages with the ports of the top cell. Its figures are taken with 0.5 pF from each of OUTP and OUTN to VSS. A heavier load lowers the gain at 2 MHz. Its inputs are held at their level by `MosResistor` chains in weak inversion. The offset loop is not built yet.
 
 ## 2. Design tables and estimate
 

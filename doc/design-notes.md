@@ -885,7 +885,7 @@ The stage-1 sign-off benches (`benches/capsense_amp/common.inc`) use the same op
 
 ### 14.4 Whole path
 
-The design bench was run at the seven corners and the six crossings with the tuning pair off and FBP and FBN on the replica level VBN. Each figure below comes from an op that converged by Newton from the temperature sweep. The gain is referred to the open-circuit bridge voltage, and the budget columns give the bridge's attenuation, stage 1 from INP less INN, the coupling from S1P less S1N to S2P less S2N and stage 2 from its own input, all at 1 MHz. The currents are the stage-1 tails, the stage-2 branches from VDD, the rest of the VDD current with the IBIAS reference as bias, and the total.
+The design bench was run at the seven corners and the six crossings with the tuning pair off, FBP and FBN on the replica level VBN and 0.5 pF from each output to VSS. Each figure below comes from an op that converged by Newton from the temperature sweep. The gain is referred to the open-circuit bridge voltage, and the budget columns give the bridge's attenuation, stage 1 from INP less INN, the coupling from S1P less S1N to S2P less S2N and stage 2 from its own input, all at 1 MHz. The currents are the stage-1 tails, the stage-2 branches from VDD, the rest of the VDD current with the IBIAS reference as bias, and the total.
 
 | corner | gain dB | 100k dB | 2M dB | bridge dB | stage 1 dB | coupling dB | stage 2 dB | real S1 | real out | noise nV/rtHz | stage 1 uA | stage 2 uA | bias uA | idd uA | least headroom mV | op, largest gap to the sweep |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -1031,7 +1031,7 @@ The load's common-mode loop was opened at the gate of `mn_cm2_sense` with Middle
 | ff_cold_wcs | 70.01 | 69.08 | 1.112 | 3.18 | 69.5 | meets |
 | worst | 63.22 (ff_hot_1v08) |  |  | 1.58 (ss_hot) | 65.4 (ff_cold) | meets |
 
-The loop keeps 65.4 degrees or more at every corner and crossing, and its DC gain agrees with the hand figure within a factor of 1.12. With the first compensation capacitor of 18 um a side it kept only 34.9 degrees at ff_cold and 42.3 degrees at ff_cold_wcs, because the mirrors behind the loop's pair (section 14.1) add poles near the crossing. The capacitor is now 26 um a side (676 um2), which halves the unity-gain frequency.
+The loop keeps 65.4 degrees or more at its first unity crossing, with 0.5 pF on each output, at every corner and crossing, and its DC gain agrees with the hand figure within a factor of 1.12. With the first compensation capacitor of 18 um a side it kept only 34.9 degrees at ff_cold and 42.3 degrees at ff_cold_wcs, because the mirrors behind the loop's pair (section 14.1) add poles near the crossing. The capacitor is now 26 um a side (676 um2), which halves the unity-gain frequency.
 
 The whole path was started from VDD = 0 with VDD and the IBIAS supply ramping to the corner's supply in 1 us (`benches/stage2/powerup.sp`). The run starts from its own op at VDD = 0 rather than from all nodes at 0 V (uic), because in a trial of this deck with uic the first step swung VBPR to -0.97 V within 0.1 ps, which kicks the reference on whatever its start-up circuit does. The reference current IIB ramps with its supply, because a fixed 10 uA lifts IBIAS to about 5 V at VDD = 0. Each node is timed to within 1 mV of the settled op, and must reach it within the first half of the 40 ms run (10 000 steps of at most 4 us). The times are given below in us.
 
